@@ -29,8 +29,8 @@ xcs vref 0 cap_cmim w=36.5u l=36.5u
 xvti vddh 0 vbg rv rv vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
 xamp vdd vddh 0 en vset vrin gn iamp enh enbh jr_error_amp
-xcore vdd vddh 0 gn vr vref irep enh enbh isns jr_core
-xmux vdd vddh 0 ts0 ts1 vref vr isns atest jr_test_mux
+xcore vdd vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
+xmux vdd vddh 0 ts0 ts1 vref vr isns atest snsen snsenb jr_test_mux
 
 * closed for dc, open above a fraction of a hertz
 lbreak vr vrin 1g
@@ -38,10 +38,14 @@ cinject vrin inject 1g
 vinject inject 0 dc 0 ac 1
 
 .control
-save vr vrin vdd xcore.gp
+save vr vrin vdd xcore.gp vdd#branch
 op
 let gp_mv = v(xcore.gp)*1e3
 echo "gp_mv = $&gp_mv"
+
+* quiescent current from VDD, nearly all of it in the output array and the replica
+let iq_ua = -i(vdd)*1e6
+echo "iq_ua = $&iq_ua"
 let vsupply = v(vdd)
 set supply = "$&vsupply"
 ac dec 20 10 1g

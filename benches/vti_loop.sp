@@ -25,8 +25,8 @@ rts1 tsel1 0 1k
 xvti vddh 0 vbg rv fb vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
 xamp vdd vddh 0 en vset vr gn iamp enh enbh jr_error_amp
-xcore vdd vddh 0 gn vr vref irep enh enbh isns jr_core
-xmux vdd vddh 0 tsel0 tsel1 vref vr isns atest jr_test_mux
+xcore vdd vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
+xmux vdd vddh 0 tsel0 tsel1 vref vr isns atest snsen snsenb jr_test_mux
 
 * loads
 xcref vref 0 cap_cmim w=36.5u l=36.5u

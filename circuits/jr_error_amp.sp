@@ -24,14 +24,15 @@ xcn1 vcn vcn VSS VSS sg13_hv_nmos w=1u l=4u
 xcp0 vcp IAMP VSS VSS sg13_hv_nmos w=2u l=2u
 xcp1 vcp vcp VDDH VDDH sg13_hv_pmos w=1.5u l=2u
 
-* input pair, 20 uA a side in weak inversion for gm
-xtail tail vbp VDDH VDDH sg13_hv_pmos w=16u l=2u
-xinp fold1 INP tail tail sg13_hv_pmos w=40u l=1u ng=4
-xinn fold2 INN tail tail sg13_hv_pmos w=40u l=1u ng=4
+* input pair, 60 uA a side, wide for weak inversion; the loop gain at 1 MHz, which
+* cancels the followers' supply feedthrough, scales with its gm
+xtail tail vbp VDDH VDDH sg13_hv_pmos w=48u l=2u
+xinp fold1 INP tail tail sg13_hv_pmos w=240u l=1u ng=24
+xinn fold2 INN tail tail sg13_hv_pmos w=240u l=1u ng=24
 
-* folding sinks, 40 uA each
-xs1 fold1 IAMP VSS VSS sg13_hv_nmos w=8u l=2u
-xs2 fold2 IAMP VSS VSS sg13_hv_nmos w=8u l=2u
+* folding sinks, 80 uA each, leaving 20 uA in each cascode branch
+xs1 fold1 IAMP VSS VSS sg13_hv_nmos w=16u l=2u
+xs2 fold2 IAMP VSS VSS sg13_hv_nmos w=16u l=2u
 xc1 mir vcn fold1 VSS sg13_hv_nmos w=4u l=0.5u
 xc2 OUT vcn fold2 VSS sg13_hv_nmos w=4u l=0.5u
 

@@ -1,20 +1,26 @@
 * jr_replica
-.subckt jr_replica VDD VDDH VSS GN VR GP GNF GPF VCAS IREP ENH ENBH
+.subckt jr_replica VDD VDDH VSS GN VR GP GNF GPF VCAS IREP ENH ENBH SNSEN SNSENB
 
 * replica pair, one output unit at 100 uA; pmos well on its own source
-xrn VDD GN VR VSS sg13_lv_nmos w=24u l=0.2u ng=4
-xrp VSS GP VR VR sg13_lv_pmos w=30u l=0.13u ng=6
+* its gates are the filtered ones, so the filter lag and the supply coupling into the
+* output gates sit inside the loop
+xrn VDD GNF VR VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xrp VSS GPF VR VR sg13_lv_pmos w=30u l=0.13u ng=6
 
-* gp branch at 10 uA sets GN - GP; sized 1.33 times a tenth of a unit, which
-* the differing body effect of xqn needs for 100 uA a unit
-xqn VDD GN qx VSS sg13_lv_nmos w=3.2u l=0.2u
-xqp GP GP qx qx sg13_lv_pmos w=4u l=0.13u
-xqs GP IREP VSS VSS sg13_lv_nmos w=10u l=1u
+* gp branch at 40 uA sets GN - GP; sized 1.33 times four tenths of a unit, which the
+* differing body effect of xqn needs for 100 uA a unit. Four tenths rather than one
+* keeps the quiescent-current spread within 10 % at 3 sigma
+xqn VDD GN qx VSS sg13_lv_nmos w=12.8u l=0.2u ng=2
+xqp GP GP qx qx sg13_lv_pmos w=16u l=0.13u ng=3
+xqs GP IREP VSS VSS sg13_lv_nmos w=40u l=1u ng=4
 xqd IREP IREP VSS VSS sg13_lv_nmos w=10u l=1u
 
-* sense cascode gate, one hv vgs above VDD
-xvs vq IREP VSS VSS sg13_lv_nmos w=10u l=1u
+* sense cascode gate, one hv vgs above VDD, and off with VCAS grounded unless TSEL
+* selects the sense current; the sense copy and this bias draw 60 uA from VDDH
+xvs vs IREP VSS VSS sg13_lv_nmos w=10u l=1u
+xvg vq SNSEN vs VSS sg13_hv_nmos w=2u l=0.45u
 xvc vp VDD vq VSS sg13_hv_nmos w=2u l=0.45u
+xvo VCAS SNSENB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xvp vp vp VDDH VDDH sg13_hv_pmos w=4u l=1u
 xvm VCAS vp VDDH VDDH sg13_hv_pmos w=4u l=1u
 xvd VCAS VCAS VDD VSS sg13_hv_nmos w=2u l=0.45u
@@ -23,14 +29,11 @@ xvd VCAS VCAS VDD VSS sg13_hv_nmos w=2u l=0.45u
 xl1 GN GN lm VSS sg13_hv_nmos w=2u l=0.45u
 xl2 lm lm VR VSS sg13_hv_nmos w=2u l=0.45u
 
-* loop compensation; c_fn behind r_fn does most of it below 10 MHz
-xcc GN VSS cap_cmim w=15u l=15u
-
-* output gate filters, 7.5 kohm and 2 pF for 15 ns; a larger c_f would load GN and
-* cost loop gain at 1 MHz, where the loop cancels the followers' own supply feedthrough
-xrfn GN GNF VSS rppd w=1u l=28.8u
+* output gate filters, 2.5 kohm and 2 pF; c_f is also the loop's dominant pole, so no
+* other compensation is needed
+xrfn GN GNF VSS rppd w=1u l=9.6u
 xcfn GNF VSS cap_cmim w=36.5u l=36.5u
-xrfp GP GPF VSS rppd w=1u l=28.8u
+xrfp GP GPF VSS rppd w=1u l=9.6u
 xcfp GPF VSS cap_cmim w=36.5u l=36.5u
 
 * default-on pull-downs while EN is low or VDD is absent

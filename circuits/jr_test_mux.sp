@@ -1,6 +1,6 @@
 * jr_test_mux
 
-.subckt jr_test_mux VDD VDDH VSS TSEL0 TSEL1 VREF VR ISNS ATEST
+.subckt jr_test_mux VDD VDDH VSS TSEL0 TSEL1 VREF VR ISNS ATEST SNSEN SNSENB
 
 * decode on vdd, all selects low without vdd
 xit0 t0b TSEL0 VDD VSS sg13g2_inv_1
@@ -28,10 +28,10 @@ xgpvr onvr lvr VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
 xgnvr onvr lvr VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xhpvr offvr onvr VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
 xhnvr offvr onvr VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xgpsns onsns lsns VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
-xgnsns onsns lsns VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-xhpsns offsns onsns VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
-xhnsns offsns onsns VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xgpsns SNSEN lsns VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
+xgnsns SNSEN lsns VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+xhpsns SNSENB SNSEN VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
+xhnsns SNSENB SNSEN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * vref gate, about 500 ohm so the trim reading into 10 Mohm is 0.04 mV low
 xtnref ATEST onref VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1
@@ -43,9 +43,9 @@ xtnvr ATEST onvr vrs VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xtpvr ATEST offvr vrs VDDH sg13_hv_pmos w=2u l=0.45u ng=1
 
 * sense current gate and dump, under 50 mV of drop at 15.6 uA
-xtnsns ATEST onsns ISNS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-xtpsns ATEST offsns ISNS VDDH sg13_hv_pmos w=4u l=0.45u ng=1
-xdump ISNS offsns VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xtnsns ATEST SNSEN ISNS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xtpsns ATEST SNSENB ISNS VDDH sg13_hv_pmos w=4u l=0.45u ng=1
+xdump ISNS SNSENB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * wire loads
 xwat ATEST VSS cparasitic c=20f

@@ -39,13 +39,48 @@ Sense copy 18 % low
    PMOS mirror to ATEST, and the cascode is 2.5 times the diode's width. The error is now
    0.0 % at typical and within 2.3 % at the corners.
 
-Follower's own supply rejection (open)
+Follower's own supply rejection
    With the output gates held, the output pair rejects VDD by only 28.6 dB at typical,
    because the output NMOS has 0.3 to 0.4 V of V_DS and a large DIBL. A .dc sweep of the
    NMOS alone at ss, 0 C, 1.08 V gave 28 dB at L = 0.13 um and only 34 dB at L = 1 um, so
-   length cannot give the 40 dB that the plan asked of it. The loop corrects the replica,
-   and the filtered gates carry that correction to the output, but at 1 MHz the 15 ns
-   filter and a loop gain of 19 dB leave the rejection near 35 dB. This stays open.
+   length cannot give the 40 dB that the plan asked of it. The loop must cancel the rest.
+
+Supply path at 1 MHz, split by term (first circuit)
+   The first circuit rejected VDD by 33.6 dB at 1 MHz at slow_cold. The split below comes
+   from .ac runs of jr_analog at slow_cold with 2 pF behind 30 Ohm on VREF (the same
+   33.6 dB as the psrr bench). Each term is the phasor that it adds to VREF for 1 V on
+   VDD, found from the node phasors of GN, GNF, GP, GPF and VR, the gate-to-VREF gains
+   (0.46 from GNF and 0.44 from GPF) and the filter's own transfer from GN to GNF
+   (0.985 - j0.124, with the supply quiet).
+
+   ==========================================================  ==========  =========
+   Term                                                          V/V         dB
+   ==========================================================  ==========  =========
+   Followers' own feedthrough, gates held                        0.0388      -28.2
+   Replica-loop residual at VR, 18.3 dB of loop gain at 1 MHz    0.0133      -37.5
+   of which the GP branch NMOS, drain on VDD                     0.0038      -48.4
+   Coupling into the output gates behind R_F                     0.0031      -50.2
+   Lag of the gate filter on the loop's correction               0.0047      -46.5
+   Sum at VREF                                                   0.0210      -33.6
+   ==========================================================  ==========  =========
+
+   The residual of the loop is the largest term, and the last two terms sit outside the
+   loop. Taking the replica's gates from GNF and GPF puts both of those inside it. The
+   loop gain at 1 MHz then sets the figure, and it scales with the amplifier's gm.
+
+Supply rejection at 1 MHz short of 40 dB (first circuit)
+   Cause: the split above. Fix: the replica pair's gates moved to GNF and GPF, R_F fell to
+   2.5 kOhm, the compensation capacitor went (C_F is now the dominant pole), and the
+   input pair went to 4 times the width at 3 times the current (60 uA a side, folding
+   sinks 80 uA). The loop gain at 1 MHz rose from 16.5 to 28.0 dB at slow_hot with
+   72 degrees of phase margin. The attempts are in doc/attempts.
+
+Folding branches starved
+   A first try at more amplifier current doubled the tail and the folding sinks together
+   through the bias mirror, which left the cascode branches with no current. The loop
+   gain at 1 MHz rose, but the amplifier's transconductance had a pole near 12 MHz and
+   the phase margin fell to 42 degrees at slow_hot. With 20 uA kept in each cascode
+   branch, the margin is 72 degrees.
 
 V-to-I converter
 ----------------
