@@ -1,23 +1,35 @@
-CORNER ?= tt
+CORNER ?= all
 T ?=
 VDD ?=
 SEED ?= 7
 SIGNOFF ?= signoff
 CONFIG := signoff/jewref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER_NAME := $(if $(filter tt,$(CORNER)),typical,$(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,)))
+CORNERS := typical slow_cold slow_hot fast_hot
+comma := ,
+space := $(subst ,, )
+CORNER_NAME := $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter all,$(CORNER)),$(subst $(space),$(comma),$(CORNERS))),$(if $(filter tt,$(CORNER)),typical),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot))
 AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: sim mc test pytest signoff clocks layout pex model tester logic flow
+.PHONY: sim mc mc_long crossings test pytest signoff clocks layout pex model tester logic flow
 
 sim:
-	@test -n "$(CORNER_NAME)" || { echo "CORNER must be tt, ss or ff, not '$(CORNER)'"; exit 2; }
-	$(SIGNOFF) sim $(CONFIG) settle psrr loop --corner $(CORNER_NAME) --schematic $(AT) --out build/sim/$(CORNER)
+	@test -n "$(CORNER_NAME)" || { echo "CORNER must be all, tt, ss, ff or one of $(CORNERS), not '$(CORNER)'"; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) settle psrr loop --corner $(CORNER_NAME) --schematic --samples 0 $(AT) --out build/sim/$(CORNER)
 
 mc:
-	$(SIGNOFF) sim $(CONFIG) settle trim --corner typical --schematic --samples 10 --seed $(SEED) --out build/mc/$(SEED)
+	$(SIGNOFF) sim $(CONFIG) settle trim dac loop --corner typical --schematic --seed $(SEED) --out build/mc/$(SEED)
+
+mc_long:
+	$(SIGNOFF) sim $(CONFIG) settle --corner slow_hot --schematic --samples 30 --seed $(SEED) --out build/mc_long/settle
+	$(SIGNOFF) sim $(CONFIG) trim dac --corner typical --schematic --samples 50 --seed $(SEED) --out build/mc_long/trim_dac
+
+crossings:
+	@mkdir -p build
+	$(PYTHON) benches/crossings.py --out build/crossings > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 clocks:
 	$(PYTHON) benches/settle_clocks.py settle > benches/settle_clocks.inc

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst."""
+
+import argparse
+import pathlib
+import subprocess
+import sys
+
+CONFIG = "benches/crossings.toml"
+BENCHES = ["vti_loop", "dac", "loop", "settle", "mux", "sequencing"]
+CROSSINGS = [
+    ("slow_hot", "ss, 85 C, VDD 1.08 V, VDDH 3.0 V, wcs passives"),
+    ("ff_cold", "ff, 0 C, VDD 1.32 V, VDDH 3.6 V, bcs passives"),
+    ("ff_hot_low", "ff, 85 C, VDD 1.08 V, VDDH 3.0 V, bcs passives"),
+    ("ss_cold_split", "ss, 0 C, VDD 1.08 V, VDDH 3.6 V, wcs passives"),
+    ("ss_bcs", "ss MOS, bcs passives, 85 C, VDD 1.08 V, VDDH 3.0 V"),
+    ("ff_wcs", "ff MOS, wcs passives, 0 C, VDD 1.32 V, VDDH 3.6 V"),
+]
+
+
+def read_table(path):
+    """Rows of a signoff table.md as dictionaries keyed by its header."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ValueError(f"{path}: garbled row {line!r}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def status_word(status):
+    return "met" if status.startswith("met") else status
+
+
+def render(results, benches):
+    """The rst page: one table of every row against every crossing."""
+    names = [name for name, _ in CROSSINGS]
+    rows = {}
+    for name in names:
+        for row in results[name]:
+            rows.setdefault(row["Row"], {"Limit": row["Limit"], "Unit": row["Unit"]})[name] = row
+    out = ["Crossings", "=========", ""]
+    out.append("Each block's shortest bench was run once, on the schematic and with no mismatch samples, at")
+    out.append("the crossings of the specification's supply, temperature and process ranges. The table")
+    out.append("was written by benches/crossings.py from the runs of")
+    out.append("")
+    out.append(f"   ``signoff sim {CONFIG} {' '.join(benches)} --corner NAME --schematic --samples 0``")
+    out.append("")
+    out.append("for each crossing below (``make crossings``). The corners are defined in benches/crossings.toml.")
+    out.append("")
+    out.append(".. list-table:: Crossings")
+    out.append("   :header-rows: 1")
+    out.append("")
+    out.append("   * - Name")
+    out.append("     - Process, temperature, supplies")
+    for name, text in CROSSINGS:
+        out.append(f"   * - {name}")
+        out.append(f"     - {text}")
+    out.append("")
+    out.append(".. list-table:: Rows at each crossing")
+    out.append("   :header-rows: 1")
+    out.append("")
+    out.append("   * - Row")
+    out.append("     - Limit")
+    for name in names:
+        out.append(f"     - {name}")
+    for row, cells in rows.items():
+        out.append(f"   * - {row}")
+        out.append(f"     - {cells['Limit']} {cells['Unit']}")
+        for name in names:
+            cell = cells.get(name)
+            out.append(f"     - {cell['Worst']} ({status_word(cell['Status'])})" if cell else "     - not run")
+    out.append("")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--signoff", default="signoff")
+    args = parser.parse_args(argv)
+    benches = args.benches.split(",")
+    results = {}
+    for name, _ in CROSSINGS:
+        folder = pathlib.Path(args.out) / name
+        command = [args.signoff, "sim", CONFIG, *benches, "--corner", name, "--schematic", "--samples", "0", "--out", str(folder)]
+        run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.log").write_text(run.stdout)
+        if run.returncode:
+            sys.stderr.write(run.stdout)
+            raise SystemExit(f"crossing {name}: signoff sim failed with exit {run.returncode}")
+        results[name] = read_table(folder / "spec" / "table.md")
+    sys.stdout.write(render(results, benches))
+
+
+if __name__ == "__main__":
+    main()
