@@ -24,7 +24,13 @@ rts0 ts0s tsel0 1k
 vts1 ts1s 0 {s1*vdd}
 rts1 ts1s tsel1 1k
 
-xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 tsel0 tsel1 vref atest jr_analog
+* the blocks of jr_analog, with the output array's drains through an ammeter
+xvti vddh 0 vbg rv rv vset idac iamp irep jr_vti
+xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
+xamp vdd vddh 0 en vset vr gn iamp enh enbh jr_error_amp
+xcore vdd vddo vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
+xmux vdd vddh 0 tsel0 tsel1 vref vr isns atest snsen snsenb jr_test_mux
+vio vdd vddo 0
 
 * loads, tester force and meter
 * The force and meter resistors are switched by value between the runs below.
@@ -90,7 +96,7 @@ alterparam s0 = 0
 alterparam s1 = 1
 reset
 op
-let vr_err = v(atest) - v(xdut.vr)
+let vr_err = v(atest) - v(vr)
 
 * sense current against a 64th of the output nmos current, ATEST at 0 V
 alterparam rf = 100
@@ -102,11 +108,7 @@ alterparam s1 = 1
 reset
 op
 let i_sense = i(vat)
-let i_output = @n.xdut.xcore.xout.xn0.nsg13_lv_nmos[ids] + @n.xdut.xcore.xout.xn1.nsg13_lv_nmos[ids]
-let i_output = i_output + @n.xdut.xcore.xout.xn2.nsg13_lv_nmos[ids] + @n.xdut.xcore.xout.xn3.nsg13_lv_nmos[ids]
-let i_output = i_output + @n.xdut.xcore.xout.xn4.nsg13_lv_nmos[ids] + @n.xdut.xcore.xout.xn5.nsg13_lv_nmos[ids]
-let i_output = i_output + @n.xdut.xcore.xout.xn6.nsg13_lv_nmos[ids] + @n.xdut.xcore.xout.xn7.nsg13_lv_nmos[ids]
-let i_output = i_output + @n.xdut.xcore.xout.xn8.nsg13_lv_nmos[ids] + @n.xdut.xcore.xout.xn9.nsg13_lv_nmos[ids]
+let i_output = i(vio)
 
 * figures
 let isense_err_pct = (i_sense*64/i_output - 1)*100

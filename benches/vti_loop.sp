@@ -25,7 +25,7 @@ rts1 tsel1 0 1k
 xvti vddh 0 vbg rv fb vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
 xamp vdd vddh 0 en vset vr gn iamp enh enbh jr_error_amp
-xcore vdd vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
+xcore vdd vdd vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
 xmux vdd vddh 0 tsel0 tsel1 vref vr isns atest snsen snsenb jr_test_mux
 
 * loads

@@ -17,7 +17,7 @@ xdac VDD VDDH VSS idac vset TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5 TRIM
 
 * replica loop
 xamp VDD VDDH VSS EN vset vr gn iamp enh enbh jr_error_amp
-xcore VDD VDDH VSS gn vr VREF irep enh enbh isns snsen snsenb jr_core
+xcore VDD VDD VDDH VSS gn vr VREF irep enh enbh isns snsen snsenb jr_core
 
 xmux VDD VDDH VSS TSEL0 TSEL1 VREF vr isns ATEST snsen snsenb jr_test_mux
 .ends jr_analog

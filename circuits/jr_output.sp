@@ -1,26 +1,27 @@
 * jr_output
-.subckt jr_output VDD VDDH VSS GNF GPF VREF VCAS ISNS
+.subckt jr_output VDDO VDDH VSS GNF GPF VREF VCAS ISNS
 
-* ten units of the replica pair, 100 uA each at rest
-xn0 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+* ten units of the replica pair, 100 uA each at rest; their drains have a supply port
+* of their own, the milliamp strap
+xn0 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp0 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn1 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn1 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp1 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn2 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn2 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp2 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn3 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn3 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp3 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn4 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn4 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp4 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn5 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn5 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp5 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn6 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn6 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp6 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn7 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn7 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp7 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn8 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn8 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp8 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
-xn9 VDD GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
+xn9 VDDO GNF VREF VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xp9 VSS GPF VREF VREF sg13_lv_pmos w=30u l=0.13u ng=6
 
 * sense copy, one finger of the forty in the output nmos
