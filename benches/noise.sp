@@ -1,5 +1,6 @@
 * noise: output noise at VREF from 1 kHz to 1 GHz, estimated from .noise
 .include ../circuits/jr_analog.sp
+.include mdac_load.sp
 .param vdd=1.2 vddh=3.3
 
 vdd vdd 0 {vdd}
@@ -24,10 +25,23 @@ catest atest 0 20p
 
 xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 
-* switch held closed on the 2 pF
+* MDAC load held with the switch closed and the precharge off
 xwire vref 0 cparasitic c=0.5p
-xsw top 0 vref vdd sg13_lv_pmos w=160u l=0.13u ng=32
-xcs top 0 cap_cmim w=36.5u l=36.5u
+vck ck0 0 {vdd}
+vckn ckn0 0 0
+vcknb cknb0 0 1.5
+vckp ckp0 0 {vdd}
+vckpb ckpb0 0 0
+vlow low0 0 0.5
+vhigh high0 0 1.1
+rck ck0 ck 50
+rckn ckn0 ckn 50
+rcknb cknb0 cknb 50
+rckp ckp0 ckp 50
+rckpb ckpb0 ckpb 50
+rlow low0 low 50
+rhigh high0 high 50
+xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
 
 .control
 noise v(vref) vbg dec 20 1k 1g

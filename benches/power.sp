@@ -29,10 +29,7 @@ catest atest 0 20p
 xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 
 xwire vref 0 cparasitic c=0.5p
-rck ck0 ck 50
-rckt ckt0 ckt 50
-rpre pre0 pre 50
-xload vref ck ckt pre vddload 0 mdac_load
+xload vref ck ckn cknb ckp ckpb low high vddload 0 mdac_load
 
 .tran 10p 89n
 

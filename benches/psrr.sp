@@ -1,4 +1,4 @@
-* psrr: sampled VDD step response on the switched MDAC load
+* psrr: sampled VDD step response on the switched MDAC load, with a held-load tail
 .include ../circuits/jr_analog.sp
 .include mdac_load.sp
 .include psrr_clocks.inc
@@ -29,10 +29,8 @@ catest atest 0 20p
 xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 
 xwire vref 0 cparasitic c=0.5p
-rck ck0 ck 50
-rckt ckt0 ckt 50
-rpre pre0 pre 50
-xload vref ck ckt pre vdd 0 mdac_load
+xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
+.csparam vboost={vboost}
 
 * output gate holds, shorted only for the follower's own rejection
 rholdn xdut.xcore.gnf holdn 1e12
@@ -41,7 +39,7 @@ rholdp xdut.xcore.gpf holdp 1e12
 choldp holdp 0 1
 
 .control
-save vref xload.top
+save vref xload.top vdd
 
 * the followers alone, gates held
 alter vdd ac = 1
@@ -54,28 +52,78 @@ alter rholdn = 1e12
 alter rholdp = 1e12
 alter vdd ac = 0
 
-* 400 samples at the end of each settling phase, without and with the step, as
-* microvolts from 0.8 V so that echo keeps their resolution; psrr_post.py does the rest
+* 400 samples at the end of each settling phase, without and with the step, in microvolts
+* from 0.8 V. The samples are taken from a microvolt vector because meas rounds its result
+* to seven digits, which is 0.1 uV on the volt scale. psrr_post.py does the rest.
 alter @vstep[pulse] = [ 0 0 9n 1n 1n 10u 20u ]
 tran 50p 1.61u
+let deviation = (v(xload.top) - 0.8)*1e6
 let k = 0
 while k < 400
   let at = 1n + (k + 2)*4n + 1.98n
-  meas tran sample find v(xload.top) at=$&at
-  let deviation = (sample - 0.8)*1e6
-  echo "psrr_sample base $&k $&deviation"
+  meas tran sample find deviation at=$&at
+  let ns = at*1e9
+  echo "psrr_sample base $&k $&ns $&sample"
   let k = k + 1
 end
 
 alter @vstep[pulse] = [ 0 10m 9n 1n 1n 10u 20u ]
 tran 50p 1.61u
+let deviation = (v(xload.top) - 0.8)*1e6
 let k = 0
 while k < 400
   let at = 1n + (k + 2)*4n + 1.98n
-  meas tran sample find v(xload.top) at=$&at
-  let deviation = (sample - 0.8)*1e6
-  echo "psrr_sample step $&k $&deviation"
+  meas tran sample find deviation at=$&at
+  let ns = at*1e9
+  echo "psrr_sample step $&k $&ns $&sample"
   let k = k + 1
 end
+
+* held load, switch closed and precharge off
+let supply_level = @vdd[dc]
+let boost_level = vboost
+set supply = "$&supply_level"
+set boost = "$&boost_level"
+alter @vck[pwl] = [ 0 $supply 1 $supply ]
+alter @vckn[pwl] = [ 0 0 1 0 ]
+alter @vcknb[pwl] = [ 0 $boost 1 $boost ]
+alter @vckp[pwl] = [ 0 $supply 1 $supply ]
+alter @vckpb[pwl] = [ 0 0 1 0 ]
+
+* The switched record ends before the slowest supply path (near 1 us) has settled, so the
+* same step is run with the load held for 12 us. psrr_post.py joins this tail to the end
+* of the switched record and compares the two over the second half of that record.
+alter @vstep[pulse] = [ 0 10m 9n 1n 1n 1 2 ]
+tran 10n 12u
+meas tran supply_before find v(vdd) at=5n
+meas tran supply_after find v(vdd) at=100n
+let psrr_step_mv = (supply_after - supply_before)*1e3
+echo "psrr_step_mv = $&psrr_step_mv"
+let deviation = (v(xload.top) - 0.8)*1e6
+meas tran sample find deviation at=5n
+echo "psrr_held 0 5 $&sample"
+let k = 1
+while k <= 551
+  let at = 806.98n + (k - 1)*20n
+  meas tran sample find deviation at=$&at
+  let ns = at*1e9
+  echo "psrr_held $&k $&ns $&sample"
+  let k = k + 1
+end
+
+* small-signal rejection of the held load, to check the transform at DC and 10 kHz
+alter vdd ac = 1
+ac lin 1 1 1
+let psrr_ac_dc_db = -db(v(xload.top))
+echo "psrr_ac_dc_db = $&psrr_ac_dc_db"
+ac lin 1 10k 10k
+let psrr_ac_10k_db = -db(v(xload.top))
+echo "psrr_ac_10k_db = $&psrr_ac_10k_db"
+ac lin 1 100k 100k
+let psrr_ac_100k_db = -db(v(xload.top))
+echo "psrr_ac_100k_db = $&psrr_ac_100k_db"
+ac lin 1 1meg 1meg
+let psrr_ac_1m_db = -db(v(xload.top))
+echo "psrr_ac_1m_db = $&psrr_ac_1m_db"
 .endc
 .end

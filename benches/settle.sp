@@ -29,10 +29,7 @@ xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 
 * wiring to the MDAC switches, then the load
 xwire vref 0 cparasitic c=0.5p
-rck ck0 ck 50
-rckt ckt0 ckt 50
-rpre pre0 pre 50
-xload vref ck ckt pre vdd 0 mdac_load
+xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
 
 .tran 10p 365n
 
@@ -49,15 +46,25 @@ let err = abs(v(xload.top) - vref0)
 * measured events, each with the switch closed 4 ns: alternating rise and fall, then the
 * last two of 40 events from 0.5 V, then of 40 events from 1.1 V
 compose starts values 17n 23n 185n 191n 353n 359n
+compose events values 4 5 45 46 86 87
 let times = starts*0
+let offsets = starts*0
+let ends = starts*0
 let k = 0
 while k < length(starts)
   let t0 = starts[k]
   let t1 = t0 + 4n
   let t9 = t1 - 20p
+  meas tran vstart find v(xload.top) at=$&t0
+  let offsets[k] = (vstart - vref0)*1e3
+  let number = events[k]
+  let offset = offsets[k]
+  echo "start_offset_mv_$&number = $&offset"
   meas tran ton when v(xload.gate)=$&half fall=1 from=$&t0 to=$&t1
   meas tran tlast when err=0.59m cross=last from=$&ton to=$&t1
   meas tran eend find err at=$&t9
+  meas tran vend find v(xload.top) at=$&t9
+  let ends[k] = (vend - vref0)*1e3
   if eend > 0.59m
     echo "event $&k not settled when the window closed, error $&eend V"
     let times[k] = t1 - ton
@@ -87,6 +94,10 @@ let t_fall_steady_ns = ns[3]
 if ns[4] > t_fall_steady_ns
   let t_fall_steady_ns = ns[4]
 end
+let start_min_mv = vecmin(abs(offsets))
+let start_max_mv = vecmax(abs(offsets))
+let steady_shift_rise_mv = ends[2]
+let steady_shift_fall_mv = ends[4]
 let gate_kick_mv = kickmax*1e3
 let gate_residual_mv = kickend*1e3
 let vref_mv = vref0*1e3
@@ -95,6 +106,10 @@ echo "t_rise_ns = $&t_rise_ns"
 echo "t_fall_ns = $&t_fall_ns"
 echo "t_rise_steady_ns = $&t_rise_steady_ns"
 echo "t_fall_steady_ns = $&t_fall_steady_ns"
+echo "start_min_mv = $&start_min_mv"
+echo "start_max_mv = $&start_max_mv"
+echo "steady_shift_rise_mv = $&steady_shift_rise_mv"
+echo "steady_shift_fall_mv = $&steady_shift_fall_mv"
 echo "gate_kick_mv = $&gate_kick_mv"
 echo "gate_residual_mv = $&gate_residual_mv"
 echo "vref_mv = $&vref_mv"

@@ -15,30 +15,83 @@ def points(text, source):
     return [(float(body[n].rstrip("n")), body[n + 1]) for n in range(0, len(body), 2)]
 
 
+def on_intervals(gate, points):
+    on, _ = settle_clocks.GATES[gate]
+    intervals, begin = [], None
+    for time, value in points:
+        if value == on and begin is None:
+            begin = time
+        elif value != on and begin is not None:
+            intervals.append((begin, time))
+            begin = None
+    return intervals
+
+
+def closed_intervals(clock):
+    intervals, begin = [], None
+    for (before, old), (after, new) in zip(clock, clock[1:]):
+        if (old, new) == ("0", "{vdd}"):
+            begin = before
+        elif (old, new) == ("{vdd}", "0"):
+            intervals.append((begin, after))
+    return intervals
+
+
 def test_committed_waveforms_match_generator():
-    for name, file in (("settle", "settle_clocks.inc"), ("psrr", "psrr_clocks.inc")):
+    for name, file in (("settle", "settle_clocks.inc"), ("psrr", "psrr_clocks.inc"), ("sine", "psrr_sine_clocks.inc")):
         assert (ROOT / "benches" / file).read_text() == settle_clocks.render(name)
 
 
 def test_settle_windows_match_deck():
-    windows = [begin for _, _, begin, _ in settle_clocks.waveforms(settle_clocks.cycles(settle_clocks.pattern("settle")))[3]]
+    windows = settle_clocks.waveforms(settle_clocks.cycles(settle_clocks.pattern("settle")))[2]
     deck = (ROOT / "benches" / "settle.sp").read_text()
-    listed = [float(value.rstrip("n")) for value in re.search(r"compose starts values (.*)", deck)[1].split()]
-    assert listed == windows
+    starts = [float(value.rstrip("n")) for value in re.search(r"compose starts values (.*)", deck)[1].split()]
+    events = [int(value) for value in re.search(r"compose events values (.*)", deck)[1].split()]
+    assert starts == [begin for _, _, begin, _ in windows]
+    assert events == [index for index, _, _, _ in windows]
 
 
 def test_two_cycles_known_answer():
-    clock, precharge, level, windows, end = settle_clocks.waveforms([(0.5, 2.0), (1.1, 4.0)])
+    clock, gates, windows, end = settle_clocks.waveforms([(0.5, 2.0), (1.1, 4.0)])
     # switch closes at 1 ns for 2 ns, then at 5 ns for 4 ns
-    assert clock[1:5] == [(1.0, 0), (1.03, 1), (3.0, 1), (3.03, 0)]
-    assert clock[5:9] == [(5.0, 0), (5.03, 1), (9.0, 1), (9.03, 0)]
+    assert clock[1:5] == [(1.0, "0"), (1.03, "{vdd}"), (3.0, "{vdd}"), (3.03, "0")]
+    assert clock[5:9] == [(5.0, "0"), (5.03, "{vdd}"), (9.0, "{vdd}"), (9.03, "0")]
     assert end == 11.0
     assert windows == [(1, 1.1, 5.0, 9.0)]
-    # precharge never overlaps a closed switch
-    for (t0, _), (t1, _) in zip(precharge[3::4], precharge[6::4]):
-        assert not any(t0 < time < t1 for time, high in clock if high)
-    # the level for the second event is set while the first is being settled
-    assert level[0] == (0, 0.5) and level[-1] == (5.06, 1.1)
+    # the 0.5 V switch is on at the operating point and released before the first event
+    assert on_intervals("ckn", gates["ckn"]) == [(0, 0.93)]
+    # the 1.1 V switch is fully on from 3.13 ns to 4.9 ns for the second event, and again after it
+    assert on_intervals("ckp", gates["ckp"]) == [pytest.approx((3.13, 4.93)), pytest.approx((9.13, 10.93))]
+
+
+def test_each_level_has_its_own_switch():
+    events = settle_clocks.cycles(settle_clocks.pattern("settle"))
+    clock, gates, windows, _ = settle_clocks.waveforms(events)
+    closes = [begin for begin, _ in closed_intervals(clock)]
+    low = {round(end, 3) for _, end in on_intervals("ckn", gates["ckn"])}
+    high = {round(end, 3) for _, end in on_intervals("ckp", gates["ckp"])}
+    for (level, _), close in zip(events, closes):
+        released = round(close - settle_clocks.GAP + settle_clocks.EDGE, 3)
+        assert (released in low, released in high) == (level < 0.8, level > 0.8)
+
+
+def test_precharge_never_overlaps_a_closed_switch():
+    for name in ("settle", "psrr"):
+        clock, gates, _, _ = settle_clocks.waveforms(settle_clocks.cycles(settle_clocks.pattern(name)))
+        closed = closed_intervals(clock)
+        for gate in ("ckn", "ckp"):
+            for begin, end in on_intervals(gate, gates[gate]):
+                assert not any(begin < shut and opened < end for opened, shut in closed)
+
+
+def test_dummies_run_in_antiphase():
+    _, gates, _, _ = settle_clocks.waveforms(settle_clocks.cycles(settle_clocks.pattern("psrr")))
+    for switch, dummy in (("ckn", "cknb"), ("ckp", "ckpb")):
+        assert [time for time, _ in gates[switch]] == [time for time, _ in gates[dummy]]
+        on, off = settle_clocks.GATES[switch]
+        dummy_on, dummy_off = settle_clocks.GATES[dummy]
+        flipped = {on: dummy_on, off: dummy_off}
+        assert [flipped[value] for _, value in gates[switch]] == [value for _, value in gates[dummy]]
 
 
 def test_steady_sequence_has_forty_events_a_side():
@@ -49,10 +102,11 @@ def test_steady_sequence_has_forty_events_a_side():
     assert sum(closed == settle_clocks.LONG_CLOSED for _, closed in events) == 6
 
 
-def test_psrr_pattern_alternates_for_400_samples():
-    events = settle_clocks.cycles(settle_clocks.pattern("psrr"))
-    assert len(events) == 402
-    assert all(a != b for (a, _), (b, _) in zip(events, events[1:]))
+def test_psrr_patterns_alternate():
+    for name, count in (("psrr", 402), ("sine", 752)):
+        events = settle_clocks.cycles(settle_clocks.pattern(name))
+        assert len(events) == count
+        assert all(a != b for (a, _), (b, _) in zip(events, events[1:]))
 
 
 def test_unknown_pattern_fails():
@@ -62,8 +116,13 @@ def test_unknown_pattern_fails():
         settle_clocks.main(["garbled"])
 
 
-def test_rendered_supply_levels():
+def test_rendered_levels():
     text = settle_clocks.render("settle")
-    clock = points(text, "vck")
-    assert {value for _, value in clock} == {"0", "{vdd}"}
-    assert [time for time, _ in clock] == sorted(time for time, _ in clock)
+    assert re.search(r"^\.param t_end=365\.000n vboost=1\.5$", text, re.M)
+    for source, levels in (("vck", {"0", "{vdd}"}), ("vckn", {"0", "{vboost}"}), ("vckpb", {"0", "{vdd}"})):
+        wave = points(text, source)
+        assert {value for _, value in wave} == levels
+        assert [time for time, _ in wave] == sorted(time for time, _ in wave)
+    assert re.search(r"^vlow low0 0 0\.5$", text, re.M) and re.search(r"^vhigh high0 0 1\.1$", text, re.M)
+    for node in ("ck", "ckn", "cknb", "ckp", "ckpb", "low", "high"):
+        assert re.search(rf"^r{node} {node}0 {node} 50$", text, re.M)
