@@ -10,10 +10,11 @@ comma := ,
 space := $(subst ,, )
 CORNER_NAME := $(or $(filter $(CORNERS),$(CORNER)),$(if $(filter all,$(CORNER)),$(subst $(space),$(comma),$(CORNERS))),$(if $(filter tt,$(CORNER)),typical),$(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot))
 AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
+PSRR_SINE_CORNER := $(or $(CORNER_NAME),$(CORNER))
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: sim mc mc_long crossings test pytest signoff clocks layout pex model tester logic flow
+.PHONY: sim mc mc_long crossings psrr_sine test pytest signoff clocks layout pex model tester logic flow
 
 sim:
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be all, tt, ss, ff or one of $(CORNERS), not '$(CORNER)'"; exit 2; }
@@ -31,9 +32,14 @@ crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
+psrr_sine:
+	@case "$(PSRR_SINE_CORNER)" in typical|slow_cold|slow_hot|fast_hot) ;; *) echo "CORNER must be typical, slow_cold, slow_hot or fast_hot, not '$(CORNER)'"; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) psrr_sine --corner $(PSRR_SINE_CORNER) --schematic --samples 0 --out build/psrr_sine/$(PSRR_SINE_CORNER)
+
 clocks:
 	$(PYTHON) benches/settle_clocks.py settle > benches/settle_clocks.inc
 	$(PYTHON) benches/settle_clocks.py psrr > benches/psrr_clocks.inc
+	$(PYTHON) benches/settle_clocks.py sine > benches/psrr_sine_clocks.inc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
