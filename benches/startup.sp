@@ -2,12 +2,6 @@
 .include ../circuits/jr_analog.sp
 .param vdd=1.2 vddh=3.3
 
-* With EN low the disabled amplifier leaves nodes that only leakage defines, and at ss,
-* 0 C with both rails low the operating point then fails. A 1 Tohm shunt on every node
-* (1 pA a volt) lets it converge. At typical and fast_hot, where it converges without the
-* shunt, the shunt moves t_start_ns by 0.2 ns at most and t_power_up_ns by 2 ns.
-.option rshunt=1e12
-
 vdd vdd 0 pwl(0 {vdd} 1 {vdd})
 vddh vddh 0 pwl(0 {vddh} 1 {vddh})
 vbg vbg0 0 1.2

@@ -6,6 +6,7 @@
 .include jr_output.sp
 .include jr_core.sp
 .include jr_test_mux.sp
+.include jr_uvlo.sp
 
 .subckt jr_analog VDD VDDH VSS VBG EN TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5 TRIM_Q6 TRIM_Q7
 + TSEL0 TSEL1 VREF ATEST
@@ -15,8 +16,12 @@ xvti VDDH VSS VBG rv rv vset idac iamp irep jr_vti
 
 xdac VDD VDDH VSS idac vset TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5 TRIM_Q6 TRIM_Q7 jr_trim_dac
 
+* under-voltage lockout on VDD, biased from the DAC reference; disables the buffer as EN
+* low does
+xuvlo VDD VDDH VSS idac uvok jr_uvlo
+
 * replica loop
-xamp VDD VDDH VSS EN vset vr gn iamp enh enbh jr_error_amp
+xamp VDD VDDH VSS EN vset vr gn iamp enh enbh uvok jr_error_amp
 xcore VDD VDDH VSS gn vr VREF irep enh enbh isns jr_core
 
 xmux VDD VDDH VSS TSEL0 TSEL1 VREF vr isns ATEST jr_test_mux

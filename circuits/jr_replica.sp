@@ -19,9 +19,15 @@ xvp vp vp VDDH VDDH sg13_hv_pmos w=4u l=1u
 xvm VCAS vp VDDH VDDH sg13_hv_pmos w=4u l=1u
 xvd VCAS VCAS VDD VSS sg13_hv_nmos w=2u l=0.45u
 
-* gn to vr limiter, thin-oxide gate held under 1.65 V at start-up
+* gn to vr limiter, a backstop only: it conducts 1 nA at GN - VR of 0.9 to 1.4 V and holds
+* 2.2 to 2.6 V at 40 uA, so it cannot keep the replica nmos under 1.65 V; jr_uvlo and
+* the gn to vdd clamp below do (doc/design_notes.rst)
 xl1 GN GN lm VSS sg13_hv_nmos w=2u l=0.45u
 xl2 lm lm VR VSS sg13_hv_nmos w=2u l=0.45u
+
+* gn to vdd clamp: one hv diode, so GN stays within a threshold of VDD however low VDD is
+* (VDD + 1.3 to 1.4 V at 40 uA); 4/1 um leaks under 2 nA with GN 0.6 V above VDD
+xlc GN GN VDD VSS sg13_hv_nmos w=4u l=1u
 
 * loop compensation; c_fn behind r_fn does most of it below 10 MHz
 xcc GN VSS cap_cmim w=15u l=15u
@@ -33,12 +39,21 @@ xcfn GNF VSS cap_cmim w=36.5u l=36.5u
 xrfp GP GPF VSS rppd w=1u l=28.8u
 xcfp GPF VSS cap_cmim w=36.5u l=36.5u
 
-* default-on pull-downs while EN is low or VDD is absent
+* default-on pull-downs while EN is low, VDD is absent or jr_uvlo locks the buffer out
 xpd1 GN ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
 xpd2 GP ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
 xpd3 GNF ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
 xpd4 GPF ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
 xpd5 IREP ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
+* the limiter's middle node and VR, which only leakage defines while GN and GP are low
+xpd6 lm ENBH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xpd7 VR ENBH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* sense cascode gate to VDD, so that the sense copy's drain, which its cascode would
+* otherwise lift to VCAS less a subthreshold vgs with no current in it, stays under VDD
+xpd8 VCAS ENBH VDD VSS sg13_hv_nmos w=2u l=0.45u
+* and 1 pF from VCAS to VDD, so that VCAS, released, rises over about 50 ns, while GNF
+* comes up and the sense copy takes its current
+xcvcas VCAS VDD cap_cmim w=25.8u l=25.8u
 
 * wiring to the output array
 xwn GNF VSS cparasitic c=50f

@@ -109,6 +109,87 @@ Level-shifter current
    selected. At 0.3/30 um it draws about 1.1 uA and still switches at ss, 0 C with VDD at
    1.08 V and VDDH at 3.6 V.
 
+Supply sequencing and under-voltage lockout
+-------------------------------------------
+
+Unless an entry says otherwise, the figures of this section are from the sequencing
+bench (benches/sequencing.sp) at the four corners, typical, slow_cold, slow_hot and
+fast_hot, or from ngspice runs of the whole jr_analog with the startup bench's loads.
+
+Thin-oxide overstress while VDD falls (fixed)
+   The design review ramped VDD from its corner value to 0 V with VDDH held and EN
+   following VDD. Repeated over 20 us down and 20 us back up at all four corners, the
+   first circuit passed 1.65 V on the output and replica NMOS from VDD = 0.78 V on the
+   way down to 0.80 to 0.81 V on the way up, with a peak of 2.14 to 2.21 V: below about
+   0.85 V the replica can no longer reach V_SET, the loop drives GN to 2.7 V, and the EN
+   level shifter only disables the buffer below 0.73 V. Two measures now stand, and
+   each alone is enough. The lockout (next entry) disables the buffer below 0.89 V,
+   before the loop loses VR, and a GN-to-VDD clamp holds GN within a threshold of VDD.
+   With the lockout bypassed and the clamp in, the same ramp peaks at 1.09 to 1.13 V.
+   The sequencing bench, with both, reads oxide_max_v 1.27, 1.11, 1.17 and 1.47 V at
+   typical, slow_cold, slow_hot and fast_hot; the 1.47 V is the sense copy's drain (see
+   below), and no output or replica device passes 1.33 V (V_GD = -VDD while disabled).
+
+Under-voltage lockout, jr_uvlo
+   An hv PMOS comparator on VDDH compares VDD with a threshold made from VBG without
+   loading it: one 0.5 uA unit of the trim DAC's reference (IDAC, VBG / R_VTI / 20) is
+   mirrored 1:4 into a string of 60 rppd units of the R_VTI geometry, so the threshold is
+   4 n VBG / 300, 16 mV a unit, and resistor corners, process and temperature cancel. 56
+   units set the falling threshold (0.896 V) while OK is high; 4 more, shorted by an hv
+   switch while OK is high, set the rising one (0.960 V). OK gates the pull-down of the
+   EN level shifter in jr_error_amp, so that below the threshold ENBH stays high and the
+   buffer is off exactly as with EN low. Measured on 15 mV/us ramps, uvlo_fall_v is 0.894
+   to 0.897 V and uvlo_rise_v 0.980 to 0.984 V at the four corners (86 to 88 mV of
+   hysteresis); the rising edge reads about 20 mV over the string's 0.960 V from the
+   comparator's delay at small overdrive. Both lie about 80 mV or more above the 0.78 to
+   0.81 V at which the unprotected circuit passed 1.65 V, and 96 mV or more under 1.08
+   V. It draws 2.7 to 3.3 uA from VDDH while OK is high (3.0 uA, 10 uW at typical) and
+   up to 3.9 uA while locked. Without VDDH or VBG the comparator has no bias and OK stays
+   low. A VDD sag held at the measured falling threshold for 10 us locks the buffer out
+   at every corner, with no chatter.
+
+Lockout release waits for the DAC bias (reported)
+   With VDD first and VDDH ramped afterwards, IDAC takes about 9 us to come up, and the
+   lockout releases only once its bias has, so the buffer is enabled about 9 us after
+   VDDH. VREF is then within 0.59 mV 11.4 to 15.8 us after the end of the VDDH ramp
+   (recovery_powerup_vdd_first_ns), about as long as the power_up row's both-rails
+   start, against the 20 us of the sequencing_recovery row.
+
+GN-to-VDD clamp and its leakage
+   One hv NMOS diode, 4/1 um, from GN to VDD (xlc in the limiter section of jr_replica).
+   At 40 uA, about the amplifier's full output current, it holds GN at VDD + 1.29 to
+   1.38 V over the corners; it conducts 1 nA at VDD + 0.58 to 0.75 V. A 2/0.45 um diode
+   clamped 0.1 to 0.2 V lower but, short and narrow, leaked 20 nA at fast_hot with GN
+   0.6 V above VDD; the longer device leaks 0.05, 0.005, 0.39 and 1.6 nA there (typical,
+   slow_cold, slow_hot, fast_hot). A current drawn from GN moves VREF by 5.3, 5.4, 6.5
+   and 5.5 uV per nA, so even with GN 0.6 V above VDD the clamp moves VREF by 9 uV at
+   most, against the 0.05 mV allowed. In regulation GN sits 0.087, 0.275 and 0.229 V above
+   VDD and 0.119 V below it at the four corners, and VREF with and without the clamp is
+   the same to 1 nV.
+
+GN-to-VR limiter, re-characterised
+   xl1 and xl2, two stacked 2/0.45 um hv diodes from GN to VR, measured with VR at 0.8 V:
+   GN - VR of 1.17, 1.39, 1.18 and 0.87 V at 1 nA (typical, slow_cold, slow_hot,
+   fast_hot), 1.66, 1.84, 1.76 and 1.45 V at 1 uA, 1.96, 2.11, 2.12 and 1.79 V at 10 uA
+   and 2.33, 2.47, 2.56 and 2.21 V at 40 uA. It therefore cannot hold the replica NMOS
+   under 1.65 V at the amplifier's full current, as its old comment claimed; the lockout
+   and the GN-to-VDD clamp do that now. In regulation GN - VR is 0.40 to 0.56 V, where it
+   is off, and over every sequencing event GN - VR stays at or under 0.74 V
+   (vgs_rep_n_max_v), so it never conducts; it remains as a backstop against a VR
+   shorted low while GN is high. Its middle node was the node that broke the operating
+   point with EN low (below), and is now held low while disabled.
+
+Sense copy drain lifted while disabled (fixed)
+   With the output off, the sense copy xsn carries no current, and its hv cascode lifts
+   its drain to VCAS less a subthreshold V_GS: 1.47 V at fast_hot with GNF at 0 V. On
+   enable, VCAS reached its working level (VDD + 0.95 V at fast_hot) within 3 ns, 25 ns
+   before GN began to rise, and the drain rose with it, so V_GD of xsn reached 1.67 V at
+   fast_hot, the one value over 1.65 V in the first sequencing run. While disabled, VCAS
+   is now pulled to VDD (xpd8), and 1 pF from VCAS to VDD lets it rise over about 50 ns
+   once released, while GNF comes up. vgd_sense_max_v is now 1.27, 1.11, 1.17 and 1.47 V;
+   the remaining 1.47 V at fast_hot is at the disable edge, where GNF falls before the
+   slowly rising ENBH turns the VCAS pull-down on.
+
 Benches
 -------
 
@@ -128,6 +209,16 @@ PSRR transform inside ngspice
 Operating point with EN low at ss, 0 C
    With EN low and both rails at their minimum (1.08 V and 3.0 V) at ss, 0 C, the
    operating point of the startup bench failed with every node at NaN, while EN high, or
-   either rail at its typical value, converged. The disabled amplifier leaves nodes that
-   only leakage defines. The startup deck sets rshunt to 1 Tohm, which lets it converge.
-   Clamping those nodes in the circuit while EN is low is still to be done.
+   either rail at its typical value, converged. The startup deck set rshunt to 1 Tohm to
+   converge. A 1 Tohm resistor to ground on one node at a time found the cause: the
+   middle node of the GN-to-VR limiter (lm, between two hv diodes that are both off
+   while GN is low) or VR alone makes the operating point converge, while the disabled
+   amplifier's nodes do not. The pull-down section of jr_replica now holds lm and VR low
+   while ENBH is high, and the bias-off section of jr_error_amp holds the tail, both
+   folding nodes, the NMOS cascode gate and OUT low and the PMOS cascode gate, mirror
+   gate and mirror drains at VDDH, so that every node of the disabled buffer is driven.
+   The rshunt line is gone from benches/startup.sp, whose operating point now converges at
+   all four corners. startup without the shunt: t_start_ns 333.4, 386.7, 415.0 and 285.6
+   ns and t_power_up_ns 13330, 14983, 17051 and 12748 ns at typical, slow_cold, slow_hot
+   and fast_hot (with the shunt and before the lockout: 331.6 and 385.5 ns, 13288 and
+   14940 ns at typical and slow_cold).

@@ -40,8 +40,13 @@ Review of the plan
      - Two stacked hv NMOS diodes from GN to VR, EN buffered on VDD and shifted to VDDH
        by a shifter whose weak load keeps ENBH high without VDD, and default-on hv
        pull-downs on GN, GP, GNF, GPF and the GP-branch bias.
-     - startup bench (power-up from discharged nodes). The supply-sequencing runs with
-       peak oxide voltages are not built yet (signoff/pending).
+     - startup bench (power-up from discharged nodes), and the sequencing bench: both
+       power-up orders, VDD lost and back, a sag at the lockout threshold and an EN
+       pulse, with the peak V_GS and V_GD of every thin-oxide device (rows
+       sequencing_oxide, sequencing_recovery, uvlo_fall and uvlo_rise). The review of the
+       first circuit found the limiter ineffective (GN to 2.7 V and 1.9 to 2.1 V on the
+       output NMOS as VDD fell); an under-voltage lockout (jr_uvlo) and a GN-to-VDD clamp
+       were added (doc/design_notes.rst).
    * - R4
      - GP has no headroom at the slow corner.
      - Serious

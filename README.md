@@ -19,8 +19,9 @@ current to the analog test pin.
  VBG ─► jr_vti ── I_SET ──► V_SET = (I_SET − I_TRIM)·R_SET ∥ C_SET ──(+)
         R_VTI, start-up            ▲                            jr_error_amp ── GN ─┐
           │ 10 uA biases           jr_trim_dac ◄─ TRIM_Q[7:0]   (−)  (VDDH, EN)      │
-          └──► amplifier, replica, DAC                           ▲                  │
- jr_core ┌─ jr_replica: replica pair, GP branch, limiter, RC gate filters ── VR ─┘ ◄─┘
+          └──► amplifier, replica, DAC                           ▲       ▲          │
+                                   IDAC ─► jr_uvlo ◄─ VDD ── UVOK ───────┘          │
+ jr_core ┌─ jr_replica: replica pair, GP branch, limiter, clamp, filters ─── VR ─┘ ◄─┘
          └─ jr_output: 10 × pair, 1/64 sense copy ── VREF ─► PMOS switch ─► 2 pF MDAC
  jr_test_mux ◄─ VREF, VR, I_SENSE ─► ATEST   (TSEL[1:0])
 ```
@@ -29,10 +30,11 @@ current to the analog test pin.
 |---|---|---|
 | jr_vti | circuits/jr_vti.sp | hv OTA forces VBG across R_VTI (120 kOhm rppd); cascoded hv mirrors give I_SET into R_SET (8 kOhm, 5 pF across it) and three 10 uA biases; start-up branch; runs whenever VDDH is up |
 | jr_trim_dac | circuits/jr_trim_dac.sp | 0.5 uA hv unit cells, seven 32-unit segments from a 3-to-7 standard-cell decoder and five binary bits, summed into a 32:3 hv mirror and sunk from V_SET by a cascoded 1:1 sink |
-| jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair at 20 uA a side; EN buffer on VDD and level shifter to VDDH |
-| jr_replica | circuits/jr_replica.sp | replica pair (one unit), GP branch, GN-to-VR limiter, compensation, 7.5 kOhm and 2 pF gate filters, default-on pull-downs |
+| jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair at 20 uA a side; EN buffer on VDD and level shifter to VDDH, gated by jr_uvlo; small pulls that hold every node of the disabled amplifier |
+| jr_replica | circuits/jr_replica.sp | replica pair (one unit), GP branch, GN-to-VR limiter, GN-to-VDD clamp, compensation, 7.5 kOhm and 2 pF gate filters, default-on pull-downs |
 | jr_output | circuits/jr_output.sp | ten units (NMOS 24/0.2 um, PMOS 30/0.13 um with its well on VREF), sense copy with hv cascode and hv mirror |
 | jr_core | circuits/jr_core.sp | jr_replica and jr_output, the cell to be drawn |
+| jr_uvlo | circuits/jr_uvlo.sp | under-voltage lockout on VDD: hv comparator on VDDH against a 60-unit rppd string fed from one DAC reference unit (a copy of VBG); disables the buffer below 0.89 V, enables above 0.98 V; 3 uA |
 | jr_test_mux | circuits/jr_test_mux.sp | hv transmission gates to ATEST, VDD-to-VDDH level shifters, 20 kOhm in series with VR |
 | jr_analog | circuits/jr_analog.sp | all analog blocks; every bench instantiates it |
 
@@ -134,12 +136,13 @@ in signoff/pending with its reason.
 | psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, follower_rejection_db | 10 mV, 1 ns VDD step, 400 samples at the end of each settling phase less the same run without the step, then the transform of the step response |
 | loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, phase_margin_pin_deg | replica loop broken at the amplifier's inverting input, again with VR on ATEST and 20 pF |
 | vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db | V-to-I loop broken between RV and FB (two-injection method) |
-| startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged |
+| startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid) |
 | dac | step_min_mv, step_max_mv | all 256 codes by a dc sweep, steps at VREF |
 | trim | code, vref_error_mv, vref_pretrim_mv, drift_mv | command bench (benches/trim.py): code search at 1.2 V, 3.3 V and 27 C, then the code held over 1.08 to 1.32 V, 3.0 to 3.6 V and 0 to 85 C |
 | power | power_mw | average of both rails over 16 cycles at 250 MS/s |
 | noise | noise_uvrms | .noise at VREF with the switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
 | mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each TSEL state |
+| sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns and one recovery a event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V |
 
 Design failures met on the way are in doc/design_notes.rst, and the review of the plan
 with the run that covers each case in doc/design_review.rst.
