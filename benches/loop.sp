@@ -28,7 +28,7 @@ xcs vref 0 cap_cmim w=36.5u l=36.5u
 * the blocks of jr_analog, with vr reaching the amplifier through the break
 xvti vddh 0 vbg rv rv vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
-xuvlo vdd vddh 0 idac uvok jr_uvlo
+xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
 xamp vdd vddh 0 en vset vrin gn iamp enh enbh uvok jr_error_amp
 xcore vdd vddh 0 gn vr vref irep enh enbh isns jr_core
 xmux vdd vddh 0 ts0 ts1 vref vr isns atest jr_test_mux

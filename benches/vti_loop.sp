@@ -24,7 +24,7 @@ rts1 tsel1 0 1k
 * blocks, wired as in jr_analog except the break between rv and fb
 xvti vddh 0 vbg rv fb vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
-xuvlo vdd vddh 0 idac uvok jr_uvlo
+xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
 xamp vdd vddh 0 en vset vr gn iamp enh enbh uvok jr_error_amp
 xcore vdd vddh 0 gn vr vref irep enh enbh isns jr_core
 xmux vdd vddh 0 tsel0 tsel1 vref vr isns atest jr_test_mux

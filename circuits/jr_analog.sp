@@ -18,7 +18,7 @@ xdac VDD VDDH VSS idac vset TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5 TRIM
 
 * under-voltage lockout on VDD, biased from the DAC reference; disables the buffer as EN
 * low does
-xuvlo VDD VDDH VSS idac uvok jr_uvlo
+xuvlo VDD VDDH VSS VBG idac uvok jr_uvlo
 
 * replica loop
 xamp VDD VDDH VSS EN vset vr gn iamp enh enbh uvok jr_error_amp

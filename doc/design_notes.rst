@@ -123,7 +123,7 @@ Thin-oxide overstress while VDD falls (fixed)
    way down to 0.80 to 0.81 V on the way up, with a peak of 2.14 to 2.21 V: below about
    0.85 V the replica can no longer reach V_SET, the loop drives GN to 2.7 V, and the EN
    level shifter only disables the buffer below 0.73 V. Two measures now stand, and
-   each alone is enough. The lockout (next entry) disables the buffer below 0.89 V,
+   each alone is enough. The lockout (next entry) disables the buffer below 0.88 V,
    before the loop loses VR, and a GN-to-VDD clamp holds GN within a threshold of VDD.
    With the lockout bypassed and the clamp in, the same ramp peaks at 1.09 to 1.13 V.
    The sequencing bench, with both, reads oxide_max_v 1.27, 1.11, 1.17 and 1.47 V at
@@ -131,29 +131,48 @@ Thin-oxide overstress while VDD falls (fixed)
    below), and no output or replica device passes 1.33 V (V_GD = -VDD while disabled).
 
 Under-voltage lockout, jr_uvlo
-   An hv PMOS comparator on VDDH compares VDD with a threshold made from VBG without
-   loading it: one 0.5 uA unit of the trim DAC's reference (IDAC, VBG / R_VTI / 20) is
-   mirrored 1:4 into a string of 60 rppd units of the R_VTI geometry, so the threshold is
-   4 n VBG / 300, 16 mV a unit, and resistor corners, process and temperature cancel. 56
-   units set the falling threshold (0.896 V) while OK is high; 4 more, shorted by an hv
-   switch while OK is high, set the rising one (0.960 V). OK gates the pull-down of the
-   EN level shifter in jr_error_amp, so that below the threshold ENBH stays high and the
-   buffer is off exactly as with EN low. Measured on 15 mV/us ramps, uvlo_fall_v is 0.894
-   to 0.897 V and uvlo_rise_v 0.980 to 0.984 V at the four corners (86 to 88 mV of
-   hysteresis); the rising edge reads about 20 mV over the string's 0.960 V from the
-   comparator's delay at small overdrive. Both lie about 80 mV or more above the 0.78 to
-   0.81 V at which the unprotected circuit passed 1.65 V, and 96 mV or more under 1.08
-   V. It draws 2.7 to 3.3 uA from VDDH while OK is high (3.0 uA, 10 uW at typical) and
-   up to 3.9 uA while locked. Without VDDH or VBG the comparator has no bias and OK stays
-   low. A VDD sag held at the measured falling threshold for 10 us locks the buffer out
-   at every corner, with no chatter.
+   An hv PMOS comparator on VDDH finds whether Y = VDD + I R is above VBG, so VBG sees
+   only a gate. I is a copy of VBG as well: one 0.5 uA unit of the trim DAC's reference
+   (IDAC, VBG / R_VTI / 20) mirrored 1:4 into a string of rppd units of the R_VTI
+   geometry between Y and VDD, so that I R is n VBG / 75, 16 mV a unit, and the
+   threshold VDD = VBG (1 - n / 75) holds whatever the resistor corner, process or
+   temperature. 19 units (0.896 V) set the falling threshold while OK is high; while OK is
+   low, 4 of them are shorted, and 15 units (0.960 V) set the rising one. OK gates the
+   pull-down of the EN level shifter in jr_error_amp, so that below the threshold ENBH
+   stays high and the buffer is off exactly as with EN low. Measured on 15 mV/us ramps
+   in the sequencing bench, uvlo_fall_v is 0.880 to 0.881 V and uvlo_rise_v 0.975 V at
+   all four corners (94 to 95 mV apart): the comparator lags about 1 us, 15 mV at that
+   rate; the block alone at typical on a 1 mV/us ramp switches at 0.892 and 0.959 V.
+   The falling threshold lies 65 mV or more above the 0.78 to 0.815 V at which the
+   circuit without lockout and clamp first passed 1.65 V, and the rising one 105 mV
+   under 1.08 V. It draws 2.7 to 3.3 uA from VDDH while OK is high (3.0 uA, 10 uW at
+   typical; 2 uA of it leaves through the string into VDD) and up to 3.9 uA while
+   locked. With no bias, Y is VDD, under VBG at any VDD under 1.2 V, so the buffer stays
+   locked out until the bias is up. A VDD sag held at the measured falling threshold for
+   10 us locks the buffer out at every corner, with no chatter.
+
+Lockout that broke the trim bench's operating points (fixed)
+   The first lockout compared VDD with a threshold I R to ground, made by the same
+   mirror. The trim bench's operating points at typical with VDDH at 3.4 V or more then
+   failed (gmin and source stepping failed; at 1.08 V, 3.6 V and 0 C no solution at all,
+   elsewhere a transient fallback 2 mV off): in the Newton iterations the bias chain
+   overshoots, the threshold rises past VDD, the lockout flips the whole buffer off, and
+   the iteration does not come back. An ideal comparator of gain 500 on the same
+   threshold failed the same way; one of gain 50, or one of gain 5000 on VDD against a
+   fraction of IDAC, did not. Turned round, with the bias current
+   adding to VDD against VBG, an overshoot of the bias can only release the lockout,
+   which is the state of every operating point the benches take; all nine hold points
+   of the trim bench now converge directly and equal those of the circuit without
+   lockout to 1 uV.
 
 Lockout release waits for the DAC bias (reported)
-   With VDD first and VDDH ramped afterwards, IDAC takes about 9 us to come up, and the
-   lockout releases only once its bias has, so the buffer is enabled about 9 us after
-   VDDH. VREF is then within 0.59 mV 11.4 to 15.8 us after the end of the VDDH ramp
-   (recovery_powerup_vdd_first_ns), about as long as the power_up row's both-rails
-   start, against the 20 us of the sequencing_recovery row.
+   With VDD first and VDDH ramped afterwards, IDAC takes about 9 us to come up, and at
+   VDD under 1.2 V the lockout releases only once about half its bias has, so the buffer
+   is enabled about 9 us after VDDH (at fast_hot, with VDD at 1.32 V above VBG, the
+   lockout is released from the start, and the amplifier waits for its own bias from the
+   same jr_vti). VREF is then within 0.59 mV 11.4 to 15.8 us after the end of the VDDH
+   ramp (recovery_powerup_vdd_first_ns), about as long as the power_up row's
+   both-rails start, against the 20 us of the sequencing_recovery row.
 
 GN-to-VDD clamp and its leakage
    One hv NMOS diode, 4/1 um, from GN to VDD (xlc in the limiter section of jr_replica).
@@ -174,7 +193,7 @@ GN-to-VR limiter, re-characterised
    and 2.33, 2.47, 2.56 and 2.21 V at 40 uA. It therefore cannot hold the replica NMOS
    under 1.65 V at the amplifier's full current, as its old comment claimed; the lockout
    and the GN-to-VDD clamp do that now. In regulation GN - VR is 0.40 to 0.56 V, where it
-   is off, and over every sequencing event GN - VR stays at or under 0.74 V
+   is off, and over every sequencing event GN - VR stays at or under 0.61 V
    (vgs_rep_n_max_v), so it never conducts; it remains as a backstop against a VR
    shorted low while GN is high. Its middle node was the node that broke the operating
    point with EN low (below), and is now held low while disabled.

@@ -20,7 +20,7 @@ current to the analog test pin.
         R_VTI, start-up            ▲                            jr_error_amp ── GN ─┐
           │ 10 uA biases           jr_trim_dac ◄─ TRIM_Q[7:0]   (−)  (VDDH, EN)      │
           └──► amplifier, replica, DAC                           ▲       ▲          │
-                                   IDAC ─► jr_uvlo ◄─ VDD ── UVOK ───────┘          │
+                             VBG, IDAC ─► jr_uvlo ◄─ VDD ── UVOK ───────┘          │
  jr_core ┌─ jr_replica: replica pair, GP branch, limiter, clamp, filters ─── VR ─┘ ◄─┘
          └─ jr_output: 10 × pair, 1/64 sense copy ── VREF ─► PMOS switch ─► 2 pF MDAC
  jr_test_mux ◄─ VREF, VR, I_SENSE ─► ATEST   (TSEL[1:0])
@@ -34,7 +34,7 @@ current to the analog test pin.
 | jr_replica | circuits/jr_replica.sp | replica pair (one unit), GP branch, GN-to-VR limiter, GN-to-VDD clamp, compensation, 7.5 kOhm and 2 pF gate filters, default-on pull-downs |
 | jr_output | circuits/jr_output.sp | ten units (NMOS 24/0.2 um, PMOS 30/0.13 um with its well on VREF), sense copy with hv cascode and hv mirror |
 | jr_core | circuits/jr_core.sp | jr_replica and jr_output, the cell to be drawn |
-| jr_uvlo | circuits/jr_uvlo.sp | under-voltage lockout on VDD: hv comparator on VDDH against a 60-unit rppd string fed from one DAC reference unit (a copy of VBG); disables the buffer below 0.89 V, enables above 0.98 V; 3 uA |
+| jr_uvlo | circuits/jr_uvlo.sp | under-voltage lockout on VDD: hv comparator on VDDH finds whether VDD plus a copy of one DAC reference unit across an rppd string (a copy of VBG) is above VBG; disables the buffer below 0.88 V, enables above 0.98 V (15 mV/us ramps); 3 uA |
 | jr_test_mux | circuits/jr_test_mux.sp | hv transmission gates to ATEST, VDD-to-VDDH level shifters, 20 kOhm in series with VR |
 | jr_analog | circuits/jr_analog.sp | all analog blocks; every bench instantiates it |
 
