@@ -144,6 +144,106 @@ Level-shifter current
    selected. At 0.3/30 um it draws about 1.1 uA and still switches at ss, 0 C with VDD at
    1.08 V and VDDH at 3.6 V.
 
+Supply sequencing and under-voltage lockout
+-------------------------------------------
+
+Unless an entry says otherwise, the figures of this section are from the sequencing
+bench (benches/sequencing.sp) at the four corners, typical, slow_cold, slow_hot and
+fast_hot, or from ngspice runs of the whole jr_analog with the startup bench's loads.
+
+Thin-oxide overstress while VDD falls (fixed)
+   The design review ramped VDD from its corner value to 0 V with VDDH held and EN
+   following VDD. Repeated over 20 us down and 20 us back up at all four corners, the
+   first circuit passed 1.65 V on the output and replica NMOS from VDD = 0.78 V on the
+   way down to 0.80 to 0.81 V on the way up, with a peak of 2.14 to 2.21 V: below about
+   0.85 V the replica can no longer reach V_SET, the loop drives GN to 2.7 V, and the EN
+   level shifter only disables the buffer below 0.73 V. Two measures now stand, and
+   each alone is enough. The lockout (next entry) disables the buffer below 0.88 V,
+   before the loop loses VR, and a GN-to-VDD clamp holds GN within a threshold of VDD.
+   With the lockout bypassed and the clamp in, the same ramp peaks at 1.09 to 1.13 V.
+   The sequencing bench, with both, reads oxide_max_v 1.27, 1.11, 1.17 and 1.47 V at
+   typical, slow_cold, slow_hot and fast_hot; the 1.47 V is the sense copy's drain (see
+   below), and no output or replica device passes 1.33 V (V_GD = -VDD while disabled).
+
+Under-voltage lockout, jr_uvlo
+   An hv PMOS comparator on VDDH finds whether Y = VDD + I R is above VBG, so VBG sees
+   only a gate. I is a copy of VBG as well: one 0.5 uA unit of the trim DAC's reference
+   (IDAC, VBG / R_VTI / 20) mirrored 1:4 into a string of rppd units of the R_VTI
+   geometry between Y and VDD, so that I R is n VBG / 75, 16 mV a unit, and the
+   threshold VDD = VBG (1 - n / 75) holds whatever the resistor corner, process or
+   temperature. 19 units (0.896 V) set the falling threshold while OK is high; while OK is
+   low, 4 of them are shorted, and 15 units (0.960 V) set the rising one. OK gates the
+   pull-down of the EN level shifter in jr_error_amp, so that below the threshold ENBH
+   stays high and the buffer is off exactly as with EN low. Measured on 15 mV/us ramps
+   in the sequencing bench, uvlo_fall_v is 0.880 to 0.881 V and uvlo_rise_v 0.975 V at
+   all four corners (94 to 95 mV apart): the comparator lags about 1 us, 15 mV at that
+   rate; the block alone at typical on a 1 mV/us ramp switches at 0.892 and 0.959 V.
+   The falling threshold lies 65 mV or more above the 0.78 to 0.815 V at which the
+   circuit without lockout and clamp first passed 1.65 V, and the rising one 105 mV
+   under 1.08 V. It draws 2.7 to 3.3 uA from VDDH while OK is high (3.0 uA, 10 uW at
+   typical; 2 uA of it leaves through the string into VDD) and up to 3.9 uA while
+   locked. With no bias, Y is VDD, under VBG at any VDD under 1.2 V, so the buffer stays
+   locked out until the bias is up. A VDD sag held at the measured falling threshold for
+   10 us locks the buffer out at every corner, with no chatter.
+
+Lockout that broke the trim bench's operating points (fixed)
+   The first lockout compared VDD with a threshold I R to ground, made by the same
+   mirror. The trim bench's operating points at typical with VDDH at 3.4 V or more then
+   failed (gmin and source stepping failed; at 1.08 V, 3.6 V and 0 C no solution at all,
+   elsewhere a transient fallback 2 mV off): in the Newton iterations the bias chain
+   overshoots, the threshold rises past VDD, the lockout flips the whole buffer off, and
+   the iteration does not come back. An ideal comparator of gain 500 on the same
+   threshold failed the same way; one of gain 50, or one of gain 5000 on VDD against a
+   fraction of IDAC, did not. Turned round, with the bias current
+   adding to VDD against VBG, an overshoot of the bias can only release the lockout,
+   which is the state of every operating point the benches take; all nine hold points
+   of the trim bench now converge directly and equal those of the circuit without
+   lockout to 1 uV.
+
+Lockout release waits for the DAC bias (reported)
+   With VDD first and VDDH ramped afterwards, IDAC takes about 9 us to come up, and at
+   VDD under 1.2 V the lockout releases only once about half its bias has, so the buffer
+   is enabled about 9 us after VDDH (at fast_hot, with VDD at 1.32 V above VBG, the
+   lockout is released from the start, and the amplifier waits for its own bias from the
+   same jr_vti). VREF is then within 0.59 mV 11.4 to 15.8 us after the end of the VDDH
+   ramp (recovery_powerup_vdd_first_ns), about as long as the power_up row's
+   both-rails start, against the 20 us of the sequencing_recovery row.
+
+GN-to-VDD clamp and its leakage
+   One hv NMOS diode, 4/1 um, from GN to VDD (xlc in the limiter section of jr_replica).
+   At 40 uA, about the amplifier's full output current, it holds GN at VDD + 1.29 to
+   1.38 V over the corners; it conducts 1 nA at VDD + 0.58 to 0.75 V. A 2/0.45 um diode
+   clamped 0.1 to 0.2 V lower but, short and narrow, leaked 20 nA at fast_hot with GN
+   0.6 V above VDD; the longer device leaks 0.05, 0.005, 0.39 and 1.6 nA there (typical,
+   slow_cold, slow_hot, fast_hot). A current drawn from GN moves VREF by 5.3, 5.4, 6.5
+   and 5.5 uV per nA, so even with GN 0.6 V above VDD the clamp moves VREF by 9 uV at
+   most, against the 0.05 mV allowed. In regulation GN sits 0.087, 0.275 and 0.229 V above
+   VDD and 0.119 V below it at the four corners, and VREF with and without the clamp is
+   the same to 1 nV.
+
+GN-to-VR limiter, re-characterised
+   xl1 and xl2, two stacked 2/0.45 um hv diodes from GN to VR, measured with VR at 0.8 V:
+   GN - VR of 1.17, 1.39, 1.18 and 0.87 V at 1 nA (typical, slow_cold, slow_hot,
+   fast_hot), 1.66, 1.84, 1.76 and 1.45 V at 1 uA, 1.96, 2.11, 2.12 and 1.79 V at 10 uA
+   and 2.33, 2.47, 2.56 and 2.21 V at 40 uA. It therefore cannot hold the replica NMOS
+   under 1.65 V at the amplifier's full current, as its old comment claimed; the lockout
+   and the GN-to-VDD clamp do that now. In regulation GN - VR is 0.40 to 0.56 V, where it
+   is off, and over every sequencing event GN - VR stays at or under 0.61 V
+   (vgs_rep_n_max_v), so it never conducts; it remains as a backstop against a VR
+   shorted low while GN is high. Its middle node was the node that broke the operating
+   point with EN low (below), and is now held low while disabled.
+
+Sense copy drain lifted while disabled (fixed)
+   With the output off, the sense copy xsn carries no current, and its hv cascode lifts
+   its drain to VCAS less a subthreshold V_GS: 1.47 V at fast_hot with GNF at 0 V. On
+   enable, VCAS reached its working level (VDD + 0.95 V at fast_hot) within 3 ns, 25 ns
+   before GN began to rise, and the drain rose with it, so V_GD of xsn reached 1.67 V at
+   fast_hot, the one value over 1.65 V in the first sequencing run. While disabled, VCAS
+   is now pulled to VDD (xpd8), and 1 pF from VCAS to VDD lets it rise over about 50 ns
+   once released, while GNF comes up. vgd_sense_max_v is now 1.27, 1.11, 1.17 and 1.47 V;
+   the remaining 1.47 V at fast_hot is at the disable edge, where GNF falls before the
+   slowly rising ENBH turns the VCAS pull-down on.
+
 Benches
 -------
 
@@ -163,6 +263,16 @@ PSRR transform inside ngspice
 Operating point with EN low at ss, 0 C
    With EN low and both rails at their minimum (1.08 V and 3.0 V) at ss, 0 C, the
    operating point of the startup bench failed with every node at NaN, while EN high, or
-   either rail at its typical value, converged. The disabled amplifier leaves nodes that
-   only leakage defines. The startup deck sets rshunt to 1 Tohm, which lets it converge.
-   Clamping those nodes in the circuit while EN is low is still to be done.
+   either rail at its typical value, converged. The startup deck set rshunt to 1 Tohm to
+   converge. A 1 Tohm resistor to ground on one node at a time found the cause: the
+   middle node of the GN-to-VR limiter (lm, between two hv diodes that are both off
+   while GN is low) or VR alone makes the operating point converge, while the disabled
+   amplifier's nodes do not. The pull-down section of jr_replica now holds lm and VR low
+   while ENBH is high, and the bias-off section of jr_error_amp holds the tail, both
+   folding nodes, the NMOS cascode gate and OUT low and the PMOS cascode gate, mirror
+   gate and mirror drains at VDDH, so that every node of the disabled buffer is driven.
+   The rshunt line is gone from benches/startup.sp, whose operating point now converges at
+   all four corners. startup without the shunt: t_start_ns 333.4, 386.7, 415.0 and 285.6
+   ns and t_power_up_ns 13330, 14983, 17051 and 12748 ns at typical, slow_cold, slow_hot
+   and fast_hot (with the shunt and before the lockout: 331.6 and 385.5 ns, 13288 and
+   14940 ns at typical and slow_cold).
