@@ -8,9 +8,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER_NAME := $(if $(filter tt,$(CORNER)),typical,$(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,)))
 AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 SHELL := /bin/bash
 
-.PHONY: sim mc test pytest signoff clocks layout pex model tester logic flow
+.PHONY: sim mc test pytest signoff clocks layout pex plot model tester logic flow
 
 sim:
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be tt, ss or ff, not '$(CORNER)'"; exit 2; }
@@ -40,8 +42,20 @@ signoff:
 	@cat signoff/pending
 	@cat build/verdicts
 
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT) -rd output=build/layout -r layout/jr_core.py
+
+pex: layout
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
+
+plot: layout
+	$(KLAYOUT) -rd gds=build/layout/jr_core.gds -rd png=doc/jr_core_layout.png -r layout/plot.py
+
+signoff: layout
+
 test: pytest signoff
 
-layout pex model tester logic flow:
+model tester logic flow:
 	@echo "make $@: not built yet (see signoff/pending)"
 	@exit 1

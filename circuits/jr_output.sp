@@ -33,5 +33,4 @@ xsc sm VCAS sd VSS sg13_hv_nmos w=5u l=0.45u
 xsd sm sm VDDH VDDH sg13_hv_pmos w=8u l=1u ng=8
 xso ISNS sm VDDH VDDH sg13_hv_pmos w=5u l=1u ng=5
 
-xwo VREF VSS cparasitic c=100f
 .ends jr_output

@@ -40,8 +40,4 @@ xpd3 GNF ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
 xpd4 GPF ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
 xpd5 IREP ENBH VSS VSS sg13_hv_nmos w=1u l=0.45u
 
-* wiring to the output array
-xwn GNF VSS cparasitic c=50f
-xwp GPF VSS cparasitic c=50f
-xwr VR VSS cparasitic c=20f
 .ends jr_replica

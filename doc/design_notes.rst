@@ -47,6 +47,41 @@ Follower's own supply rejection (open)
    and the filtered gates carry that correction to the output, but at 1 MHz the 15 ns
    filter and a loop gain of 19 dB leave the rejection near 35 dB. This stays open.
 
+Drawn core
+----------
+
+Wire loads refused by LVS
+   The schematics of jr_replica and jr_output carried estimated wire loads (cparasitic on
+   GNF, GPF, VR and VREF). signoff's LVS refuses a schematic with ideal elements, and a
+   drawn block is simulated from its extraction anyway. The loads were removed, so a
+   design run with --schematic now sees the core without wiring.
+
+Stripes meeting in the middle channel
+   The first floorplan let the NMOS row and the PMOS row reach every track of the channel
+   between them. A VR stripe of the replica NMOS, running down to its track below VREF,
+   merged on Metal2 with a VREF stripe of an output PMOS running up, and LVS found VR and
+   VREF shorted. Each channel is now split in two. The tracks before the bar in the plan
+   serve the row above and those after it the row below, and a net that both rows use
+   gets a track on each side.
+
+Thick oxide between hv devices
+   Each hv device had its own ThickGateOx, 0.8 um from the next one, which TGO.e refuses
+   (gaps under 0.86 um must be merged). Neighbouring hv devices now share one piece. The
+   substrate tie of the hv row then sat 0.06 um from the oxide edge (TGO.b, 0.27 um) and
+   was moved 0.8 um clear of the row.
+
+Small pads at the spines
+   The one-cut via stacks that join each substrate tie to the VSS spine left Metal2 and
+   Metal3 pads under the minimum area (M2.d, M3.d), and a spine that ended at the centre
+   of a 3 um track left vias without an end cap (M4.c1). The pads are now 0.6 um square
+   and every spine runs 0.4 um past the outer edge of its last track.
+
+Circuit fault hidden by the extraction
+   The planted fault that draws the bias-mirror diode ten times too wide changed only
+   circuits/jr_replica.sp. Once jr_core is simulated from its layout, that change no longer
+   reached the netlist that is simulated. The patch now changes the device table of the
+   layout script too, and its build redraws the layout.
+
 V-to-I converter
 ----------------
 
