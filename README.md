@@ -32,7 +32,7 @@ current to the analog test pin.
 | jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair at 20 uA a side; EN buffer on VDD and level shifter to VDDH |
 | jr_replica | circuits/jr_replica.sp | replica pair (one unit), GP branch, GN-to-VR limiter, compensation, 7.5 kOhm and 2 pF gate filters, default-on pull-downs |
 | jr_output | circuits/jr_output.sp | ten units (NMOS 24/0.2 um, PMOS 30/0.13 um with its well on VREF), sense copy with hv cascode and hv mirror |
-| jr_core | circuits/jr_core.sp | jr_replica and jr_output, the cell to be drawn |
+| jr_core | circuits/jr_core.sp | jr_replica and jr_output, drawn by layout/jr_core.py and simulated from its extraction |
 | jr_test_mux | circuits/jr_test_mux.sp | hv transmission gates to ATEST, VDD-to-VDDH level shifters, 20 kOhm in series with VR |
 | jr_analog | circuits/jr_analog.sp | all analog blocks; every bench instantiates it |
 
@@ -102,10 +102,51 @@ Other figures of the same run, at typical, slow_cold and fast_hot:
 | Replica loop phase margin with VR on ATEST and 20 pF (deg) | 118.1 | 121.4 | 112.3 |
 | GP (mV) | 327 | 250 | 423 |
 
+## Drawn core
+
+jr_core is drawn by layout/jr_core.py, a klayout.db script that places the kit's PCells
+(library SG13_dev) from one table of devices and wires them over channels of Metal3
+tracks. The ten output units and the replica unit form two rows, NMOS above PMOS, with the
+replica in the middle of each row and a dummy at both ends, so that the output array and
+the replica share one centroid. Every PMOS sits in a well of its own, tied to its source.
+The gate filter resistors lie beside the array and the three cap_cmim capacitors stand in
+a column to their right. The sense copy is the last device of the NMOS row, inside its
+dummy. The GP branch, the limiter, the sense-cascode bias, the pull-downs and the sense
+mirror fill two rows below the array. GNF and GPF run in the channel between the array
+rows with a VSS track on their outer side, and no VDD wire runs alongside them. VDD, VREF
+and VSS each have a strap on Metal3 to TopMetal1 across the array, sized for 6 mA. That is
+the largest load current of the settle bench at fast_hot, read from a scratch copy of the
+bench that also measures the current into the 2 pF capacitor, on the layout of commit
+7ec30db (3.2 mA in a rising event, 6.0 mA in a falling one). `make layout` also prints the
+lumped series resistance of those three paths and writes them to
+build/layout/jr_core_r.inc as .param lines.
+
+signoff/core.toml judges the layout: zero DRC errors in the kit's deck, an LVS match, and
+the row core_settle simulated on the extracted netlist at every corner. The figures below
+come from `signoff run signoff/core.toml -j 2` on commit 7ec30db, which took 7 min 38 s.
+The extraction holds capacitance only, so the series resistances are computed from the
+drawn metal and are not yet in any bench.
+
+| Figure | Value |
+|---|---|
+| DRC, kit's KLayout deck | no violation |
+| LVS | 47 devices and 10 ports match |
+| Area | 18,097 um2 (187.0 um by 96.8 um) |
+| Wiring capacitance | 635.6 fF |
+| C(GNF, VDD), C(GPF, VDD) | 4.46 fF, 0.19 fF |
+| Series resistance of VREF, VDD and VSS | 0.387, 0.533 and 0.348 ohm |
+| Planted fault (well ties joined to the drains) | caught by LVS |
+
+| Settling of the extracted core (ns) | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Worst event, limit 2.0 | 1.173 | 1.378 | 1.493 | 0.956 |
+| Rising and falling event, alternating | 1.068, 0.914 | 1.233, 1.112 | 1.319, 1.183 | 0.876, 0.762 |
+| After 40 events, rising and falling | 1.173, 1.042 | 1.378, 1.209 | 1.493, 1.330 | 0.956, 0.873 |
+
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and
-`signoff`, the sign-off command installed on the design machines, which runs every bench
+The project needs ngspice 45, KLayout 0.30, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+and `signoff`, the sign-off command installed on the design machines, which runs every bench
 at the corners and mismatch samples of the specification and judges each figure. Only a
 sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed stands in signoff/pending.
@@ -113,7 +154,10 @@ that failed stands in signoff/pending.
 ```
 make sim CORNER=ss T=0 VDD=1.08   # settle, psrr and loop benches on the schematic
 make mc SEED=7                    # settle and trim with 10 mismatch samples
-make test                         # pytest, then signoff run on every configuration
+make layout                       # jr_core into build/layout, with its series resistances
+make pex                          # DRC, LVS and extraction of jr_core through signoff
+make plot                         # doc/jr_core_layout.png from the drawn core
+make test                         # layout, pytest, then signoff run on every configuration
 ```
 
 `make sim` takes CORNER as tt, ss or ff (the typical, slow_cold and fast_hot corners of
