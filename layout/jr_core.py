@@ -332,7 +332,7 @@ class Layout:
 
     def draw_rows(self):
         d = self.drawing
-        for row, (items, low, high, width) in enumerate(self.planned):
+        for row, (items, low, high, _) in enumerate(self.planned):
             base = self.row_y[row]
             for item in items:
                 self.draw_mos(row, item, item["x"], base)
@@ -419,11 +419,11 @@ class Layout:
         for name, side in RESISTORS.items():
             device = self.devices[name]
             cell = d.pcell("rppd", w=f"{device.width:g}u", l=f"{device.length:g}u", b=0)
-            pads = [box for box in d.shapes(cell, "Metal1")]
+            pads = d.shapes(cell, "Metal1")
             # turned a quarter so that the body runs along x; a pad at (px, py) moves to (-py, px)
             y = middle_top + 2.0 if side > 0 else middle_bottom - 2.0 - device.width
             origin_x = x + device.length + 0.7
-            d.place(cell, origin_x + 0.0, y, rotation=1)
+            d.place(cell, origin_x, y, rotation=1)
             for pad, net in zip(sorted(pads, key=lambda box: box.center().y), device.nets):
                 px, py = origin_x - pad.center().y, y + pad.center().x
                 d.box("Metal1", px - 0.15, py - 0.45, px + 0.15, py + 0.45)
@@ -438,6 +438,8 @@ class Layout:
 
         # capacitors in a column, each joined to its track by a Metal4 jog of its own
         names = CAPACITORS
+        if len({self.devices[name].nets[1] for name in names}) > 1:
+            raise SystemExit("the capacitors' bottom plates share one jog, so they must share one net")
         left = x + 1.6 * len(names) + 3.0
         widest = max(self.devices[name].width for name in names)
         common = left + widest + 2.2
