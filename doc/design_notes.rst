@@ -78,9 +78,10 @@ Small pads at the spines
 
 Circuit fault hidden by the extraction
    The planted fault that draws the bias-mirror diode ten times too wide changed only
-   circuits/jr_replica.sp. Once jr_core is simulated from its layout, that change no longer
-   reached the netlist that is simulated. The patch now changes the device table of the
-   layout script too, and its build redraws the layout.
+   circuits/jr_replica.sp. Once jr_core is simulated from its layout, that change cannot
+   reach the netlist that is simulated, which follows the drawn device. The patch now
+   changes the device table of the layout script too, and its build redraws the layout.
+   Under it the settle bench reads 3.95 ns at typical on the extracted core.
 
 V-to-I converter
 ----------------
