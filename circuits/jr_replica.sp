@@ -59,8 +59,4 @@ xpd8 VCAS ENBH VDD VSS sg13_hv_nmos w=2u l=0.45u
 * comes up and the sense copy takes its current
 xcvcas VCAS VDD cap_cmim w=25.8u l=25.8u
 
-* wiring to the output array
-xwn GNF VSS cparasitic c=50f
-xwp GPF VSS cparasitic c=50f
-xwr VR VSS cparasitic c=20f
 .ends jr_replica
