@@ -13,11 +13,13 @@ rbg vbg0 vbg 1k
 ven en0 0 {vdd}
 ren en0 en 1k
 vhi hi 0 {vdd}
+* trim code 168: the DAC draws more with code, and a die at +3 sigma of the before-trim
+* spread (+12.9 mV over 50 samples) trims to about code 163
 rq7 hi q7 1k
 rq6 0 q6 1k
-rq5 0 q5 1k
+rq5 hi q5 1k
 rq4 0 q4 1k
-rq3 0 q3 1k
+rq3 hi q3 1k
 rq2 0 q2 1k
 rq1 0 q1 1k
 rq0 0 q0 1k
@@ -47,6 +49,8 @@ let power_mw = (p_vdd + p_vddh)*1e3
 let power_vdd_mw = p_vdd*1e3
 let power_vddh_mw = p_vddh*1e3
 echo "power_mw = $&power_mw"
+let trim_code = 168
+echo "trim_code = $&trim_code"
 echo "power_vdd_mw = $&power_vdd_mw"
 echo "power_vddh_mw = $&power_vddh_mw"
 .endc

@@ -75,6 +75,29 @@ Supply rejection at 1 MHz short of 40 dB (first circuit)
    sinks 80 uA). The loop gain at 1 MHz rose from 16.5 to 28.0 dB at slow_hot with
    72 degrees of phase margin. The attempts are in doc/attempts.
 
+Shift of VREF under a one-sided load
+   After 40 rising events in a row at slow_hot, the capacitor ended each window 0.59 mV
+   above VREF's unloaded value (-0.45 mV after 40 falling events), so the steady events
+   never settled. Each event moves VREF by tens of millivolts and couples a fraction k of
+   that into GNF and GPF through the output devices' C_gs (k is about C_gs/C_F). R_F
+   restores the gates to their average, while the window ends with VREF back at its
+   settled value, so the gates end high by k times VREF's average dip. That dip is the
+   average load current (150 uA) over the output transconductance, 6.9 mV at slow_hot,
+   whatever the filter's time constant. A separate replica filter, a smaller GP branch and
+   a compensation capacitor on GN each left 0.52 to 0.57 mV. Doubling C_F halved the
+   shift, so C_F is now 4.5 pF, which gives +0.27 and -0.21 mV at slow_hot (scratch runs of
+   the settle deck at slow_hot: 2 pF +0.59/-0.45 mV, 3 pF +0.40/-0.31 mV, 4 pF
+   +0.30/-0.24 mV, 4.5 pF +0.27/-0.21 mV). Because C_F is the replica loop's dominant
+   pole, the loop gain at 1 MHz fell from 29.3 to 22.8 dB at slow_hot and the .ac
+   rejection at 1 MHz from 46.5 to 42.0 dB (doc/attempts/psrr-4.rst).
+
+Load-shift correction through V_SET (not kept)
+   A 93 kOhm rppd from VREF to V_SET feeds 8 % of VREF's average into the loop's set
+   point and cancelled the steady shift (+0.01 and +0.04 mV at slow_hot). It remembers
+   the load pattern for the 40 ns of C_SET, so the first event after 40 events from the
+   other side ended 0.18 to 0.7 mV off and did not settle at typical, slow_cold and
+   fast_hot. It was dropped for the larger C_F.
+
 Folding branches starved
    A first try at more amplifier current doubled the tail and the folding sinks together
    through the bias mirror, which left the cascode branches with no current. The loop

@@ -157,4 +157,78 @@ Second reading of the plan
      - Rule for the drawn core: the settle, psrr and model benches of the jewref
        configuration use the extracted jr_core from the same build and fail if it is
        missing.
-     - Not built yet (signoff/pending).
+     - jr_core is listed with its layout in the jewref configuration, so every bench
+       simulates its extraction; signoff/core.toml judges it on its own.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The settle bench's rising events started 176 mV from VREF at slow_cold, because the precharge gate could not pull 2 pF to 0.5 V.
+     - Serious
+     - Precharge by a boosted lv NMOS to 0.5 V and an lv PMOS to 1.1 V, each with an antiphase dummy. The sampling switch, its driver and the capacitor are unchanged. The bench prints every measured event's starting offset.
+     - settle bench, rows settle_start_min and settle_start_max.
+   * - V2
+     - Slow and hot is the worst corner for settling.
+     - Serious
+     - The corner slow_hot is in the lock, so every row runs there.
+     - All rows at slow_hot.
+   * - V3
+     - PSRR at 1 MHz is limited outside the replica loop.
+     - Serious
+     - Replica gates on GNF and GPF, R_F 2.5 kOhm, no compensation capacitor, an input pair six times wider at three times the current. The split by term is in doc/design_notes.rst and the attempts in doc/attempts.
+     - psrr row, psrr_sine run.
+   * - V4
+     - VDD falling with VDDH up put 1.9 to 2.1 V on the output NMOS gate oxide.
+     - Serious
+     - Under-voltage lockout jr_uvlo (0.88 V falling, 0.98 V rising) and a GN-to-VDD hv diode clamp.
+     - sequencing bench, rows sequencing_oxide, sequencing_recovery, uvlo_fall and uvlo_rise.
+   * - V5
+     - Extraction takes PSRR margin and carries no wiring resistance.
+     - Moderate
+     - GNF and GPF run between VSS shields. The layout script prints the lumped resistance of the VREF, VDDO and VSS straps.
+     - core.toml; placing the resistances in the benches is pending (core_series_r).
+   * - V6
+     - The PSRR record truncated the DAC bias pole.
+     - Moderate
+     - The switched record is joined to a 12 us run with the load held, and the bench prints the .ac figures beside the step figures.
+     - psrr bench.
+   * - V7
+     - Power depends on the trim code, and current was spent without need.
+     - Moderate
+     - The sense copy and its cascode bias are off unless TSEL = 11. The power bench runs at code 168, which covers a die at +3 sigma of the before-trim spread.
+     - power row.
+   * - V8
+     - The sense copy's current lands on VREF but not on VR.
+     - Minor
+     - The sense copy is off outside TSEL = 11, which is not used in operation.
+     - mux bench.
+   * - V9
+     - The quiescent-current spread is set by the small GP-branch devices.
+     - Minor
+     - The GP branch is four tenths of a unit (40 uA), which gives 2.8 % sigma over 20 samples at typical.
+     - row iq_spread (loop bench, 20 samples).
+   * - V10
+     - With EN low at ss, 0 C the operating point needed a 1 Tohm shunt.
+     - Minor
+     - Pull devices on the limiter's middle node, VR and the amplifier's nodes while disabled. The startup deck has no shunt.
+     - startup bench at every corner.
+   * - V11
+     - The loop's unity-gain frequency and phase margin are ill-conditioned.
+     - Minor
+     - The loop gain at 1 MHz is printed and was the figure designed by.
+     - loop bench, loop_gain_1mhz_db.
+   * - V12
+     - After 40 events from the same side VREF sat near the edge of the settling band.
+     - Serious
+     - The gate filter capacitors are 4.5 pF, since the shift is the gate kick C_gs/C_F times VREF's average dip.
+     - settle bench, rows steady_shift_rise and steady_shift_fall.
