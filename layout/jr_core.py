@@ -4,53 +4,59 @@ import klayout.db as db
 
 # devices of jr_replica and jr_output, as in circuits/ (sizes in um)
 DEVICES = """
-xrn   nmos    24    0.2   4  VDD   GN    VR    VSS
-xrp   pmos    30    0.13  6  VSS   gp    VR    VR
-xqn   nmos    3.2   0.2   1  VDD   GN    qx    VSS
-xqp   pmos    4     0.13  1  gp    gp    qx    qx
-xqs   nmos    10    1     1  gp    IREP  VSS   VSS
-xqd   nmos    10    1     1  IREP  IREP  VSS   VSS
-xvs   nmos    10    1     1  vq    IREP  VSS   VSS
-xvc   nmosHV  2     0.45  1  vp    VDD   vq    VSS
-xvp   pmosHV  4     1     1  vp    vp    VDDH  VDDH
-xvm   pmosHV  4     1     1  vcas  vp    VDDH  VDDH
-xvd   nmosHV  2     0.45  1  vcas  vcas  VDD   VSS
-xl1   nmosHV  2     0.45  1  GN    GN    lm    VSS
-xl2   nmosHV  2     0.45  1  lm    lm    VR    VSS
-xcc   cmim    15    15    1  GN    VSS
-xrfn  rppd    1     28.8  1  GN    gnf
-xcfn  cmim    36.5  36.5  1  gnf   VSS
-xrfp  rppd    1     28.8  1  gp    gpf
-xcfp  cmim    36.5  36.5  1  gpf   VSS
-xpd1  nmosHV  1     0.45  1  GN    ENBH  VSS   VSS
-xpd2  nmosHV  1     0.45  1  gp    ENBH  VSS   VSS
-xpd3  nmosHV  1     0.45  1  gnf   ENBH  VSS   VSS
-xpd4  nmosHV  1     0.45  1  gpf   ENBH  VSS   VSS
-xpd5  nmosHV  1     0.45  1  IREP  ENBH  VSS   VSS
-xn0   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp0   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn1   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp1   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn2   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp2   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn3   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp3   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn4   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp4   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn5   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp5   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn6   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp6   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn7   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp7   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn8   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp8   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xn9   nmos    24    0.2   4  VDD   gnf   VREF  VSS
-xp9   pmos    30    0.13  6  VSS   gpf   VREF  VREF
-xsn   nmos    6     0.2   1  sd    gnf   VREF  VSS
-xsc   nmosHV  5     0.45  1  sm    vcas  sd    VSS
-xsd   pmosHV  8     1     8  sm    sm    VDDH  VDDH
-xso   pmosHV  5     1     5  ISNS  sm    VDDH  VDDH
+xrn    nmos    24    0.2   4  VDD   gnf     VR    VSS
+xrp    pmos    30    0.13  6  VSS   gpf     VR    VR
+xqn    nmos    12.8  0.2   2  VDD   GN      qx    VSS
+xqp    pmos    16    0.13  3  gp    gp      qx    qx
+xqs    nmos    40    1     4  gp    IREP    VSS   VSS
+xqd    nmos    10    1     1  IREP  IREP    VSS   VSS
+xvs    nmos    10    1     1  vs    IREP    VSS   VSS
+xvg    nmosHV  2     0.45  1  vq    SNSEN   vs    VSS
+xvc    nmosHV  2     0.45  1  vp    VDD     vq    VSS
+xvo    nmosHV  1     0.45  1  vcas  SNSENB  VSS   VSS
+xvp    pmosHV  4     1     1  vp    vp      VDDH  VDDH
+xvm    pmosHV  4     1     1  vcas  vp      VDDH  VDDH
+xvd    nmosHV  2     0.45  1  vcas  vcas    VDD   VSS
+xl1    nmosHV  2     0.45  1  GN    GN      lm    VSS
+xl2    nmosHV  2     0.45  1  lm    lm      VR    VSS
+xlc    nmosHV  4     1     1  GN    GN      VDD   VSS
+xrfn   rppd    1     9.6   1  GN    gnf
+xcfn   cmim    54.7  54.7  1  gnf   VSS
+xrfp   rppd    1     9.6   1  gp    gpf
+xcfp   cmim    54.7  54.7  1  gpf   VSS
+xpd1   nmosHV  1     0.45  1  GN    ENBH    VSS   VSS
+xpd2   nmosHV  1     0.45  1  gp    ENBH    VSS   VSS
+xpd3   nmosHV  1     0.45  1  gnf   ENBH    VSS   VSS
+xpd4   nmosHV  1     0.45  1  gpf   ENBH    VSS   VSS
+xpd5   nmosHV  1     0.45  1  IREP  ENBH    VSS   VSS
+xpd6   nmosHV  0.5   0.45  1  lm    ENBH    VSS   VSS
+xpd7   nmosHV  0.5   0.45  1  VR    ENBH    VSS   VSS
+xpd8   nmosHV  2     0.45  1  vcas  ENBH    VDD   VSS
+xcvcas cmim    25.8  25.8  1  vcas  VDD
+xn0    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp0    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn1    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp1    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn2    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp2    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn3    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp3    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn4    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp4    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn5    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp5    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn6    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp6    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn7    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp7    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn8    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp8    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xn9    nmos    24    0.2   4  VDDO  gnf     VREF  VSS
+xp9    pmos    30    0.13  6  VSS   gpf     VREF  VREF
+xsn    nmos    6     0.2   1  sd    gnf     VREF  VSS
+xsc    nmosHV  5     0.45  1  sm    vcas    sd    VSS
+xsd    pmosHV  8     1     8  sm    sm      VDDH  VDDH
+xso    pmosHV  5     1     5  ISNS  sm      VDDH  VDDH
 """
 
 # dummies copy a unit, with every terminal on one net
@@ -60,23 +66,24 @@ DUMMIES = {"dn": ("xn0", "VSS"), "dp": ("xp0", "VREF")}
 # NET:WIDTH. The tracks before the bar serve the row above and those after it the row below, so that
 # stripes entering a channel from both sides never meet.
 PLAN = [
-    "| sd VDD:3",
+    "| sd VDD VDDO:3",
     "dn xn0 xn1 xn2 xn3 xn4 xrn xn5 xn6 xn7 xn8 xn9 xsn dn",
     "VSS gnf GN VR VREF:3 | VREF:3 VR gp gpf VSS",
     "dp xp0 xp1 xp2 xp3 xp4 xrp xp5 xp6 xp7 xp8 xp9 dp",
-    "VSS:3 | VDD GN gp qx IREP vq",
+    "VSS:3 | VDD GN gp qx IREP vs",
     "xqn xqp xqs xqd xvs",
-    "VSS | vq VDD GN gp IREP VR lm vcas vp",
-    "xvc xvp xvm xvd xl1 xl2 xsc xsd xso xpd1 xpd2 xpd3 xpd4 xpd5",
-    "gnf gpf VSS ENBH sm sd ISNS VDDH ENH |",
+    "VSS | vs vq VDD GN gp IREP VR lm vcas vp",
+    "xvg xvc xvp xvm xvd xvo xl1 xl2 xlc xsc xsd xso xpd1 xpd2 xpd3 xpd4 xpd5 xpd6 xpd7 xpd8",
+    "gnf gpf VSS ENBH SNSEN SNSENB sm sd ISNS VDDH ENH |",
 ]
 ARRAY_ROWS = (0, 1)
 
-# gate filters beside the array: resistors above (+1) or below (-1) the array's middle channel
+# gate filters beside the array: resistors above (+1) or below (-1) the array's middle channel, and
+# capacitors to their right in columns, each listed from the top down
 RESISTORS = {"xrfn": 1, "xrfp": -1}
-CAPACITORS = ["xcfn", "xcfp", "xcc"]
+CAPACITORS = [["xcfn"], ["xcfp", "xcvcas"]]
 
-PORTS = "VDD VDDH VSS GN VR VREF IREP ENH ENBH ISNS".split()
+PORTS = "VDD VDDO VDDH VSS GN VR VREF IREP ENH ENBH ISNS SNSEN SNSENB".split()
 NAMED = "gnf gpf gp vcas".split()
 
 # The milliamp straps are sized for 6 mA, the peak that the extracted core sinks from the 2 pF load
@@ -85,7 +92,7 @@ NAMED = "gnf gpf gp vcas".split()
 # carries that peak alone, and the strap has four of them.
 PEAK_MA = 6.0
 DENSITY_MA_PER_UM = {"Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
-STRAPS = {"VDD": 0, "VREF": 1, "VSS": 2}
+STRAPS = {"VDDO": 0, "VREF": 1, "VSS": 2}
 
 # sheet resistance (ohm/sq) and cut resistance (ohm) from the kit's technology LEF
 SHEET = {"Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021}
@@ -436,31 +443,39 @@ class Layout:
             widest = max(widest, device.length + 1.5)
         x += widest + 2.0
 
-        # capacitors in a column, each joined to its track by a Metal4 jog of its own
-        names = CAPACITORS
-        if len({self.devices[name].nets[1] for name in names}) > 1:
-            raise SystemExit("the capacitors' bottom plates share one jog, so they must share one net")
-        left = x + 1.6 * len(names) + 3.0
-        widest = max(self.devices[name].width for name in names)
-        common = left + widest + 2.2
-        top = max(track.top for track in self.channels[0])
-        centres = []
-        for i, name in enumerate(names):
-            device = self.devices[name]
-            cell = d.pcell("cmim", w=f"{device.width:g}u", l=f"{device.length:g}u")
-            bottom = top - 0.6 - device.length
-            d.place(cell, left, bottom)
-            centre = bottom + device.length / 2
-            top_net, bottom_net = device.nets
-            jog = left - 2.2 - 1.6 * i
-            d.box("TopMetal1", jog - 1.05, centre - 1.05, left, centre + 1.05)
-            self.jog(jog, centre, next(track for track in middle if track.net == top_net), "TopMetal1")
-            d.box("Metal5", left + device.width, centre - 0.8, common, centre + 0.8)
-            d.place(d.pcell("via_stack", b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2), common, centre)
-            centres.append(centre)
-            top = bottom - 3.0
-        shield = next(track for track in middle if track.net == self.devices[names[0]].nets[1])
-        self.jog(common, max(centres), shield, None, min(centres))
+        # capacitors in columns, each plate joined to its track by a Metal4 jog of its own, top plates
+        # on the left and bottom plates on the right
+        left = x
+        for column in CAPACITORS:
+            left += 1.6 * len(column) + 3.0
+            widest = max(self.devices[name].width for name in column)
+            top = max(track.top for track in self.channels[0])
+            for i, name in enumerate(column):
+                device = self.devices[name]
+                cell = d.pcell("cmim", w=f"{device.width:g}u", l=f"{device.length:g}u")
+                bottom = top - 0.6 - device.length
+                d.place(cell, left, bottom)
+                centre = bottom + device.length / 2
+                top_net, bottom_net = device.nets
+                jog = left - 2.2 - 1.6 * i
+                # the plate's TopMetal1 sits inside the cell by up to 0.3 um, as the via grid leaves it
+                plate = d.shapes(cell, "TopMetal1")[0]
+                d.box("TopMetal1", jog - 1.05, centre - 1.05, left + plate.left + 0.5, centre + 1.05)
+                self.jog(jog, centre, self.plate_track(top_net, centre), "TopMetal1")
+                jog = left + widest + 2.2 + 1.6 * i
+                d.box("Metal5", left + device.width, centre - 0.8, jog, centre + 0.8)
+                d.place(d.pcell("via_stack", b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2), jog, centre)
+                self.jog(jog, centre, self.plate_track(bottom_net, centre), None)
+                top = bottom - 3.0
+            left += widest + 2.2 + 1.6 * len(column) + 1.0
+
+    def plate_track(self, net, y):
+        """The track of a capacitor plate: in the middle channel if the net has one there, else the nearest."""
+        middle = [track for track in self.channels[ARRAY_ROWS[0] + 1] if track.net == net]
+        tracks = middle or [track for channel in self.channels for track in channel if track.net == net]
+        if not tracks:
+            raise SystemExit(f"net {net} of a capacitor has no track")
+        return min(tracks, key=lambda track: abs(track.y - y))
 
     def nearest_track(self, tracks, net, side):
         found = [track for track in tracks if track.net == net and track.lower == (side < 0)]
@@ -468,12 +483,12 @@ class Layout:
             raise SystemExit(f"net {net} of a filter has no track in the middle channel")
         return min(found, key=lambda track: track.index) if side > 0 else max(found, key=lambda track: track.index)
 
-    def jog(self, x, y, track, upper, y_other=None):
-        """A via stack from Metal4 up to a plate at (x, y), and a Metal4 jog down onto the track."""
+    def jog(self, x, y, track, upper):
+        """A via stack from Metal4 up to a plate at (x, y), and a Metal4 jog onto the track."""
         d = self.drawing
         if upper:
             d.place(d.pcell("via_stack", b_layer="Metal4", t_layer=upper, vn_columns=2, vn_rows=2, vt1_columns=2, vt1_rows=2), x, y)
-        ends = [y, track.bottom, track.top] + ([y_other] if y_other is not None else [])
+        ends = [y, track.bottom, track.top]
         d.box("Metal4", x - 0.3, min(ends) - 0.4, x + 0.3, max(ends) + 0.4)
         d.cuts("Via3", x - 0.3, track.bottom, x + 0.3, track.top, margin=0.03)
         track.xs += [x - 0.4, x + 0.4]
@@ -604,7 +619,7 @@ class Layout:
         pmos = [name for name in outputs if self.devices[name].pcell == "pmos"]
         values = {
             "r_vref_ohm": max(self.resistance("VREF", nmos), self.resistance("VREF", pmos)),
-            "r_vdd_ohm": self.resistance("VDD", nmos),
+            "r_vddo_ohm": self.resistance("VDDO", nmos),
             "r_vss_ohm": self.resistance("VSS", pmos),
         }
         lines = []
