@@ -111,39 +111,42 @@ jr_core is drawn by layout/jr_core.py, a klayout.db script that places the kit's
 tracks. The ten output units and the replica unit form two rows, NMOS above PMOS, with the
 replica in the middle of each row and a dummy at both ends, so that the output array and
 the replica share one centroid. Every PMOS sits in a well of its own, tied to its source.
-The gate filter resistors lie beside the array and the three cap_cmim capacitors stand in
-a column to their right. The sense copy is the last device of the NMOS row, inside its
-dummy. The GP branch, the limiter, the sense-cascode bias, the pull-downs and the sense
-mirror fill two rows below the array. GNF and GPF run in the channel between the array
-rows with a VSS track on their outer side, and no VDD wire runs alongside them. VDD, VREF
+The gate filter resistors lie beside the array. To their right the two filter capacitors
+stand side by side, with the VCAS capacitor under the GPF one. The sense copy is the last
+device of the NMOS row, inside its dummy. The GP branch, the limiter, the GN clamp, the
+sense-cascode bias and its enable, the pull-downs and the sense mirror fill two rows below
+the array. GNF and GPF run in the channel between the array rows with a VSS track on their
+outer side, and no VDD or VDDO wire runs alongside them. VDDO (the output drains), VREF
 and VSS each have a strap on Metal3 to TopMetal1 across the array, sized for 6 mA. That is
 the largest load current of the settle bench at fast_hot, read from a scratch copy of the
 bench that also measures the current into the 2 pF capacitor, on the layout of commit
-7ec30db (3.2 mA in a rising event, 6.0 mA in a falling one). `make layout` also prints the
-lumped series resistance of those three paths and writes them to
+7ec30db (3.2 mA in a rising event, 6.0 mA in a falling one). VDD feeds only the replica,
+the GP branch and the clamp, and runs on ordinary tracks. `make layout` also prints the
+lumped series resistance of the three strapped paths and writes them to
 build/layout/jr_core_r.inc as .param lines.
 
 signoff/core.toml judges the layout: zero DRC errors in the kit's deck, an LVS match, and
 the row core_settle simulated on the extracted netlist at every corner. The figures below
-come from `signoff run signoff/core.toml -j 2` on commit 7ec30db, which took 7 min 38 s.
+come from `signoff run signoff/core.toml -j 2` on commit b32a94c, which took 10 min 4 s.
 The extraction holds capacitance only, so the series resistances are computed from the
 drawn metal and are not yet in any bench.
 
 | Figure | Value |
 |---|---|
 | DRC, kit's KLayout deck | no violation |
-| LVS | 47 devices and 10 ports match |
-| Area | 18,097 um2 (187.0 um by 96.8 um) |
-| Wiring capacitance | 635.6 fF |
-| C(GNF, VDD), C(GPF, VDD) | 4.46 fF, 0.19 fF |
-| Series resistance of VREF, VDD and VSS | 0.387, 0.533 and 0.348 ohm |
+| LVS | 53 devices and 13 ports match |
+| Area | 23,432 um2 (250.1 um by 93.7 um) |
+| Wiring capacitance | 735.6 fF |
+| C(GNF, VDD), C(GNF, VDDO) | 0.57 fF, 4.34 fF |
+| C(GPF, VDD), C(GPF, VDDO) | 0.26 fF, none extracted |
+| Series resistance of VREF, VDDO and VSS | 0.387, 0.533 and 0.348 ohm |
 | Planted fault (well ties joined to the drains) | caught by LVS |
 
 | Settling of the extracted core (ns) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Worst event, limit 2.0 | 1.173 | 1.378 | 1.493 | 0.956 |
-| Rising and falling event, alternating | 1.068, 0.914 | 1.233, 1.112 | 1.319, 1.183 | 0.876, 0.762 |
-| After 40 events, rising and falling | 1.173, 1.042 | 1.378, 1.209 | 1.493, 1.330 | 0.956, 0.873 |
+| Worst event, limit 2.0 | 1.202 | 1.550 | 1.581 | 0.979 |
+| Rising and falling event, alternating | 1.150, 0.997 | 1.482, 1.232 | 1.501, 1.298 | 0.935, 0.826 |
+| After 40 events, rising and falling | 1.202, 1.025 | 1.550, 1.274 | 1.581, 1.359 | 0.979, 0.848 |
 
 ## Use
 
