@@ -54,55 +54,47 @@ current to the analog test pin.
 
 ## Results
 
-All figures below come from one sign-off run, `signoff run signoff/jewref.toml` as `.ci/run`
-runs it on a clean clone of commit 7b767a4 (2026-12-23, 22 minutes on 8 cores). Every
-block was simulated from its hand-written schematic with estimated wire loads; nothing is
-extracted yet, so rows that the specification holds on extracted transistors are met on the
-schematic only. Corners are typical (tt, 27 C, 1.2 V, 3.3 V), slow_cold (ss, 0 C, 1.08 V,
-3.0 V, wcs passives) and fast_hot (ff, 85 C, 1.32 V, 3.6 V, bcs passives).
+The figures below come from one design run on the schematic with no mismatch samples,
+`signoff sim signoff/jewref.toml settle psrr loop vti_loop startup dac power noise mux
+sequencing --corner typical,slow_cold,slow_hot,fast_hot --schematic --samples 0`, on the
+circuits of commit 38ddfab (the netlists are the same as in the commit that carries this
+table). The extracted column is settling from `signoff run signoff/core.toml` on the
+layout of commit b32a94c, whose schematic equals 38ddfab's. The other rows have not yet
+been run on the extracted core, and no whole `signoff run signoff/jewref.toml` has been
+made on this circuit. Corners are typical (tt, 27 C, 1.2 V, 3.3 V), slow_cold (ss, 0 C,
+1.08 V, 3.0 V, wcs), slow_hot (ss, 85 C, 1.08 V, 3.0 V, wcs) and fast_hot (ff, 85 C,
+1.32 V, 3.6 V, bcs).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Settling into 2 pF to 0.59 mV, typical | at most 2.0 ns | 1.168 ns | typical | met, schematic |
-| Settling, every corner | at most 2.0 ns | 1.382 ns | slow_cold | met, schematic (extracted core not drawn yet) |
-| Settling, 10 mismatch samples | at most 2.0 ns | 1.237 ns | typical | met, schematic |
-| VREF after trim | within 0.6 mV | -0.169 mV (code 131) | typical | met, schematic |
-| VREF after trim, 20 samples | within 0.6 mV | 0.186 mV | typical | met, schematic |
-| VREF before trim, mean and 3 sigma | reported | -17.5 to +16.8 mV | typical | reported |
-| Trimmed VREF drift over supplies and 0 to 85 C | at most 3 mV | 0.222 mV | slow_cold | met, schematic |
-| PSRR, DC to 1 MHz | at least 40 dB | 33.5 dB (at 1 MHz) | slow_cold | missed, schematic; pending |
-| Replica-loop phase margin | at least 60 deg | 112.7 deg | fast_hot | met, schematic |
-| V-to-I loop phase margin | at least 60 deg | 74.8 deg | slow_cold | met, schematic |
-| Start-up, EN to VREF within 0.59 mV | at most 1000 ns | 385 ns | slow_cold | met, schematic |
-| Smallest trim step | at least 0.30 mV | 0.373 mV | slow_cold | met, schematic |
-| Largest trim step | at most 0.45 mV | 0.378 mV | fast_hot | met, schematic |
-| Smallest trim step, 20 samples | at least 0.30 mV | 0.339 mV | typical | met, schematic |
-| Largest trim step, 20 samples | at most 0.45 mV | 0.402 mV | typical | met, schematic |
-| Power at 250 MS/s | at most 3.0 mW | 2.69 mW | typical | met, schematic |
-| Output noise, 1 kHz to 1 GHz (stretch, .noise estimate) | at most 150 uV | 154 uV | fast_hot | missed, schematic (148 uV at typical, 145 uV at slow_cold) |
-| Model agreement, SNDR loss, controller rows | | | | not built yet; pending |
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Extracted, worst |
+|---|---|---|---|---|---|---|
+| Settling into 2 pF to 0.59 mV (ns) | at most 2.0 | 1.181 | 1.531 | 1.556 | 0.954 | 1.581 (slow_hot) |
+| Smallest and largest start offset (mV) | 297 to 303 | 299.76, 300.03 | 299.50, 299.58 | 299.50, 299.53 | 300.08, 300.52 | |
+| Shift after 40 one-sided events, rise and fall (mV) | within 0.3 | 0.248, -0.179 | 0.260, -0.202 | 0.275, -0.217 | 0.250, -0.164 | |
+| PSRR, DC to 1 MHz (dB) | at least 40 | see below | | 41.79 | | not run |
+| Replica-loop phase margin (deg) | at least 60 | 74.2 | 75.5 | 75.3 | 72.4 | |
+| Replica-loop gain at 1 MHz (dB) | | 25.8 | 24.7 | 22.9 | 26.4 | |
+| V-to-I phase margin (deg) | at least 60 | 76.0 | 74.8 | 77.1 | 77.9 | |
+| Start-up from EN (ns) | at most 1000 | 323 | 377 | 387 | 273 | |
+| Power-up from 0 V (us) | at most 20 | 13.3 | 15.0 | 17.0 | 12.7 | |
+| Smallest and largest trim step (mV) | 0.30 to 0.45 | 0.374, 0.376 | 0.373, 0.375 | 0.373, 0.375 | 0.375, 0.378 | |
+| Power at code 168 (mW) | at most 3.0, typical | 2.72 | | | | |
+| Output noise (uV, stretch, .noise estimate) | at most 150 | 153.8 | 151.4 | 156.5 | 157.7 | |
+| Peak thin-oxide voltage in sequencing (V) | at most 1.65 | 1.21 | 1.09 | 1.09 | 1.33 | |
+| Lockout thresholds, falling and rising (V) | 0.85 and 1.03 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 | |
+| Recovery after sequencing events (us) | at most 20 | 12.0 | 13.7 | 15.7 | 11.4 | |
+| ATEST sense error and span (%) | within 5 | 1.28, 2.96 | -0.75, 2.66 | 0.38, 2.85 | 3.06, 3.65 | |
 
-Rows of the project's own configuration:
+The PSRR row reads 41.79 dB at slow_hot, its worst corner, and 46.50 dB at its best
+(`signoff` prints the range only). The direct 1 MHz sine of `make psrr_sine` gave
+46.26 dB at typical and 42.04 dB at slow_hot on the same circuits. The noise estimate
+misses its stretch limit at every corner, which gates nothing. Power is judged at typical
+only (the fast_hot run reads 3.47 mW).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Power-up from discharged nodes to VREF within 0.59 mV | at most 20 us | 14.9 us | slow_cold | met, schematic |
-| ATEST sense current against 1/64 of the output current | within 5 % | -2.3 % | slow_cold | met, schematic |
-| Change of the sense current from 0 V to VDDH - 0.5 V | at most 5 % | 3.8 % | fast_hot | met, schematic |
-| VREF read on ATEST into 10 Mohm | within 0.1 mV | -0.040 mV | slow_cold | met, schematic |
-| ATEST leakage, TSEL 00 | at most 1 nA | 0.20 nA | fast_hot | met, schematic |
-
-Other figures of the same run, at typical, slow_cold and fast_hot:
-
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Rising and falling event, alternating (ns) | 1.056, 0.906 | 1.224, 1.104 | 0.862, 0.753 |
-| Gate kick and its residual at the phase end (mV) | 7.39, 0.082 | 4.46, 0.053 | 10.34, 0.092 |
-| PSRR at DC, 10 kHz, 100 kHz, 1 MHz (dB) | 85.2, 73.7, 54.1, 34.5 | 67.6, 65.8, 52.6, 33.5 | 97.7, 74.9, 54.9, 35.2 |
-| Followers' own rejection, gates held, 1 MHz (dB) | 28.4 | 28.2 | 28.6 |
-| Replica loop: unity gain (MHz), gain at 1 MHz (dB) | 10.9, 19.3 | 10.5, 18.3 | 10.5, 19.9 |
-| Replica loop phase margin with VR on ATEST and 20 pF (deg) | 118.1 | 121.4 | 112.3 |
-| GP (mV) | 327 | 250 | 423 |
+The 20-sample quiescent-current run of the loop bench at typical gave a sigma of 2.8 %
+of the mean (row iq_spread), and the 50-sample trim and dac run at typical (`make
+mc_long`, its trim and dac part) gave VREF before trim of -13.9 to +12.9 mV (mean and
+3 sigma), VREF after trim within 0.19 mV, and steps of 0.348 to 0.402 mV. Both runs were
+made before the gate filters went to 4.5 pF, which does not enter those figures' paths.
 
 ## Drawn core
 
