@@ -335,3 +335,19 @@ Operating point with EN low at ss, 0 C
    ns and t_power_up_ns 13330, 14983, 17051 and 12748 ns at typical, slow_cold, slow_hot
    and fast_hot (with the shunt and before the lockout: 331.6 and 385.5 ns, 13288 and
    14940 ns at typical and slow_cold).
+
+Recorded runs
+-------------
+
+Direct 1 MHz sine on VDD
+   `make psrr_sine` on the circuits of commit 38ddfab gave 46.26 dB at typical and
+   42.04 dB at slow_hot. The psrr bench's step method gave 41.79 dB at slow_hot in the
+   design run named in the README, 0.25 dB from the sine.
+
+Mismatch, trim and DAC, 50 samples at typical
+   `signoff sim signoff/jewref.toml trim dac --corner typical --schematic --samples 50
+   --seed 7`, run on commit f1ecee9 (before the gate filters went to 4.5 pF, which are
+   outside the DC paths of these figures): VREF before trim -13.9 to +12.9 mV as mean and
+   3 sigma (sigma 4.47 mV), trim codes 104 to 156, VREF after trim -0.181 to +0.187 mV,
+   drift 0.03 to 0.55 mV, smallest step 0.348 mV and largest 0.402 mV. The 30-sample
+   settle run at slow_hot is not run yet.
