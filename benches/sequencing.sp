@@ -40,8 +40,10 @@ xwire vref 0 cparasitic c=0.5p
 xsw top 0 vref vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xcs top 0 cap_cmim w=36.5u l=36.5u
 
+* inner nets of jr_core go by their extracted names (xrep_qx for xrep.qx), because every
+* bench simulates the drawn core; a --schematic run of this deck cannot find them
 .control
-save en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vdd vddh vref xdut.enbh xdut.gn xdut.irep xdut.uvok xdut.vr xdut.xamp.enb xdut.xamp.enl xdut.xcore.gnf xdut.xcore.gp xdut.xcore.gpf xdut.xcore.xout.sd xdut.xcore.xrep.qx xdut.xcore.xrep.vq xdut.xdac.low xdut.xdac.out xdut.xdac.p0 xdut.xdac.p1 xdut.xdac.p2 xdut.xdac.p3 xdut.xdac.p4 xdut.xdac.q1 xdut.xdac.q2 xdut.xdac.q3 xdut.xdac.q4 xdut.xdac.q5 xdut.xdac.q5n xdut.xdac.q6 xdut.xdac.q7 xdut.xmux.eref xdut.xmux.esns xdut.xmux.evr xdut.xmux.t0b xdut.xmux.t1b
+save en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vdd vddh vref xdut.enbh xdut.gn xdut.irep xdut.uvok xdut.vr xdut.xamp.enb xdut.xamp.enl xdut.xcore.gnf xdut.xcore.gp xdut.xcore.gpf xdut.xcore.xout_sd xdut.xcore.xrep_qx xdut.xcore.xrep_vq xdut.xdac.low xdut.xdac.out xdut.xdac.p0 xdut.xdac.p1 xdut.xdac.p2 xdut.xdac.p3 xdut.xdac.p4 xdut.xdac.q1 xdut.xdac.q2 xdut.xdac.q3 xdut.xdac.q4 xdut.xdac.q5 xdut.xdac.q5n xdut.xdac.q6 xdut.xdac.q7 xdut.xmux.eref xdut.xmux.esns xdut.xmux.evr xdut.xmux.t0b xdut.xmux.t1b
 
 * results, in the const plot so that they outlive each analysis
 let vgs_out_n = 0
@@ -224,7 +226,7 @@ foreach run $run1 $run2
  if x > vgs_sense
   let vgs_sense = x
  end
- let x = vecmax(abs(v(xdut.xcore.gnf) - v(xdut.xcore.xout.sd)))
+ let x = vecmax(abs(v(xdut.xcore.gnf) - v(xdut.xcore.xout_sd)))
  if x > vgd_sense
   let vgd_sense = x
  end
@@ -247,11 +249,11 @@ foreach run $run1 $run2
   let vgd_rep_p = x
  end
  * GP branch xqn (D VDD, G GN, S qx), xqp (diode GP, S qx), xqs (D GP, G IREP), xqd (diode IREP)
- let x = vecmax(abs(v(xdut.gn) - v(xdut.xcore.xrep.qx)))
+ let x = vecmax(abs(v(xdut.gn) - v(xdut.xcore.xrep_qx)))
  if x > vgs_gp
   let vgs_gp = x
  end
- let x = vecmax(abs(v(xdut.xcore.gp) - v(xdut.xcore.xrep.qx)))
+ let x = vecmax(abs(v(xdut.xcore.gp) - v(xdut.xcore.xrep_qx)))
  if x > vgs_gp
   let vgs_gp = x
  end
@@ -272,7 +274,7 @@ foreach run $run1 $run2
  if x > vgs_vcas
   let vgs_vcas = x
  end
- let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.xrep.vq)))
+ let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.xrep_vq)))
  if x > vgd_vcas
   let vgd_vcas = x
  end
