@@ -43,7 +43,7 @@ xcs top 0 cap_cmim w=36.5u l=36.5u
 * inner nets of jr_core go by their extracted names (xrep_qx for xrep.qx), because every
 * bench simulates the drawn core; a --schematic run of this deck cannot find them
 .control
-save en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vdd vddh vref xdut.enbh xdut.gn xdut.irep xdut.uvok xdut.vr xdut.xamp.enb xdut.xamp.enl xdut.xcore.gnf xdut.xcore.gp xdut.xcore.gpf xdut.xcore.xout_sd xdut.xcore.xrep_qx xdut.xcore.xrep_vq xdut.xdac.low xdut.xdac.out xdut.xdac.p0 xdut.xdac.p1 xdut.xdac.p2 xdut.xdac.p3 xdut.xdac.p4 xdut.xdac.q1 xdut.xdac.q2 xdut.xdac.q3 xdut.xdac.q4 xdut.xdac.q5 xdut.xdac.q5n xdut.xdac.q6 xdut.xdac.q7 xdut.xmux.eref xdut.xmux.esns xdut.xmux.evr xdut.xmux.t0b xdut.xmux.t1b
+save en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vdd vddh vref xdut.enbh xdut.gn xdut.irep xdut.uvok xdut.vr xdut.xamp.enb xdut.xamp.enl xdut.xcore.gnf xdut.xcore.gp xdut.xcore.gpf xdut.xcore.xout_sd xdut.xcore.xrep_qx xdut.xcore.xrep_vs xdut.xdac.low xdut.xdac.out xdut.xdac.p0 xdut.xdac.p1 xdut.xdac.p2 xdut.xdac.p3 xdut.xdac.p4 xdut.xdac.q1 xdut.xdac.q2 xdut.xdac.q3 xdut.xdac.q4 xdut.xdac.q5 xdut.xdac.q5n xdut.xdac.q6 xdut.xdac.q7 xdut.xmux.eref xdut.xmux.esns xdut.xmux.evr xdut.xmux.t0b xdut.xmux.t1b
 
 * results, in the const plot so that they outlive each analysis
 let vgs_out_n = 0
@@ -269,12 +269,12 @@ foreach run $run1 $run2
  if x > vgd_gp
   let vgd_gp = x
  end
- * sense cascode bias xvs (D vq, G IREP, S VSS)
+ * sense cascode bias xvs (D vs, G IREP, S VSS)
  let x = vecmax(abs(v(xdut.irep)))
  if x > vgs_vcas
   let vgs_vcas = x
  end
- let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.xrep_vq)))
+ let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.xrep_vs)))
  if x > vgd_vcas
   let vgd_vcas = x
  end
