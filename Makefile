@@ -16,7 +16,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 SHELL := /bin/bash
 
-.PHONY: sim mc mc_long crossings psrr_sine test pytest signoff clocks layout pex plot model tester logic flow
+.PHONY: sim mc mc_long crossings psrr_sine test pytest signoff clocks layout drawing straps pex plot model tester logic flow
 
 sim:
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be all, tt, ss, ff or one of $(CORNERS), not '$(CORNER)'"; exit 2; }
@@ -60,9 +60,16 @@ signoff:
 	@cat signoff/pending
 	@cat build/verdicts
 
-layout:
+layout: drawing
+	@cmp -s build/layout/jr_core_r.inc circuits/jr_core_r.inc || { diff circuits/jr_core_r.inc build/layout/jr_core_r.inc; echo "circuits/jr_core_r.inc differs from the drawn straps: run make straps"; exit 1; }
+
+# the drawing alone, and the committed copy of its strap resistances
+drawing:
 	@mkdir -p build/layout
 	$(KLAYOUT) -rd output=build/layout -r layout/jr_core.py
+
+straps: drawing
+	cp build/layout/jr_core_r.inc circuits/jr_core_r.inc
 
 pex: layout
 	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex

@@ -25,12 +25,15 @@ catest atest 0 20p
 xwire vref 0 cparasitic c=0.5p
 xcs vref 0 cap_cmim w=36.5u l=36.5u
 
-* the blocks of jr_analog, with vr reaching the amplifier through the break
+* the blocks of jr_analog with its strap resistances, vr reaching the amplifier through the break
 xvti vddh 0 vbg rv rv vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
 xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
 xamp vdd vddh 0 en vset vrin gn iamp enh enbh uvok jr_error_amp
-xcore vdd vdd vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
+xcore vdd vddo vddh vssc gn vr vrefc irep enh enbh isns snsen snsenb jr_core
+rvddo vdd vddo {r_vddo_ohm}
+rvref vrefc vref {r_vref_ohm}
+rvss vssc 0 {r_vss_ohm}
 xmux vdd vddh 0 ts0 ts1 vref vr isns atest snsen snsenb jr_test_mux
 
 * closed for dc, open above a fraction of a hertz

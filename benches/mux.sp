@@ -24,14 +24,17 @@ rts0 ts0s tsel0 1k
 vts1 ts1s 0 {s1*vdd}
 rts1 ts1s tsel1 1k
 
-* the blocks of jr_analog, with the output array's drains through an ammeter
+* the blocks of jr_analog with its strap resistances, the output array's drains through an ammeter
 xvti vddh 0 vbg rv rv vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
 xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
 xamp vdd vddh 0 en vset vr gn iamp enh enbh uvok jr_error_amp
-xcore vdd vddo vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
+xcore vdd vddo vddh vssc gn vr vrefc irep enh enbh isns snsen snsenb jr_core
+rvddo vddi vddo {r_vddo_ohm}
+rvref vrefc vref {r_vref_ohm}
+rvss vssc 0 {r_vss_ohm}
 xmux vdd vddh 0 tsel0 tsel1 vref vr isns atest snsen snsenb jr_test_mux
-vio vdd vddo 0
+vio vdd vddi 0
 
 * loads, tester force and meter
 * The force and meter resistors are switched by value between the runs below.

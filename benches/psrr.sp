@@ -12,15 +12,24 @@ vbg vbg0 0 1.2
 rbg vbg0 vbg 1k
 ven en0 0 {vdd}
 ren en0 en 1k
-vhi hi 0 {vdd}
-rq7 hi q7 1k
-rq6 0 q6 1k
-rq5 0 q5 1k
-rq4 0 q4 1k
-rq3 0 q3 1k
-rq2 0 q2 1k
-rq1 0 q1 1k
-rq0 0 q0 1k
+* trim code on the DAC pins: 128 unless a run sets code (--at code=0,255)
+.param code=128
+vq7 q7s 0 {vdd*(floor(code/128)%2)}
+rq7 q7s q7 1k
+vq6 q6s 0 {vdd*(floor(code/64)%2)}
+rq6 q6s q6 1k
+vq5 q5s 0 {vdd*(floor(code/32)%2)}
+rq5 q5s q5 1k
+vq4 q4s 0 {vdd*(floor(code/16)%2)}
+rq4 q4s q4 1k
+vq3 q3s 0 {vdd*(floor(code/8)%2)}
+rq3 q3s q3 1k
+vq2 q2s 0 {vdd*(floor(code/4)%2)}
+rq2 q2s q2 1k
+vq1 q1s 0 {vdd*(floor(code/2)%2)}
+rq1 q1s q1 1k
+vq0 q0s 0 {vdd*(floor(code/1)%2)}
+rq0 q0s q0 1k
 rs0 0 ts0 1k
 rs1 0 ts1 1k
 ratest atest 0 10meg
@@ -39,7 +48,7 @@ rholdp xdut.xcore.gpf holdp 1e12
 choldp holdp 0 1
 
 .control
-save vref xload.top vdd
+save vref xload.top vdd q0 q1 q2 q3 q4 q5 q6 q7
 
 * the followers alone, gates held
 alter vdd ac = 1
@@ -52,14 +61,27 @@ alter rholdn = 1e12
 alter rholdp = 1e12
 alter vdd ac = 0
 
-* 400 samples at the end of each settling phase, without and with the step, in microvolts
+* 200 samples at the end of each settling phase, without and with the step, in microvolts
 * from 0.8 V. The samples are taken from a microvolt vector because meas rounds its result
 * to seven digits, which is 0.1 uV on the volt scale. psrr_post.py does the rest.
 alter @vstep[pulse] = [ 0 0 9n 1n 1n 10u 20u ]
-tran 50p 1.61u
+tran 50p 0.81u
+
+* the trim code, read back from the DAC pins
+meas tran pin_supply find v(vdd) at=0.9n
+let trim_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7
+  meas tran qlevel find v(q$bit) at=0.9n
+  if qlevel > pin_supply/2
+    let trim_code = trim_code + weight
+  end
+  let weight = weight*2
+end
+echo "trim_code = $&trim_code"
 let deviation = (v(xload.top) - 0.8)*1e6
 let k = 0
-while k < 400
+while k < 200
   let at = 1n + (k + 2)*4n + 1.98n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
@@ -68,10 +90,10 @@ while k < 400
 end
 
 alter @vstep[pulse] = [ 0 10m 9n 1n 1n 10u 20u ]
-tran 50p 1.61u
+tran 50p 0.81u
 let deviation = (v(xload.top) - 0.8)*1e6
 let k = 0
-while k < 400
+while k < 200
   let at = 1n + (k + 2)*4n + 1.98n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
@@ -103,8 +125,8 @@ let deviation = (v(xload.top) - 0.8)*1e6
 meas tran sample find deviation at=5n
 echo "psrr_held 0 5 $&sample"
 let k = 1
-while k <= 551
-  let at = 806.98n + (k - 1)*20n
+while k <= 571
+  let at = 406.98n + (k - 1)*20n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
   echo "psrr_held $&k $&ns $&sample"

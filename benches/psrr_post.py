@@ -8,8 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-SAMPLES = 400
-HELD_SAMPLES = 552
+SAMPLES = 200
+HELD_SAMPLES = 572
 STEP_V = 10e-3
 FREQUENCIES = {"10k": 1e4, "100k": 1e5, "1m": 1e6}
 SETTLED = 20

@@ -11,15 +11,24 @@ vbg vbg0 0 1.2
 rbg vbg0 vbg 1k
 ven en0 0 {vdd}
 ren en0 en 1k
-vhi hi 0 {vdd}
-rq7 hi q7 1k
-rq6 0 q6 1k
-rq5 0 q5 1k
-rq4 0 q4 1k
-rq3 0 q3 1k
-rq2 0 q2 1k
-rq1 0 q1 1k
-rq0 0 q0 1k
+* trim code on the DAC pins: 128 unless a run sets code (--at code=0,255)
+.param code=128
+vq7 q7s 0 {vdd*(floor(code/128)%2)}
+rq7 q7s q7 1k
+vq6 q6s 0 {vdd*(floor(code/64)%2)}
+rq6 q6s q6 1k
+vq5 q5s 0 {vdd*(floor(code/32)%2)}
+rq5 q5s q5 1k
+vq4 q4s 0 {vdd*(floor(code/16)%2)}
+rq4 q4s q4 1k
+vq3 q3s 0 {vdd*(floor(code/8)%2)}
+rq3 q3s q3 1k
+vq2 q2s 0 {vdd*(floor(code/4)%2)}
+rq2 q2s q2 1k
+vq1 q1s 0 {vdd*(floor(code/2)%2)}
+rq1 q1s q1 1k
+vq0 q0s 0 {vdd*(floor(code/1)%2)}
+rq0 q0s q0 1k
 rs0 0 ts0 1k
 rs1 0 ts1 1k
 ratest atest 0 10meg
@@ -31,10 +40,12 @@ xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 xwire vref 0 cparasitic c=0.5p
 xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
 
-.tran 10p 365n
+* a 20 ps step limit reads 2 to 3.5 ps (0.3 %) shorter than 10 ps at typical, slow_hot and
+* fast_hot, with the same steady shifts, in two thirds of the time (doc/design_notes.rst)
+.tran 20p 365n
 
 .control
-save vref vdd xload.top xload.gate xdut.xcore.gnf
+save vref vdd xload.top xload.gate xdut.xcore.gnf q0 q1 q2 q3 q4 q5 q6 q7
 run
 
 * reference before the first event
@@ -42,6 +53,18 @@ meas tran vref0 find v(vref) at=0.9n
 meas tran vsup find v(vdd) at=0.9n
 let half = vsup/2
 let err = abs(v(xload.top) - vref0)
+
+* the trim code, read back from the DAC pins
+let trim_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7
+  meas tran qlevel find v(q$bit) at=0.9n
+  if qlevel > half
+    let trim_code = trim_code + weight
+  end
+  let weight = weight*2
+end
+echo "trim_code = $&trim_code"
 
 * measured events, each with the switch closed 4 ns: alternating rise and fall, then the
 * last two of 40 events from 0.5 V, then of 40 events from 1.1 V

@@ -21,12 +21,15 @@ rq6 q6 0 1k
 rts0 tsel0 0 1k
 rts1 tsel1 0 1k
 
-* blocks, wired as in jr_analog except the break between rv and fb
+* blocks, wired as in jr_analog with its strap resistances, except the break between rv and fb
 xvti vddh 0 vbg rv fb vset idac iamp irep jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
 xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
 xamp vdd vddh 0 en vset vr gn iamp enh enbh uvok jr_error_amp
-xcore vdd vdd vddh 0 gn vr vref irep enh enbh isns snsen snsenb jr_core
+xcore vdd vddo vddh vssc gn vr vrefc irep enh enbh isns snsen snsenb jr_core
+rvddo vdd vddo {r_vddo_ohm}
+rvref vrefc vref {r_vref_ohm}
+rvss vssc 0 {r_vss_ohm}
 xmux vdd vddh 0 tsel0 tsel1 vref vr isns atest snsen snsenb jr_test_mux
 
 * loads

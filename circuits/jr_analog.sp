@@ -7,6 +7,7 @@
 .include jr_core.sp
 .include jr_test_mux.sp
 .include jr_uvlo.sp
+.include jr_core_r.inc
 
 .subckt jr_analog VDD VDDH VSS VBG EN TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5 TRIM_Q6 TRIM_Q7
 + TSEL0 TSEL1 VREF ATEST
@@ -22,7 +23,12 @@ xuvlo VDD VDDH VSS VBG idac uvok jr_uvlo
 
 * replica loop
 xamp VDD VDDH VSS EN vset vr gn iamp enh enbh uvok jr_error_amp
-xcore VDD VDD VDDH VSS gn vr VREF irep enh enbh isns snsen snsenb jr_core
+xcore VDD vddo VDDH vssc gn vr vrefc irep enh enbh isns snsen snsenb jr_core
+* series resistance of the core's drawn straps (VDDO, VREF and VSS of the output array),
+* which the capacitance-only extraction leaves out; values from the layout script
+rvddo VDD vddo {r_vddo_ohm}
+rvref vrefc VREF {r_vref_ohm}
+rvss vssc VSS {r_vss_ohm}
 
 xmux VDD VDDH VSS TSEL0 TSEL1 VREF vr isns ATEST snsen snsenb jr_test_mux
 .ends jr_analog

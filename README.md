@@ -30,13 +30,13 @@ current to the analog test pin.
 |---|---|---|
 | jr_vti | circuits/jr_vti.sp | hv OTA forces VBG across R_VTI (120 kOhm rppd); cascoded hv mirrors give I_SET into R_SET (8 kOhm, 5 pF across it) and three 10 uA biases; start-up branch; runs whenever VDDH is up |
 | jr_trim_dac | circuits/jr_trim_dac.sp | 0.5 uA hv unit cells, seven 32-unit segments from a 3-to-7 standard-cell decoder and five binary bits, summed into a 32:3 hv mirror and sunk from V_SET by a cascoded 1:1 sink |
-| jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair at 20 uA a side; EN buffer on VDD and level shifter to VDDH, gated by jr_uvlo; small pulls that hold every node of the disabled amplifier |
-| jr_replica | circuits/jr_replica.sp | replica pair (one unit), GP branch, GN-to-VR limiter, GN-to-VDD clamp, compensation, 7.5 kOhm and 2 pF gate filters, default-on pull-downs |
+| jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair (240/1 um) at 60 uA a side, 20 uA cascode branches; EN buffer on VDD and level shifter to VDDH, gated by jr_uvlo; small pulls that hold every node of the disabled amplifier |
+| jr_replica | circuits/jr_replica.sp | replica pair (one unit) on the filtered gates GNF and GPF, GP branch at four tenths of a unit, GN-to-VR limiter, GN-to-VDD clamp, 2.5 kOhm and 4.5 pF gate filters (the loop's dominant pole), sense-cascode bias gated on TSEL = 11, default-on pull-downs |
 | jr_output | circuits/jr_output.sp | ten units (NMOS 24/0.2 um, PMOS 30/0.13 um with its well on VREF), sense copy with hv cascode and hv mirror |
 | jr_core | circuits/jr_core.sp | jr_replica and jr_output, drawn by layout/jr_core.py and simulated from its extraction |
 | jr_uvlo | circuits/jr_uvlo.sp | under-voltage lockout on VDD: hv comparator on VDDH finds whether VDD plus a copy of one DAC reference unit across an rppd string (a copy of VBG) is above VBG; disables the buffer below 0.88 V, enables above 0.98 V (15 mV/us ramps); 3 uA |
 | jr_test_mux | circuits/jr_test_mux.sp | hv transmission gates to ATEST, VDD-to-VDDH level shifters, 20 kOhm in series with VR |
-| jr_analog | circuits/jr_analog.sp | all analog blocks; every bench instantiates it |
+| jr_analog | circuits/jr_analog.sp | all analog blocks, with the series resistance of the core's drawn straps (circuits/jr_core_r.inc, written by the layout script) at the core's VDDO, VREF and VSS ports; every bench instantiates it or wires its blocks the same way |
 
 ## Ports of jr_analog
 
