@@ -29,7 +29,7 @@ mc_long:
 	$(SIGNOFF) sim $(CONFIG) settle --corner slow_hot --schematic --samples 30 --seed $(SEED) --out build/mc_long/settle
 	$(SIGNOFF) sim $(CONFIG) trim dac --corner typical --schematic --samples 50 --seed $(SEED) --out build/mc_long/trim_dac
 
-crossings:
+crossings: layout
 	@mkdir -p build
 	$(PYTHON) benches/crossings.py --out build/crossings > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst

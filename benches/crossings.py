@@ -37,7 +37,7 @@ def status_word(status):
     return "met" if status.startswith("met") else status
 
 
-def render(results, benches):
+def render(results, benches, commit="an unnamed commit"):
     """The rst page: one table of every row against every crossing."""
     names = [name for name, _ in CROSSINGS]
     rows = {}
@@ -45,11 +45,11 @@ def render(results, benches):
         for row in results[name]:
             rows.setdefault(row["Row"], {"Limit": row["Limit"], "Unit": row["Unit"]})[name] = row
     out = ["Crossings", "=========", ""]
-    out.append("Each block's shortest bench was run once, on the schematic and with no mismatch samples, at")
+    out.append("Each block's shortest bench was run once, on the extracted core and with no mismatch samples, at")
     out.append("the crossings of the specification's supply, temperature and process ranges. The table")
-    out.append("was written by benches/crossings.py from the runs of")
+    out.append(f"was written by benches/crossings.py on {commit} from the runs of")
     out.append("")
-    out.append(f"   ``signoff sim {CONFIG} {' '.join(benches)} --corner NAME --schematic --samples 0``")
+    out.append(f"   ``signoff sim {CONFIG} {' '.join(benches)} --corner NAME --samples 0``")
     out.append("")
     out.append("for each crossing below (``make crossings``). The corners are defined in benches/crossings.toml.")
     out.append("")
@@ -89,15 +89,24 @@ def main(argv=None):
     results = {}
     for name, _ in CROSSINGS:
         folder = pathlib.Path(args.out) / name
-        command = [args.signoff, "sim", CONFIG, *benches, "--corner", name, "--schematic", "--samples", "0", "--out", str(folder)]
+        command = [args.signoff, "sim", CONFIG, *benches, "--corner", name, "--samples", "0", "--out", str(folder)]
         run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "sim.log").write_text(run.stdout)
-        if run.returncode:
+        table = folder / "spec" / "table.md"
+        if run.returncode and not table.exists():
             sys.stderr.write(run.stdout)
-            raise SystemExit(f"crossing {name}: signoff sim failed with exit {run.returncode}")
-        results[name] = read_table(folder / "spec" / "table.md")
-    sys.stdout.write(render(results, benches))
+            raise SystemExit(f"crossing {name}: signoff sim failed with exit {run.returncode} and wrote no table")
+        # a missed or unmeasured row also exits non-zero; it is kept in the table as it reads
+        results[name] = read_table(table)
+    sys.stdout.write(render(results, benches, commit()))
+
+
+def commit():
+    """The commit that was run, and whether the tree held changes beyond it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], stdout=subprocess.PIPE, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], stdout=subprocess.PIPE, text=True, check=True).stdout.strip()
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
 if __name__ == "__main__":

@@ -141,6 +141,15 @@ Circuit fault hidden by the extraction
    changes the device table of the layout script too, and its build redraws the layout.
    Under it the settle bench reads 3.95 ns at typical on the extracted core.
 
+Strap resistance left out of the benches
+   The extraction holds capacitance only, so until the strap resistances were placed the
+   extracted core drove VREF from its array through no metal at all. The layout script now
+   writes them (0.387, 0.533 and 0.348 ohm for VREF, VDDO and VSS) to a file that
+   circuits/jr_core_r.inc copies and `make layout` checks, and jr_analog puts them at the
+   core's three ports. With them the settle bench on the extracted core at slow_hot reads
+   1.600 ns against 1.581 ns without (10 ps step limit: 1.602 ns), and the steady shifts
+   stay at +0.279 and -0.233 mV.
+
 V-to-I converter
 ----------------
 
@@ -336,6 +345,26 @@ Operating point with EN low at ss, 0 C
    and fast_hot (with the shunt and before the lockout: 331.6 and 385.5 ns, 13288 and
    14940 ns at typical and slow_cold).
 
+CI over its CPU budget
+   The first clean-clone run of .ci/run with the drawn core took 185.5 min of CPU, over
+   the 180-minute budget. The psrr bench took about 18 min a corner (two switched runs of
+   1.61 us at a 50 ps step limit, 529 and 543 s of analysis at slow_hot) and the settle
+   bench about 4 min a run, with fourteen runs in the configuration and four more in
+   core.toml. Two changes, each checked against the old bench on the extracted core:
+
+   * Settle's step limit went from 10 to 20 ps. At typical, slow_hot and fast_hot the
+     worst event reads 1.2148, 1.6002 and 0.9881 ns against 1.2177, 1.6022 and 0.9915 ns
+     (2.0 to 3.4 ps shorter), the steady shifts agree to 0.1 uV, and the analysis takes
+     163 to 170 s against 240 to 251 s. A 40 ps limit read 11.5 ps shorter at slow_hot
+     and was not taken.
+   * The psrr bench's switched record went from 400 to 200 samples (0.81 us), and the held
+     run now starts at 406.98 ns, so that the two are still compared over the second half
+     of the switched record. Cutting the 400-sample record of the same slow_hot run to 200
+     samples and joining the same held tail moved the 1 MHz figure from 41.415 to
+     41.394 dB, and DC and 10 kHz by +0.46 and +0.45 dB; those two stand over 20 dB above
+     the binding 1 MHz figure. The new bench reads 41.42 dB at slow_hot, with its tail
+     mismatch at -0.08 % (-10.2 % with the old record) and DC 1.04 dB under the .ac value.
+
 Recorded runs
 -------------
 
@@ -351,3 +380,30 @@ Mismatch, trim and DAC, 50 samples at typical
    3 sigma (sigma 4.47 mV), trim codes 104 to 156, VREF after trim -0.181 to +0.187 mV,
    drift 0.03 to 0.55 mV, smallest step 0.348 mV and largest 0.402 mV. The 30-sample
    settle run at slow_hot is not run yet.
+
+Trim range ends at slow_hot
+   `signoff sim signoff/jewref.toml settle psrr --corner slow_hot --samples 0 --at
+   code=0,255` on the extracted core, commit 5f8cfb9. Both benches read the code back
+   from the DAC pins and print it (trim_code 0 and 255).
+
+   =========================================  ==========  ==========  ==========
+   Figure at slow_hot                          code 0      code 128    code 255
+   =========================================  ==========  ==========  ==========
+   VREF (mV)                                   848.1       800.2       752.8
+   Worst settling event (ns)                   1.457       1.600       1.792
+   PSRR, worst of DC to 1 MHz (dB)             41.11       41.42       41.69
+   PSRR at DC (dB)                             86.0        64.5        57.4
+   Steady shift, rise and fall (mV)            0.305,      0.279,      0.249,
+                                               -0.186      -0.233      -0.280
+   =========================================  ==========  ==========  ==========
+
+   Settling and PSRR are met at both ends. At code 255 the rising events settle slowest
+   (1.792 ns), although they start only 252 mV below VREF. The filtered NMOS gate sits
+   60 mV lower there (1.241 V against 1.301 V at code 128, printed as gnf0) while the
+   rising events still start from 0.5 V, so the output NMOS begins each rising event with
+   60 mV less gate drive; the time has not been split further into its terms. The precharge levels
+   of the MDAC load stay at 0.5 and 1.1 V, so away from code 128 the events start 252 and
+   347 mV from VREF, outside the ±0.3 V of the start and steady-shift rows: at code 0 the
+   rising events step 347 mV and their steady shift reads 0.305 mV, over the 0.3 mV of
+   that row for a larger step than it holds. No trimmed die sits there: the 50-sample
+   trim run needs codes 104 to 156.

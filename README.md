@@ -150,15 +150,21 @@ that failed stands in signoff/pending.
 
 ```
 make sim CORNER=ss T=0 VDD=1.08   # settle, psrr and loop benches on the schematic
-make mc SEED=7                    # settle and trim with 10 mismatch samples
-make layout                       # jr_core into build/layout, with its series resistances
+make mc SEED=7                    # settle, trim, dac and loop with their mismatch samples at typical
+make layout                       # jr_core into build/layout; fails if its strap resistances differ from circuits/jr_core_r.inc
+make straps                       # copies the drawn strap resistances to circuits/jr_core_r.inc
+make mc_long SEED=7               # settle with 30 samples at slow_hot, trim and dac with 50 at typical
+make crossings                    # the shortest benches at the crossings, into doc/crossings.rst
+make psrr_sine CORNER=slow_hot    # direct 10 mV, 1 MHz sine on VDD
 make pex                          # DRC, LVS and extraction of jr_core through signoff
 make plot                         # doc/jr_core_layout.png from the drawn core
 make test                         # layout, pytest, then signoff run on every configuration
 ```
 
-`make sim` takes CORNER as tt, ss or ff (the typical, slow_cold and fast_hot corners of
-signoff/jewref.limits.toml), and T and VDD override the temperature and the 1.2 V rail.
+`make sim` runs the four corners with no mismatch samples, or one corner given as CORNER
+(typical, slow_cold, slow_hot, fast_hot, or tt, ss and ff for typical, slow_cold and
+fast_hot), and T and VDD override the temperature and the 1.2 V rail. Settle and psrr
+take the trim code as a parameter (128 unless `--at code=N` sets it) and print it.
 Logs and decks are left under build/. CI runs `.ci/run`, which installs what it needs and
 calls `make test`.
 
