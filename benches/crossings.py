@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -23,14 +24,20 @@ def read_table(path):
     lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.startswith("|")]
     if len(lines) < 3:
         raise ValueError(f"{path}: no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(header):
             raise ValueError(f"{path}: garbled row {line!r}")
         rows.append(dict(zip(header, cells)))
     return rows
+
+
+def cells_of(line):
+    """The cells of one table line; a pipe escaped as \\| belongs to its cell."""
+    inner = line.strip()[1:-1] if line.strip().endswith("|") else line.strip()[1:]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
 
 
 def status_word(status):
@@ -84,19 +91,25 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--jobs", type=int, default=1, help="cores for each crossing's run")
     args = parser.parse_args(argv)
     benches = args.benches.split(",")
-    results = {}
+    # every crossing runs at once, each on its own folder and its given number of cores
+    runs = {}
     for name, _ in CROSSINGS:
         folder = pathlib.Path(args.out) / name
-        command = [args.signoff, "sim", CONFIG, *benches, "--corner", name, "--samples", "0", "--out", str(folder)]
-        run = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "sim.log").write_text(run.stdout)
+        folder.parent.mkdir(parents=True, exist_ok=True)
+        command = [args.signoff, "sim", CONFIG, *benches, "--corner", name, "--samples", "0", "-j", str(args.jobs), "--out", str(folder)]
+        log = open(pathlib.Path(args.out) / f"{name}.log", "w")
+        runs[name] = (subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, text=True), log, folder)
+    results = {}
+    for name, (run, log, folder) in runs.items():
+        returncode = run.wait()
+        log.close()
         table = folder / "spec" / "table.md"
-        if run.returncode and not table.exists():
-            sys.stderr.write(run.stdout)
-            raise SystemExit(f"crossing {name}: signoff sim failed with exit {run.returncode} and wrote no table")
+        if returncode and not table.exists():
+            sys.stderr.write((pathlib.Path(args.out) / f"{name}.log").read_text())
+            raise SystemExit(f"crossing {name}: signoff sim failed with exit {returncode} and wrote no table")
         # a missed or unmeasured row also exits non-zero; it is kept in the table as it reads
         results[name] = read_table(table)
     sys.stdout.write(render(results, benches, commit()))

@@ -97,8 +97,8 @@ Review of the plan
      - The trim range end was misjudged.
      - Minor
      - Saturation at 255 is a rule for jr_ctrl.
-     - The settle and psrr runs at code 0 at slow_cold are not built yet
-       (signoff/pending).
+     - settle and psrr run once at codes 0 and 255 at slow_hot, the worst corner for
+       settling (doc/design_notes.rst, trim range ends at slow_hot).
    * - R13
      - The noise target was set too low.
      - Minor
@@ -195,8 +195,8 @@ Review of the first circuit
    * - V5
      - Extraction takes PSRR margin and carries no wiring resistance.
      - Moderate
-     - GNF and GPF run between VSS shields. The layout script prints the lumped resistance of the VREF, VDDO and VSS straps.
-     - core.toml; placing the resistances in the benches is pending (core_series_r).
+     - GNF and GPF run between VSS shields. The layout script prints the lumped resistance of the VREF, VDDO and VSS straps, and jr_analog places them at the core's ports from circuits/jr_core_r.inc, which make layout checks against the drawing.
+     - core.toml, and every bench through jr_analog.
    * - V6
      - The PSRR record truncated the DAC bias pole.
      - Moderate

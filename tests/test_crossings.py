@@ -43,3 +43,11 @@ def test_missing_table_fails(tmp_path):
     path.write_text("no table here\n")
     with pytest.raises(ValueError):
         crossings.read_table(path)
+
+
+def test_escaped_pipes_stay_in_their_cell(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + "| Peak \\|V_GS\\| of a device | at most 1.65 | 1.08 | V | ff_cold | 1.08 | 1.08 | met |\n")
+    rows = crossings.read_table(path)
+    assert rows[2]["Row"] == "Peak |V_GS| of a device"
+    assert rows[2]["Worst"] == "1.08"
