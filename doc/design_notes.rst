@@ -378,8 +378,13 @@ Mismatch, trim and DAC, 50 samples at typical
    --seed 7`, run on commit f1ecee9 (before the gate filters went to 4.5 pF, which are
    outside the DC paths of these figures): VREF before trim -13.9 to +12.9 mV as mean and
    3 sigma (sigma 4.47 mV), trim codes 104 to 156, VREF after trim -0.181 to +0.187 mV,
-   drift 0.03 to 0.55 mV, smallest step 0.348 mV and largest 0.402 mV. The 30-sample
-   settle run at slow_hot is not run yet.
+   drift 0.03 to 0.55 mV, smallest step 0.348 mV and largest 0.402 mV.
+
+Mismatch, settle, 30 samples at slow_hot
+   `signoff sim signoff/jewref.toml settle --corner slow_hot --schematic --samples 30
+   --seed 7` (the settle part of `make mc_long`), commit 5f8cfb9: every sample settles,
+   in 1.518 to 1.659 ns, mean 1.577 ns and sigma 0.031 ns, so mean plus 3 sigma is
+   1.670 ns against the 2.0 ns row. The nominal schematic reads 1.576 ns there.
 
 Trim range ends at slow_hot
    `signoff sim signoff/jewref.toml settle psrr --corner slow_hot --samples 0 --at
@@ -407,3 +412,20 @@ Trim range ends at slow_hot
    rising events step 347 mV and their steady shift reads 0.305 mV, over the 0.3 mV of
    that row for a larger step than it holds. No trimmed die sits there: the 50-sample
    trim run needs codes 104 to 156.
+
+   The review placed this run at slow_cold, so it was made there too (same command with
+   --corner slow_cold, commit 5f8cfb9): settling 1.388 ns at code 0 and 1.835 ns at
+   code 255, PSRR 44.36 and 44.51 dB, steady shifts 0.286 / -0.174 mV and
+   0.237 / -0.263 mV. Code 255 at slow_cold, at 1.835 ns, is the slowest settling met
+   anywhere, 8 % inside the 2.0 ns row, and code 255 is 99 codes past the highest code
+   that the 50-sample trim run needs.
+
+Crossings
+   `make crossings` on commit e00d55a, on the extracted core: every row of vti_loop, dac,
+   loop, settle, mux and sequencing is met at all six crossings (doc/crossings.rst), the
+   whole-circuit mux run at ss, 0 C, VDD 1.08 V and VDDH 3.6 V among them. The page says
+   "with uncommitted changes": those were to README.md, doc/design_notes.rst and
+   signoff/pending only. The first try stopped after its first crossing, since the
+   table reader split the sequencing row's escaped pipes (\|V_GS\|) into cells, and the
+   sequencing bench cannot run on the schematic, whose inner net names differ from the
+   extraction's; the crossings now run on the extracted core.

@@ -54,47 +54,72 @@ current to the analog test pin.
 
 ## Results
 
-The figures below come from one design run on the schematic with no mismatch samples,
-`signoff sim signoff/jewref.toml settle psrr loop vti_loop startup dac power noise mux
-sequencing --corner typical,slow_cold,slow_hot,fast_hot --schematic --samples 0`, on the
-circuits of commit 38ddfab (the netlists are the same as in the commit that carries this
-table). The extracted column is settling from `signoff run signoff/core.toml` on the
-layout of commit b32a94c, whose schematic equals 38ddfab's. The other rows have not yet
-been run on the extracted core, and no whole `signoff run signoff/jewref.toml` has been
-made on this circuit. Corners are typical (tt, 27 C, 1.2 V, 3.3 V), slow_cold (ss, 0 C,
-1.08 V, 3.0 V, wcs), slow_hot (ss, 85 C, 1.08 V, 3.0 V, wcs) and fast_hot (ff, 85 C,
-1.32 V, 3.6 V, bcs).
+Each cell gives the schematic figure, then the extracted one: jr_core simulated from the
+extraction of its layout, with the strap resistances at its ports, and the other blocks
+on their schematics. Both columns come from design runs with no mismatch samples on
+commit 5f8cfb9, whose circuits and benches are those of the commit that carries this
+table:
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Extracted, worst |
-|---|---|---|---|---|---|---|
-| Settling into 2 pF to 0.59 mV (ns) | at most 2.0 | 1.181 | 1.531 | 1.556 | 0.954 | 1.581 (slow_hot) |
-| Smallest and largest start offset (mV) | 297 to 303 | 299.76, 300.03 | 299.50, 299.58 | 299.50, 299.53 | 300.08, 300.52 | |
-| Shift after 40 one-sided events, rise and fall (mV) | within 0.3 | 0.248, -0.179 | 0.260, -0.202 | 0.275, -0.217 | 0.250, -0.164 | |
-| PSRR, DC to 1 MHz (dB) | at least 40 | see below | | 41.79 | | not run |
-| Replica-loop phase margin (deg) | at least 60 | 74.2 | 75.5 | 75.3 | 72.4 | |
-| Replica-loop gain at 1 MHz (dB) | | 25.8 | 24.7 | 22.9 | 26.4 | |
-| V-to-I phase margin (deg) | at least 60 | 76.0 | 74.8 | 77.1 | 77.9 | |
-| Start-up from EN (ns) | at most 1000 | 323 | 377 | 387 | 273 | |
-| Power-up from 0 V (us) | at most 20 | 13.3 | 15.0 | 17.0 | 12.7 | |
-| Smallest and largest trim step (mV) | 0.30 to 0.45 | 0.374, 0.376 | 0.373, 0.375 | 0.373, 0.375 | 0.375, 0.378 | |
-| Power at code 168 (mW) | at most 3.0, typical | 2.72 | | | | |
-| Output noise (uV, stretch, .noise estimate) | at most 150 | 153.8 | 151.4 | 156.5 | 157.7 | |
-| Peak thin-oxide voltage in sequencing (V) | at most 1.65 | 1.21 | 1.09 | 1.09 | 1.33 | |
-| Lockout thresholds, falling and rising (V) | 0.85 and 1.03 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 | |
-| Recovery after sequencing events (us) | at most 20 | 12.0 | 13.7 | 15.7 | 11.4 | |
-| ATEST sense error and span (%) | within 5 | 1.28, 2.96 | -0.75, 2.66 | 0.38, 2.85 | 3.06, 3.65 | |
+```
+signoff sim signoff/jewref.toml settle psrr loop vti_loop startup dac trim power noise mux sequencing \
+    --corner typical,slow_cold,slow_hot,fast_hot --samples 0 [--schematic]
+```
 
-The PSRR row reads 41.79 dB at slow_hot, its worst corner, and 46.50 dB at its best
-(`signoff` prints the range only). The direct 1 MHz sine of `make psrr_sine` gave
-46.26 dB at typical and 42.04 dB at slow_hot on the same circuits. The noise estimate
-misses its stretch limit at every corner, which gates nothing. Power is judged at typical
-only (the fast_hot run reads 3.47 mW).
+Corners are typical (tt, 27 C, 1.2 V, 3.3 V), slow_cold (ss, 0 C, 1.08 V, 3.0 V, wcs),
+slow_hot (ss, 85 C, 1.08 V, 3.0 V, wcs) and fast_hot (ff, 85 C, 1.32 V, 3.6 V, bcs). The
+sequencing bench probes inner nets of jr_core by their extracted names, so it has an
+extracted figure only.
 
-The 20-sample quiescent-current run of the loop bench at typical gave a sigma of 2.8 %
-of the mean (row iq_spread), and the 50-sample trim and dac run at typical (`make
-mc_long`, its trim and dac part) gave VREF before trim of -13.9 to +12.9 mV (mean and
-3 sigma), VREF after trim within 0.19 mV, and steps of 0.348 to 0.402 mV. Both runs were
-made before the gate filters went to 4.5 pF, which does not enter those figures' paths.
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Settling into 2 pF to 0.59 mV (ns) | at most 2.0 | 1.194 / 1.215 | 1.549 / 1.568 | 1.576 / 1.600 | 0.964 / 0.988 |
+| Smallest and largest start offset (mV) | 297 to 303 | 299.74, 300.05 / same | 299.48, 299.59 / 299.49, 299.60 | 299.48, 299.55 / same | 300.06, 300.55 / same |
+| Shift after 40 one-sided events, rise (mV) | within 0.3 | 0.269 / 0.250 | 0.283 / 0.263 | 0.297 / 0.279 | 0.269 / 0.249 |
+| Shift after 40 one-sided events, fall (mV) | within 0.3 | -0.207 / -0.192 | -0.234 / -0.218 | -0.248 / -0.233 | -0.186 / -0.173 |
+| PSRR, worst of DC to 1 MHz (dB) | at least 40 | 45.91 / 45.47 | 44.80 / 44.37 | 41.81 / 41.42 | 46.50 / 46.00 |
+| PSRR at 1 MHz by .ac, held load (dB) | | 46.26 / 45.79 | 45.09 / 44.66 | 42.05 / 41.64 | 46.87 / 46.35 |
+| Replica-loop phase margin (deg) | at least 60 | 74.3 / 73.6 | 75.6 / 74.9 | 75.3 / 74.7 | 72.5 / 71.8 |
+| Replica-loop gain at 1 MHz (dB) | | 25.8 / 25.7 | 24.7 / 24.6 | 22.9 / 22.7 | 26.4 / 26.3 |
+| V-to-I phase margin (deg) | at least 60 | 76.0 / 76.0 | 74.8 / 74.8 | 77.1 / 77.1 | 77.9 / 77.9 |
+| Start-up from EN (ns) | at most 1000 | 323 / 324 | 377 / 378 | 387 / 388 | 273 / 274 |
+| Power-up from 0 V (us) | at most 20 | 13.3 / 13.3 | 15.0 / 15.0 | 17.0 / 17.0 | 12.7 / 12.7 |
+| Smallest and largest trim step (mV) | 0.30 to 0.45 | 0.374, 0.376 / same | 0.373, 0.375 / same | 0.373, 0.375 / same | 0.375, 0.378 / same |
+| VREF after trim, drift over the ranges (mV) | within 0.6, at most 3 | 0.132, 0.066 / same | | | |
+| Power at code 168 (mW) | at most 3.0, typical | 2.72 / 2.72 | 2.13 / 2.13 | 2.19 / 2.19 | 3.47 / 3.47 |
+| Output noise (uV, stretch, .noise estimate) | at most 150 | 153.8 / 153.7 | 151.4 / 151.3 | 156.5 / 156.4 | 157.7 / 157.5 |
+| Peak thin-oxide voltage in sequencing (V) | at most 1.65 | 1.21 | 1.09 | 1.08 | 1.33 |
+| Lockout thresholds, falling and rising (V) | at least 0.85, at most 1.03 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 |
+| Recovery after sequencing events (us) | at most 20 | 12.0 | 13.7 | 15.7 | 11.4 |
+| ATEST sense error and span (%) | within 5, at most 5 | 1.34, 2.96 / 1.33, 2.96 | -0.69, 2.66 / -0.70, 2.66 | 0.45, 2.85 / 0.44, 2.85 | 3.13, 3.65 / 3.12, 3.64 |
+| VREF read on ATEST (mV), ATEST leakage (nA) | within 0.1, at most 1 | -0.036, 0.004 / same | -0.040, 0.003 / same | -0.056, 0.019 / same | -0.038, 0.219 / same |
+
+The power row is judged at typical only; fast_hot reads 3.47 mW. The noise estimate
+misses its stretch limit at every corner, which gates nothing. The direct 1 MHz sine of
+`make psrr_sine` gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of
+commit 38ddfab, before the strap resistances (the step method then read 41.79 dB at
+slow_hot).
+
+The steady shift of the rising events at slow_hot, 0.297 mV on the schematic, is 3 uV
+inside its project row; on the extracted core it is 0.279 mV. The schematic reads higher
+than the extraction at every corner.
+
+Trim code ends, at slow_hot on the extracted core (`--at code=0,255`, commit 5f8cfb9):
+settling 1.457 ns at code 0 and 1.792 ns at code 255, PSRR 41.11 and 41.69 dB; at
+slow_cold 1.388 and 1.835 ns, 44.36 and 44.51 dB. With the
+load's precharge levels fixed at 0.5 and 1.1 V, those events start 252 and 347 mV from
+VREF, so the start and steady-shift rows do not apply there (doc/design_notes.rst).
+
+Mismatch. `make mc_long`, its settle part (`signoff sim signoff/jewref.toml settle
+--corner slow_hot --schematic --samples 30 --seed 7`, commit 5f8cfb9): 30 samples at
+slow_hot settle in 1.518 to 1.659 ns, mean 1.577 ns and sigma 0.031 ns (mean plus
+3 sigma 1.670 ns). The 20-sample quiescent-current run of the loop bench at typical gave
+a sigma of 2.8 % of the mean (row iq_spread), and the 50-sample trim and dac run at
+typical gave VREF before trim of -13.9 to +12.9 mV (mean and 3 sigma), VREF after trim
+within 0.19 mV, and steps of 0.348 to 0.402 mV. Those two runs were made before the gate
+filters went to 4.5 pF and before the strap resistances: the capacitors carry no DC, and
+the straps drop under 1 mV at the quiescent current.
+
+The crossings of the specification's ranges are in doc/crossings.rst.
 
 ## Drawn core
 
@@ -115,13 +140,16 @@ bench that also measures the current into the 2 pF capacitor, on the layout of c
 7ec30db (3.2 mA in a rising event, 6.0 mA in a falling one). VDD feeds only the replica,
 the GP branch and the clamp, and runs on ordinary tracks. `make layout` also prints the
 lumped series resistance of the three strapped paths and writes them to
-build/layout/jr_core_r.inc as .param lines.
+build/layout/jr_core_r.inc as .param lines. That file must equal the committed
+circuits/jr_core_r.inc (`make straps` copies it), which jr_analog places at the core's
+VDDO, VREF and VSS ports, since the extraction holds capacitance only.
 
 signoff/core.toml judges the layout: zero DRC errors in the kit's deck, an LVS match, and
 the row core_settle simulated on the extracted netlist at every corner. The figures below
 come from `signoff run signoff/core.toml -j 2` on commit b32a94c, which took 10 min 4 s.
-The extraction holds capacitance only, so the series resistances are computed from the
-drawn metal and are not yet in any bench.
+The settling table below is from the extracted design run named under Results (commit
+5f8cfb9, with the strap resistances and the settle bench's 20 ps step limit), which runs
+the same bench as core_settle.
 
 | Figure | Value |
 |---|---|
@@ -136,9 +164,9 @@ drawn metal and are not yet in any bench.
 
 | Settling of the extracted core (ns) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Worst event, limit 2.0 | 1.202 | 1.550 | 1.581 | 0.979 |
-| Rising and falling event, alternating | 1.150, 0.997 | 1.482, 1.232 | 1.501, 1.298 | 0.935, 0.826 |
-| After 40 events, rising and falling | 1.202, 1.025 | 1.550, 1.274 | 1.581, 1.359 | 0.979, 0.848 |
+| Worst event, limit 2.0 | 1.215 | 1.568 | 1.600 | 0.988 |
+| Rising and falling event, alternating | 1.155, 1.003 | 1.489, 1.239 | 1.508, 1.306 | 0.939, 0.831 |
+| After 40 events, rising and falling | 1.215, 1.035 | 1.568, 1.287 | 1.600, 1.375 | 0.988, 0.856 |
 
 ## Use
 
@@ -177,8 +205,8 @@ in signoff/pending with its reason.
 
 | Bench | Figures | What it does |
 |---|---|---|
-| settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, gate_kick_mv | switched MDAC load (benches/mdac_load.sp) at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side |
-| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, follower_rejection_db | 10 mV, 1 ns VDD step, 400 samples at the end of each settling phase less the same run without the step, then the transform of the step response |
+| settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, start_min_mv, start_max_mv, steady_shift_rise_mv, steady_shift_fall_mv, gate_kick_mv, trim_code | switched MDAC load (benches/mdac_load.sp) at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side |
+| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code | 10 mV, 1 ns VDD step, 200 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
 | loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, phase_margin_pin_deg | replica loop broken at the amplifier's inverting input, again with VR on ATEST and 20 pF |
 | vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db | V-to-I loop broken between RV and FB (two-injection method) |
 | startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid) |
