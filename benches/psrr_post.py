@@ -8,8 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-SAMPLES = 200
-HELD_SAMPLES = 572
+SAMPLES = 100
+HELD_SAMPLES = 591
 STEP_V = 10e-3
 FREQUENCIES = {"10k": 1e4, "100k": 1e5, "1m": 1e6}
 SETTLED = 20
@@ -94,10 +94,16 @@ def held_response(held):
 def join(switched, held):
     """The switched response, continued by the held response from the switched record's last sample on."""
     end = switched[-1][0]
-    # rising and falling events end apart, so the tail starts from the mean of the last two
+    # rising and falling events end apart, so the tail starts from the mean of the last two,
+    # which stands for their midpoint; the held run's slope carries it on to the end
+    middle = (switched[-1][0] + switched[-2][0]) / 2
     last = (switched[-1][1] + switched[-2][1]) / 2
     for index, (time, value) in enumerate(held):
         if abs(time - end) <= TIME_TOLERANCE_NS:
+            if index + 1 >= len(held):
+                raise MeasurementError(f"the held run ends at {end} ns, where the switched record ends")
+            (next_time, next_value) = held[index + 1]
+            last += (next_value - value) / (next_time - time) * (end - middle)
             return switched + [(later, last + tail - value) for later, tail in held[index + 1:]]
     raise MeasurementError(f"the held run has no sample at {end} ns, where the switched record ends")
 

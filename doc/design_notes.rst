@@ -365,6 +365,22 @@ CI over its CPU budget
      the binding 1 MHz figure. The new bench reads 41.42 dB at slow_hot, with its tail
      mismatch at -0.08 % (-10.2 % with the old record) and DC 1.04 dB under the .ac value.
 
+   The clean-clone run of .ci/run on commit 76250d8, with both changes, still took
+   184.3 min of CPU (from `time`) in 31 min of wall time: by the time stamps of its run
+   folders, settle's fourteen runs took 56.7 min, psrr's four 52.2 min, trim 14.9,
+   sequencing 13.8, startup 9.0 and dac 8.8. Run alone, settle at typical takes 203 s with
+   the 20 ps limit and 287 s with 10 ps; under eight runs at once each run is about a fifth
+   slower. The figure that .ci/run printed itself was zero: `times` in a pipeline reports
+   a subshell with no children. It now writes to a file in the script's own shell.
+
+   A third change halved the psrr record again, to 100 samples (0.41 us), with the held
+   run from 206.98 ns. From the logs of the 200-sample runs at the four corners, cut to
+   100 samples and joined to the same tail, the 1 MHz figure moves by -0.031 to +0.000 dB
+   and DC by at most 0.22 dB. The join now carries the mean of the last two switched
+   samples, which stands for their midpoint, on to the end of the record along the held
+   run's slope; without that, a first-order test response read 0.011 dB off at DC with the
+   shorter record.
+
 Recorded runs
 -------------
 

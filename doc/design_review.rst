@@ -79,8 +79,9 @@ Review of the plan
    * - R9
      - A transient PSRR bench cannot finish in CI.
      - Serious
-     - Each DAC segment is one instance, and PSRR comes from a sampled 400-cycle step
-       response.
+     - Each DAC segment is one instance, and PSRR comes from a sampled step response:
+       100 switched cycles joined to a 12 us run with the load held (400 cycles at
+       first, cut for the CI budget; doc/design_notes.rst).
      - psrr row, wall time in the CI log.
    * - R10
      - The gate kick was budgeted on the wrong capacitance.

@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import psrr_post  # noqa: E402
 
 STEP_NS = 9.5
-SWITCHED_NS = [10.98 + 4 * n for n in range(200)]
-HELD_NS = [406.98 + 20 * n for n in range(571)]
+SWITCHED_NS = [10.98 + 4 * n for n in range(100)]
+HELD_NS = [206.98 + 20 * n for n in range(590)]
 
 
 def first_order(gain, tau_ns):
@@ -22,7 +22,7 @@ def first_order(gain, tau_ns):
 def log_text(response, offset=0.80093, ac=None, switched=None):
     """A run log for a response in volts per volt of supply, against time in ns."""
     switched = switched or response
-    base = [offset + 30e-6 * (-1) ** n for n in range(200)]
+    base = [offset + 30e-6 * (-1) ** n for n in range(100)]
     stepped = [value + 0.01 * switched(t) for value, t in zip(base, SWITCHED_NS)]
     held = [(5.0, offset)] + [(t, offset + 0.01 * response(t)) for t in HELD_NS]
     if ac is None:
@@ -48,7 +48,7 @@ def test_first_order_known_answer():
 
 
 def test_slow_path_beyond_the_switched_record_is_kept():
-    # a fast path of 0.01 and a slow one of 0.01 with 1.1 us, which a 0.8 us record truncates
+    # a fast path of 0.01 and a slow one of 0.01 with 1.1 us, which a 0.4 us record truncates
     fast, slow = first_order(0.01, 20), first_order(0.01, 1100)
     result = psrr_post.figures(log_text(lambda t: fast(t) + slow(t)))
     assert result["psrr_dc_db"] == pytest.approx(-20 * math.log10(0.02), abs=0.01)
@@ -68,15 +68,15 @@ def test_rising_and_falling_events_count_alike_at_dc():
 
 def test_tail_mismatch_has_sign_and_size():
     slow = first_order(0.01, 1100)
-    held_change = slow(806.98) - slow(406.98)
+    held_change = slow(406.98) - slow(206.98)
     # over the overlap the switched record moves 1e-4 further than the held run, and the joined DC is 0.0101
-    switched = lambda t: slow(t) + (0.01 * 0.01 * (t - 406.98) / 400 if t > 406.98 else 0)
+    switched = lambda t: slow(t) + (0.01 * 0.01 * (t - 206.98) / 200 if t > 206.98 else 0)
     result = psrr_post.figures(log_text(slow, switched=switched))
     assert result["psrr_tail_mismatch_pct"] == pytest.approx(100 * 1e-4 / 0.0101, abs=0.02)
-    result = psrr_post.figures(log_text(slow, switched=lambda t: 2 * slow(t) - slow(406.98) if t > 406.98 else slow(t)))
+    result = psrr_post.figures(log_text(slow, switched=lambda t: 2 * slow(t) - slow(206.98) if t > 206.98 else slow(t)))
     # the join starts from the mean of the last two switched samples, 4 ns apart
-    last = 2 * (slow(802.98) + slow(806.98)) / 2 - slow(406.98)
-    settled = slow(1e9) + last - slow(806.98)
+    last = 2 * (slow(402.98) + slow(406.98)) / 2 - slow(206.98)
+    settled = slow(1e9) + last - slow(406.98)
     assert result["psrr_tail_mismatch_pct"] == pytest.approx(100 * held_change / settled, abs=0.02)
 
 
@@ -114,10 +114,10 @@ def test_worst_is_the_minimum_in_both_orders():
 
 def test_missing_sample_fails():
     text = log_text(first_order(0.01, 100))
-    with pytest.raises(psrr_post.MeasurementError, match="199 samples"):
-        psrr_post.figures(re.sub(r"(?m)^psrr_sample step 199 .*\n", "", text))
-    with pytest.raises(psrr_post.MeasurementError, match="held run has 571"):
-        psrr_post.figures(re.sub(r"(?m)^psrr_held 571 .*\n", "", text))
+    with pytest.raises(psrr_post.MeasurementError, match="99 samples"):
+        psrr_post.figures(re.sub(r"(?m)^psrr_sample step 99 .*\n", "", text))
+    with pytest.raises(psrr_post.MeasurementError, match="held run has 590"):
+        psrr_post.figures(re.sub(r"(?m)^psrr_held 590 .*\n", "", text))
     with pytest.raises(psrr_post.MeasurementError):
         psrr_post.figures("")
 
@@ -151,15 +151,15 @@ def test_garbled_and_disordered_lines_fail():
     with pytest.raises(psrr_post.MeasurementError, match="out of order"):
         psrr_post.figures(text.replace("psrr_sample base 5 ", "psrr_sample base 6 ", 1))
     with pytest.raises(psrr_post.MeasurementError, match="does not follow"):
-        psrr_post.figures(text.replace("psrr_held 3 446.98 ", "psrr_held 3 426.98 ", 1))
+        psrr_post.figures(text.replace("psrr_held 3 246.98 ", "psrr_held 3 226.98 ", 1))
 
 
 def test_misaligned_runs_fail():
     text = log_text(first_order(0.01, 100))
     with pytest.raises(psrr_post.MeasurementError, match="sampled at"):
         psrr_post.figures(text.replace("psrr_sample step 4 26.98 ", "psrr_sample step 4 27.98 ", 1))
-    with pytest.raises(psrr_post.MeasurementError, match="no sample at 806.98"):
-        psrr_post.figures(text.replace("psrr_held 21 806.98 ", "psrr_held 21 807.98 ", 1))
+    with pytest.raises(psrr_post.MeasurementError, match="no sample at 406.98"):
+        psrr_post.figures(text.replace("psrr_held 11 406.98 ", "psrr_held 11 407.98 ", 1))
 
 
 def test_no_response_fails():

@@ -145,8 +145,11 @@ circuits/jr_core_r.inc (`make straps` copies it), which jr_analog places at the 
 VDDO, VREF and VSS ports, since the extraction holds capacitance only.
 
 signoff/core.toml judges the layout: zero DRC errors in the kit's deck, an LVS match, and
-the row core_settle simulated on the extracted netlist at every corner. The figures below
-come from `signoff run signoff/core.toml -j 2` on commit b32a94c, which took 10 min 4 s.
+the row core_settle simulated on the extracted netlist at every corner. DRC, LVS and the
+planted fault below come from `signoff run signoff/core.toml` in the clean-clone run of
+.ci/run on commit 76250d8, where it ended SIGNOFF PASS in 267 s on 8 cores. The
+capacitances come from the extraction of commit b32a94c, whose drawing is the same (only
+the header of the strap file has changed since).
 The settling table below is from the extracted design run named under Results (commit
 5f8cfb9, with the strap resistances and the settle bench's 20 ps step limit), which runs
 the same bench as core_settle.
@@ -206,7 +209,7 @@ in signoff/pending with its reason.
 | Bench | Figures | What it does |
 |---|---|---|
 | settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, start_min_mv, start_max_mv, steady_shift_rise_mv, steady_shift_fall_mv, gate_kick_mv, trim_code | switched MDAC load (benches/mdac_load.sp) at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side |
-| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code | 10 mV, 1 ns VDD step, 200 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
+| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code | 10 mV, 1 ns VDD step, 100 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
 | loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, phase_margin_pin_deg | replica loop broken at the amplifier's inverting input, again with VR on ATEST and 20 pF |
 | vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db | V-to-I loop broken between RV and FB (two-injection method) |
 | startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid) |
