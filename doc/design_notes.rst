@@ -379,7 +379,12 @@ CI over its CPU budget
    and DC by at most 0.22 dB. The join now carries the mean of the last two switched
    samples, which stands for their midpoint, on to the end of the record along the held
    run's slope; without that, a first-order test response read 0.011 dB off at DC with the
-   shorter record.
+   shorter record. Run alone at slow_hot on the extracted core, the new bench takes 520 s
+   (each switched run 242 s, since most of a run's cost is in its first few hundred
+   nanoseconds) and reads 41.40 dB, with its tail mismatch at 1.5 %.
+
+   The clean-clone run of .ci/run on commit 0455709 then took 151.8 min of CPU in 24.9 min
+   of wall time on 8 cores, inside the 180-minute budget.
 
 Recorded runs
 -------------

@@ -76,7 +76,7 @@ extracted figure only.
 | Smallest and largest start offset (mV) | 297 to 303 | 299.74, 300.05 / same | 299.48, 299.59 / 299.49, 299.60 | 299.48, 299.55 / same | 300.06, 300.55 / same |
 | Shift after 40 one-sided events, rise (mV) | within 0.3 | 0.269 / 0.250 | 0.283 / 0.263 | 0.297 / 0.279 | 0.269 / 0.249 |
 | Shift after 40 one-sided events, fall (mV) | within 0.3 | -0.207 / -0.192 | -0.234 / -0.218 | -0.248 / -0.233 | -0.186 / -0.173 |
-| PSRR, worst of DC to 1 MHz (dB) | at least 40 | 45.91 / 45.47 | 44.80 / 44.37 | 41.81 / 41.42 | 46.50 / 46.00 |
+| PSRR, worst of DC to 1 MHz (dB) | at least 40 | 45.91 / 45.47 | 44.80 / 44.36 | 41.81 / 41.40 | 46.50 / 46.00 |
 | PSRR at 1 MHz by .ac, held load (dB) | | 46.26 / 45.79 | 45.09 / 44.66 | 42.05 / 41.64 | 46.87 / 46.35 |
 | Replica-loop phase margin (deg) | at least 60 | 74.3 / 73.6 | 75.6 / 74.9 | 75.3 / 74.7 | 72.5 / 71.8 |
 | Replica-loop gain at 1 MHz (dB) | | 25.8 / 25.7 | 24.7 / 24.6 | 22.9 / 22.7 | 26.4 / 26.3 |
@@ -92,6 +92,12 @@ extracted figure only.
 | Recovery after sequencing events (us) | at most 20 | 12.0 | 13.7 | 15.7 | 11.4 |
 | ATEST sense error and span (%) | within 5, at most 5 | 1.34, 2.96 / 1.33, 2.96 | -0.69, 2.66 / -0.70, 2.66 | 0.45, 2.85 / 0.44, 2.85 | 3.13, 3.65 / 3.12, 3.64 |
 | VREF read on ATEST (mV), ATEST leakage (nA) | within 0.1, at most 1 | -0.036, 0.004 / same | -0.040, 0.003 / same | -0.056, 0.019 / same | -0.038, 0.219 / same |
+
+The psrr bench was cut from 200 to 100 switched cycles after those runs (commit 0455709).
+Its extracted figures in the table are from the clean-clone run of .ci/run on that commit
+below; the schematic ones are from the 200-cycle bench, and cutting those runs' own logs
+to 100 cycles moves them by at most 0.03 dB (doc/design_notes.rst, CI over its CPU
+budget).
 
 The power row is judged at typical only; fast_hot reads 3.47 mW. The noise estimate
 misses its stretch limit at every corner, which gates nothing. The direct 1 MHz sine of
@@ -147,7 +153,7 @@ VDDO, VREF and VSS ports, since the extraction holds capacitance only.
 signoff/core.toml judges the layout: zero DRC errors in the kit's deck, an LVS match, and
 the row core_settle simulated on the extracted netlist at every corner. DRC, LVS and the
 planted fault below come from `signoff run signoff/core.toml` in the clean-clone run of
-.ci/run on commit 76250d8, where it ended SIGNOFF PASS in 267 s on 8 cores. The
+.ci/run on commit 0455709, where it ended SIGNOFF PASS in 221 s on 8 cores. The
 capacitances come from the extraction of commit b32a94c, whose drawing is the same (only
 the header of the strap file has changed since).
 The settling table below is from the extracted design run named under Results (commit
@@ -196,8 +202,13 @@ make test                         # layout, pytest, then signoff run on every co
 (typical, slow_cold, slow_hot, fast_hot, or tt, ss and ff for typical, slow_cold and
 fast_hot), and T and VDD override the temperature and the 1.2 V rail. Settle and psrr
 take the trim code as a parameter (128 unless `--at code=N` sets it) and print it.
-Logs and decks are left under build/. CI runs `.ci/run`, which installs what it needs and
-calls `make test`.
+Logs and decks are left under build/. CI runs `.ci/run`, which installs what it needs,
+calls `make test` and prints the CPU time of all it ran. On a clean clone of commit
+0455709 with an empty HOME on 8 cores it took 24.9 min of wall time and 151.8 min of CPU:
+signoff/core.toml ended SIGNOFF PASS in 221 s, and signoff/jewref.toml ended SIGNOFF OPEN
+in 1262 s, with every built row met on the extracted core, the planted fault caught, and
+only the five rows of the model and the controller, which are not built yet, open in
+signoff/pending.
 
 The locked limits are signoff/jewref.limits.toml and signoff/core.limits.toml. The
 project's configuration signoff/jewref.toml adds the blocks, the benches, rows of its own
