@@ -384,7 +384,12 @@ CI over its CPU budget
    nanoseconds) and reads 41.40 dB, with its tail mismatch at 1.5 %.
 
    The clean-clone run of .ci/run on commit 0455709 then took 151.8 min of CPU in 24.9 min
-   of wall time on 8 cores, inside the 180-minute budget.
+   of wall time on 8 cores, inside the 180-minute budget. A second clean-clone run, of
+   commit eb470e9, which changes only documents, took 220.0 min in 35.9 min, and
+   signoff/core.toml alone 313 s instead of 221 s. The same settle deck, run alone with
+   ngspice, took 203 s before that run and 277 s after it, so the host itself ran about a
+   third slower. The budget is met only on the faster host and stays in signoff/pending;
+   settle, with 20 runs over both configurations, is the cost to cut next.
 
 Recorded runs
 -------------

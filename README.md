@@ -204,11 +204,14 @@ fast_hot), and T and VDD override the temperature and the 1.2 V rail. Settle and
 take the trim code as a parameter (128 unless `--at code=N` sets it) and print it.
 Logs and decks are left under build/. CI runs `.ci/run`, which installs what it needs,
 calls `make test` and prints the CPU time of all it ran. On a clean clone of commit
-0455709 with an empty HOME on 8 cores it took 24.9 min of wall time and 151.8 min of CPU:
-signoff/core.toml ended SIGNOFF PASS in 221 s, and signoff/jewref.toml ended SIGNOFF OPEN
-in 1262 s, with every built row met on the extracted core, the planted fault caught, and
-only the five rows of the model and the controller, which are not built yet, open in
-signoff/pending.
+0455709 with an empty HOME on 8 cores it took 24.9 min of wall time and 151.8 min of
+CPU: signoff/core.toml ended SIGNOFF PASS in 221 s, and signoff/jewref.toml ended
+SIGNOFF OPEN in 1262 s, with every built row met on the extracted core, the planted fault
+caught, and only the five rows of the model and the controller, which are not built yet,
+open in signoff/pending. A second clean-clone run, of commit eb470e9, which changes only
+documents, gave the same verdicts but took 35.9 min and 220.0 min (core.toml 313 s,
+jewref.toml 1832 s), on a host that then ran the same settle deck in 277 s instead of
+203 s. The 180-minute CPU budget is therefore still listed in signoff/pending.
 
 The locked limits are signoff/jewref.limits.toml and signoff/core.limits.toml. The
 project's configuration signoff/jewref.toml adds the blocks, the benches, rows of its own
