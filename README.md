@@ -119,9 +119,10 @@ Mismatch. `make mc_long`, its settle part (`signoff sim signoff/jewref.toml sett
 --corner slow_hot --schematic --samples 30 --seed 7`, commit 5f8cfb9): 30 samples at
 slow_hot settle in 1.518 to 1.659 ns, mean 1.577 ns and sigma 0.031 ns (mean plus
 3 sigma 1.670 ns). The 20-sample quiescent-current run of the loop bench at typical gave
-a sigma of 2.8 % of the mean (row iq_spread), and the 50-sample trim and dac run at
+a sigma of 1.96 % of the mean on the extracted core (row iq_spread, in the clean-clone CI
+run of commit eb470e9; 2.8 % in an earlier schematic run), and the 50-sample trim and dac run at
 typical gave VREF before trim of -13.9 to +12.9 mV (mean and 3 sigma), VREF after trim
-within 0.19 mV, and steps of 0.348 to 0.402 mV. Those two runs were made before the gate
+within 0.19 mV, and steps of 0.348 to 0.402 mV. That trim and dac run was made before the gate
 filters went to 4.5 pF and before the strap resistances: the capacitors carry no DC, and
 the straps drop under 1 mV at the quiescent current.
 
