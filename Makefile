@@ -16,7 +16,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 SHELL := /bin/bash
 
-.PHONY: sim mc mc_long crossings psrr_sine test pytest signoff clocks layout drawing straps pex plot model tester logic flow
+.PHONY: sim mc mc_long crossings psrr_sine test pytest signoff clocks layout drawing straps pex plot model tester logic flow jr_top datasheet
 
 sim:
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be all, tt, ss, ff or one of $(CORNERS), not '$(CORNER)'"; exit 2; }
@@ -81,6 +81,28 @@ signoff: layout
 
 test: pytest signoff
 
-model tester logic flow:
-	@echo "make $@: not built yet (see signoff/pending)"
-	@exit 1
+model: layout
+	@test -n "$(CORNER_NAME)" || { echo "CORNER must be all, tt, ss, ff or one of $(CORNERS), not '$(CORNER)'"; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --out build/model/$(CORNER)
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner typical --out build/logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow_sim
+
+# the controller's SPICE from the stock flow's synthesis, against the committed copy
+jr_top:
+	$(PYTHON) flow/jr_ctrl_spice.py build/jr_top
+	@cmp -s build/jr_top/jr_ctrl.sp circuits/jr_ctrl.sp || { diff circuits/jr_ctrl.sp build/jr_top/jr_ctrl.sp; echo "circuits/jr_ctrl.sp differs from the synthesised controller: copy build/jr_top/jr_ctrl.sp to it"; exit 1; }
+
+tester:
+	@test "$(MODE)" = trim || { echo "make tester: MODE must be trim (the only production sequence), not '$(MODE)'"; exit 2; }
+	$(MAKE) --no-print-directory layout
+	$(SIGNOFF) sim $(CONFIG) tester --corner typical --samples 0 --out build/tester
+
+# the plots of doc/datasheet.rst from the last make signoff; klayout -zz has no fonts, so
+# the plots are drawn under -z on Qt's offscreen platform
+datasheet:
+	@test -d build/signoff/jewref/spec || { echo "make datasheet: no results in build/signoff/jewref/spec (make signoff writes them)"; exit 1; }
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -rd results=build/signoff/jewref -rd out=doc -r doc/plots.py

@@ -55,6 +55,9 @@ if length(vref_mv) = 256
   echo "step_max_mv = $&step_max_mv"
   echo "trim_span_mv = $&trim_span_mv"
   echo "vref_code128_mv = $&vref_code128_mv"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata dac.dat vref_mv
 else
   echo "dc sweep stopped early"
 end

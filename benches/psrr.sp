@@ -147,5 +147,12 @@ echo "psrr_ac_100k_db = $&psrr_ac_100k_db"
 ac lin 1 1meg 1meg
 let psrr_ac_1m_db = -db(v(xload.top))
 echo "psrr_ac_1m_db = $&psrr_ac_1m_db"
+
+* the same rejection over frequency, for the datasheet
+ac dec 10 1 100meg
+let rejection_db = -db(v(xload.top))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_ac.dat rejection_db
 .endc
 .end

@@ -73,6 +73,7 @@ compose events values 4 5 45 46 86 87
 let times = starts*0
 let offsets = starts*0
 let ends = starts*0
+let onsets = starts*0
 let k = 0
 while k < length(starts)
   let t0 = starts[k]
@@ -84,6 +85,7 @@ while k < length(starts)
   let offset = offsets[k]
   echo "start_offset_mv_$&number = $&offset"
   meas tran ton when v(xload.gate)=$&half fall=1 from=$&t0 to=$&t1
+  let onsets[k] = ton
   meas tran tlast when err=0.59m cross=last from=$&ton to=$&t1
   meas tran eend find err at=$&t9
   meas tran vend find v(xload.top) at=$&t9
@@ -136,5 +138,25 @@ echo "steady_shift_fall_mv = $&steady_shift_fall_mv"
 echo "gate_kick_mv = $&gate_kick_mv"
 echo "gate_residual_mv = $&gate_residual_mv"
 echo "vref_mv = $&vref_mv"
+
+* error of the first rising and falling event on a 10 ps grid, for the datasheet
+let error = v(xload.top) - vref0
+set wr_singlescale
+set wr_vecnames
+set source = $curplot
+let k = 0
+foreach file settle_rise.dat settle_fall.dat
+  let onset = onsets[k]
+  set from = "$&onset"
+  setplot new
+  let time = $from - 0.2n + vector(401)*10p
+  settype time time
+  setscale time
+  let since = time - $from
+  let error = interpolate({$source}.error)
+  wrdata $file since error
+  setplot $source
+  let k = k + 1
+end
 .endc
 .end

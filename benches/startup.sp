@@ -39,6 +39,8 @@ xcs top 0 cap_cmim w=36.5u l=36.5u
 .control
 save vref vdd vddh
 op
+set wr_singlescale
+set wr_vecnames
 let vsupply = v(vdd)
 set supply = "$&vsupply"
 let vhigh = v(vddh)
@@ -53,6 +55,19 @@ let t128 = (last128 - 100.5n)*1e9
 set start128 = "$&t128"
 set target = "$&final128"
 
+* VREF from EN on a 2 ns grid, for the datasheet
+let error = v(vref) - final128
+set source = $curplot
+setplot new
+let time = vector(551)*2n
+settype time time
+setscale time
+let since = time - 100.5n
+let vref = interpolate({$source}.vref)
+let error = interpolate({$source}.error)
+wrdata startup_128.dat since vref error
+setplot $source
+
 * code 255
 alter vq6 dc = $supply
 alter vq5 dc = $supply
@@ -66,6 +81,17 @@ meas tran final255 find v(vref) at=2.99u
 let err = abs(v(vref) - final255)
 meas tran last255 when err=0.59m cross=last from=101n to=3u
 let t255 = (last255 - 100.5n)*1e9
+let error = v(vref) - final255
+set source = $curplot
+setplot new
+let time = vector(551)*2n
+settype time time
+setscale time
+let since = time - 100.5n
+let vref = interpolate({$source}.vref)
+let error = interpolate({$source}.error)
+wrdata startup_255.dat since vref error
+setplot $source
 let t_start_ns = t255
 if $start128 > t255
   let t_start_ns = $start128
@@ -96,5 +122,19 @@ if errend > 0.59m
   let t_power_up_ns = 30000
 end
 echo "t_power_up_ns = $&t_power_up_ns"
+
+* both rails and VREF on a 25 ns grid
+let error = v(vref) - $target
+set source = $curplot
+setplot new
+let time = vector(1001)*25n
+settype time time
+setscale time
+let vdd = interpolate({$source}.vdd)
+let vddh = interpolate({$source}.vddh)
+let vref = interpolate({$source}.vref)
+let error = interpolate({$source}.error)
+wrdata startup_power.dat vdd vddh vref error
+setplot $source
 .endc
 .end

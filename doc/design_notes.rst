@@ -312,6 +312,52 @@ Sense copy drain lifted while disabled (fixed)
    the remaining 1.47 V at fast_hot is at the disable edge, where GNF falls before the
    slowly rising ENBH turns the VCAS pull-down on.
 
+Error-and-noise model
+---------------------
+
+model/jewref_model.py integrates the VREF node, the switch and the top plate of the MDAC
+load, and the two filtered output gates, over the settle bench's own sequence of load
+events (taken from benches/settle_clocks.py), with a 1 ps step. Its parameters come from
+one block run, model/blocks.sp, on the same netlist and corner:
+
+* the output array's current against a forced VREF with GN held, read as NMOS current
+  from the VDDO path and PMOS current as the rest, for the large-signal phase;
+* the admittance of the VREF node and the transfer from VREF to GNF and GPF with GN held,
+  for the node capacitance, the share kappa of a VREF step that reaches each gate, and
+  each gate's filter time constant;
+* the top plate's capacitance, the switch current on a grid of both its terminals, and
+  the switch's turn-on after its driver's edge, as a share of its final current from the
+  gate's half-supply crossing;
+* the replica loop's gain, whose crossover sets the rate at which GN takes back a gate
+  offset, and the supply paths at 1 MHz with the loop open and with the gates held;
+* the output noise spectrum, with the loop closed and the switch closed as in the noise
+  bench, and VREF at trim codes 0 and 255.
+
+The bench runs benches/settle.sp on the same netlist as its reference, so that no figure
+passes between benches.
+
+Model settling reads 8 to 9 % short
+   At all four corners the model's worst event is 7.6 to 9.4 % shorter than the settle
+   deck's on the extracted core (design runs on the tree of this section's commit:
+   1.110 / 1.215 ns at typical, 1.445 / 1.568 at slow_cold, 1.479 / 1.600 at slow_hot,
+   0.895 / 0.988 at fast_hot), inside the 15 % of model_agreement. The steady shifts agree
+   within 0.03 mV (0.294 / 0.279 mV rising at slow_hot). The switch's turn-on is taken
+   from a transient with 20 mV across it, where the channel charge that the falling gate
+   pushes into both plates shows as a negative current; the share is clipped at zero
+   there, so that charge is left out. Whether it accounts for the shortfall has not been
+   checked.
+
+Model noise in the wrong load state
+   The first block run took its noise spectrum with the switch closed and the precharge
+   to 0.5 V still on, which put a DC path from VREF into the precharge source, and read
+   139 uV at typical against the noise bench's 153.7 uV. With the precharge off, as the
+   noise bench holds it, the block run's own total is 153.696 uV, equal to the bench's.
+
+The planted fault for the model draws the NMOS gate filter capacitor at a tenth of its
+area. At typical the model then reads 3.60 ns against the settle deck's 3.95 ns, both far
+over 2.0 ns, with kappa_n at 25.5 % against 5.1 % (design run on a patched copy); the
+project row model_settle fails on it.
+
 Benches
 -------
 

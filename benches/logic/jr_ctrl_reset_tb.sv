@@ -1,0 +1,134 @@
+module jr_ctrl_reset_tb;
+  timeunit 1ns;
+  timeprecision 1ps;
+
+  logic       TCLK = 1'b0;
+  logic       STROBE = 1'b0;
+  logic       RST_N = 1'b0;
+  logic       TEST = 1'b0;
+  logic [7:0] TRIM = 8'd128;
+  logic [1:0] TSEL_IN = 2'b00;
+  logic [7:0] TRIM_Q;
+  logic [1:0] TSEL;
+
+  jr_ctrl dut (
+    .TCLK(TCLK),
+    .STROBE(STROBE),
+    .RST_N(RST_N),
+    .TEST(TEST),
+    .TRIM(TRIM),
+    .TSEL_IN(TSEL_IN),
+    .TRIM_Q(TRIM_Q),
+    .TSEL(TSEL)
+  );
+
+  always #5ns TCLK = ~TCLK;
+
+  string case_name = "";
+  int    checks = 0;
+  int    failures = 0;
+  int    case_checks = 0;
+  int    case_failures = 0;
+
+  task automatic check_known(string what);
+    checks = checks + 2;
+    case_checks = case_checks + 2;
+    if ($isunknown(TRIM_Q)) begin
+      failures = failures + 1;
+      case_failures = case_failures + 1;
+      $display("unknown in %s at %0t: %s: TRIM_Q %b", case_name, $realtime, what, TRIM_Q);
+    end
+    if ($isunknown(TSEL)) begin
+      failures = failures + 1;
+      case_failures = case_failures + 1;
+      $display("unknown in %s at %0t: %s: TSEL %b", case_name, $realtime, what, TSEL);
+    end
+  endtask
+
+  task automatic check_code(logic [7:0] code, string what);
+    checks = checks + 1;
+    case_checks = case_checks + 1;
+    if (TRIM_Q !== code) begin
+      failures = failures + 1;
+      case_failures = case_failures + 1;
+      $display("wrong code in %s at %0t: %s: TRIM_Q %b, expected %b", case_name, $realtime, what,
+               TRIM_Q, code);
+    end
+  endtask
+
+  task automatic cycles(int count);
+    repeat (count) @(posedge TCLK);
+    #1ns;
+  endtask
+
+  // outputs are checked half a cycle after each edge, for the cycles after reset
+  task automatic run_checked(int count, string what);
+    repeat (count) begin
+      @(negedge TCLK);
+      check_known(what);
+    end
+    @(posedge TCLK);
+    #1ns;
+  endtask
+
+  task automatic start_case(string name);
+    case_name = name;
+    case_checks = 0;
+    case_failures = 0;
+  endtask
+
+  task automatic end_case();
+    $display("case %s: %0d checks, %0d failures", case_name, case_checks, case_failures);
+  endtask
+
+  initial begin
+    $timeformat(-9, 3, " ns", 0);
+
+    // every register starts unknown; one reset edge must define both outputs
+    start_case("power_on_reset_test_mode");
+    TEST = 1'b1;
+    TSEL_IN = 2'b10;
+    STROBE = 1'b0;
+    cycles(1);
+    check_known("after one reset edge");
+    check_code(8'd128, "after one reset edge");
+    RST_N = 1'b1;
+    run_checked(4, "STROBE low after reset");
+    STROBE = 1'b1;
+    run_checked(4, "STROBE rising after reset");
+    STROBE = 1'b0;
+    run_checked(4, "STROBE falling after reset");
+    check_code(8'd129, "one step after reset");
+    end_case();
+
+    start_case("reset_strobe_high");
+    RST_N = 1'b0;
+    TRIM = 8'h55;
+    STROBE = 1'b1;
+    cycles(1);
+    check_known("after one reset edge");
+    check_code(8'h55, "after one reset edge");
+    RST_N = 1'b1;
+    run_checked(6, "STROBE high after reset");
+    check_code(8'h55, "STROBE high through reset");
+    end_case();
+
+    start_case("reset_outside_test_mode");
+    TEST = 1'b0;
+    RST_N = 1'b0;
+    TRIM = 8'hff;
+    cycles(2);
+    check_known("after two reset edges");
+    check_code(8'hff, "after two reset edges");
+    RST_N = 1'b1;
+    STROBE = 1'b0;
+    run_checked(3, "outside test mode");
+    STROBE = 1'b1;
+    run_checked(3, "STROBE outside test mode");
+    end_case();
+
+    $display("summary: %0d checks, %0d failures", checks, failures);
+    $finish;
+  end
+
+endmodule

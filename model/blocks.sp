@@ -1,0 +1,261 @@
+* model: block runs for the error-and-noise model
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {root}/circuits/jr_analog.sp
+.include {root}/benches/mdac_load.sp
+
+* supplies, reference and pins
+vdd vdd 0 dc {{vdd}} ac 0
+vddh vddh 0 {{vddh}}
+vbg vbg0 0 dc 1.2 ac 0
+rbg vbg0 vbg 1k
+ven en0 0 {{vdd}}
+ren en0 en 1k
+vhi hi 0 {{vdd}}
+vq7 q7s 0 {{vdd}}
+rq7 q7s q7 1k
+vq6 q6s 0 0
+rq6 q6s q6 1k
+vq5 q5s 0 0
+rq5 q5s q5 1k
+vq4 q4s 0 0
+rq4 q4s q4 1k
+vq3 q3s 0 0
+rq3 q3s q3 1k
+vq2 q2s 0 0
+rq2 q2s q2 1k
+vq1 q1s 0 0
+rq1 q1s q1 1k
+vq0 q0s 0 0
+rq0 q0s q0 1k
+rs0 0 ts0 1k
+rs1 0 ts1 1k
+ratest atest 0 10meg
+catest atest 0 20p
+
+* jr_analog wired by hand, as the loop bench does, with the output array's drain current metered
+xvti vddh 0 vbg rv rv vset idac iamp irep jr_vti
+xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
+xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
+xamp vdd vddh 0 en vset vrin gn iamp enh enbh uvok jr_error_amp
+xcore vdd vddo vddh vssc gn vr vrefc irep enh enbh isns snsen snsenb jr_core
+vmeter vdd vddm 0
+rvddo vddm vddo {{r_vddo_ohm}}
+rvref vrefc vref {{r_vref_ohm}}
+rvss vssc 0 {{r_vss_ohm}}
+xmux vdd vddh 0 ts0 ts1 vref vr isns atest snsen snsenb jr_test_mux
+
+* replica loop, closed for dc and broken above a fraction of a hertz
+lbreak vr vrin 1g
+cinject vrin inject 1g
+vinject inject 0 dc 0 ac 0
+
+* MDAC load, switch open and precharged low unless ck is raised
+xwire vref 0 cparasitic c=0.5p
+vck ck0 0 0
+rck ck0 ck 50
+vckn ckn0 0 1.5
+rckn ckn0 ckn 50
+vcknb cknb0 0 0
+rcknb cknb0 cknb 50
+vckp ckp0 0 {{vdd}}
+rckp ckp0 ckp 50
+vckpb ckpb0 0 0
+rckpb ckpb0 ckpb 50
+vlow low0 0 0.5
+rlow low0 low 50
+vhigh high0 0 1.1
+rhigh high0 high 50
+xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
+itop 0 xload.top dc 0 ac 0
+
+* holds, open until altered: GN, VREF, and the filtered output gates
+vholdg holdg 0 dc 0
+rholdg gn holdg 1e12
+vforce forcen 0 dc 0.8 ac 0
+rforce vref forcen 1e12
+rholdn xcore.gnf holdn 1e12
+choldn holdn 0 1
+rholdp xcore.gpf holdp 1e12
+choldp holdp 0 1
+
+* a second switch between forced nodes, for its conductance and its turn-on
+vck2 ck20 0 dc 0 pulse(0 {{vdd}} 0.2n 30p 30p 10n 20n)
+rck2 ck20 ck2 50
+voff off 0 0
+voffb offb 0 1.5
+voffp offp 0 {{vdd}}
+xload2 ref2 ck2 off offb offp off low high vdd 0 mdac_load
+vref2 ref2 0 dc 0.8
+vtop2 top2 0 dc 0.78
+rtop2 xload2.top top2 1m
+
+.control
+save all
+
+* operating point
+op
+let vref0 = v(vref)
+let gn0 = v(gn)
+let gnf0 = v(xcore.gnf)
+let gpf0 = v(xcore.gpf)
+let vr0 = v(vr)
+let supply = v(vdd)
+echo "op vref $&vref0"
+echo "op gn $&gn0"
+echo "op gnf $&gnf0"
+echo "op gpf $&gpf0"
+echo "op vr $&vr0"
+echo "op vdd $&supply"
+set supply_level = "$&supply"
+set vref_level = "$&vref0"
+let below0 = vref0 - 0.02
+set below_level = "$&below0"
+
+* output array current against VREF, gates held
+alter vholdg dc = $&gn0
+alter rholdg = 1m
+alter vforce dc = $&vref0
+alter rforce = 1m
+let low_end = vref0 - 0.36
+let high_end = vref0 + 0.36
+dc vforce $&low_end $&high_end 4m
+let k = 0
+while k < length(v(vref))
+  let volts = v(vref)[k]
+  let drain = i(vmeter)[k]
+  let net = i(vforce)[k]
+  echo "iv $&volts $&drain $&net"
+  let k = k + 1
+end
+
+* VREF admittance and gate coupling, GN held
+alter vforce ac = 1
+ac dec 10 10k 3g
+let k = 0
+while k < length(frequency)
+  let f = real(frequency[k])
+  let yr = real(i(vforce)[k])
+  let yi = imag(i(vforce)[k])
+  let hnr = real(v(xcore.gnf)[k])
+  let hni = imag(v(xcore.gnf)[k])
+  let hpr = real(v(xcore.gpf)[k])
+  let hpi = imag(v(xcore.gpf)[k])
+  echo "ac $&f $&yr $&yi $&hnr $&hni $&hpr $&hpi"
+  let k = k + 1
+end
+alter vforce ac = 0
+
+* sampling capacitor node
+alter itop ac = 1
+ac lin 1 500meg 500meg
+let ztop = v(xload.top)
+let zr = real(ztop)
+let zi = imag(ztop)
+echo "top 500e6 $&zr $&zi"
+alter itop ac = 0
+alter rforce = 1e12
+alter rholdg = 1e12
+
+* supply paths at 1 MHz, loop open
+alter vdd ac = 1
+ac lin 1 1meg 1meg
+let ar = real(v(vref))
+let ai = imag(v(vref))
+let br = real(v(vr))
+let bi = imag(v(vr))
+echo "supply open $&ar $&ai $&br $&bi"
+alter rholdn = 1m
+alter rholdp = 1m
+ac lin 1 1meg 1meg
+let ar = real(v(vref))
+let ai = imag(v(vref))
+echo "supply held $&ar $&ai"
+alter rholdn = 1e12
+alter rholdp = 1e12
+alter vdd ac = 0
+
+* loop gain, and VREF's share of the amplifier's input
+alter vinject ac = 1
+ac dec 20 10 1g
+let k = 0
+while k < length(frequency)
+  let f = real(frequency[k])
+  let lr = real(-v(vr)[k]/v(vrin)[k])
+  let li = imag(-v(vr)[k]/v(vrin)[k])
+  let tr = real(v(vref)[k]/v(vrin)[k])
+  let ti = imag(v(vref)[k]/v(vrin)[k])
+  echo "loop $&f $&lr $&li $&tr $&ti"
+  let k = k + 1
+end
+alter vinject ac = 0
+
+* output noise, loop closed and switch closed as the noise bench holds them
+alter lbreak = 1p
+alter cinject = 1e-18
+alter vck dc = $supply_level
+alter vckn dc = 0
+alter vcknb dc = 1.5
+noise v(vref) vbg dec 20 1k 1g
+let total = onoise_total
+echo "noise total $&total"
+setplot previous
+let k = 0
+while k < length(frequency)
+  let f = real(frequency[k])
+  let density = onoise_spectrum[k]
+  echo "noise $&f $&density"
+  let k = k + 1
+end
+alter vck dc = 0
+alter vckn dc = 1.5
+alter vcknb dc = 0
+alter lbreak = 1g
+alter cinject = 1g
+
+* switch conductance between forced nodes
+alter vck2 dc = $supply_level
+dc vtop2 0.35 1.25 10m vref2 0.70 0.90 0.05
+let k = 0
+while k < length(v(top2))
+  let vt = v(top2)[k]
+  let vs = v(ref2)[k]
+  let current = i(vtop2)[k]
+  echo "switch $&vs $&vt $&current"
+  let k = k + 1
+end
+
+* switch turn-on, 20 mV across it
+alter vck2 dc = 0
+alter vref2 dc = $vref_level
+alter vtop2 dc = $below_level
+tran 2p 1.6n
+linearize v(xload2.gate) i(vtop2)
+let k = 0
+while k < length(time)
+  let t = time[k]
+  let gate = v(xload2.gate)[k]
+  let current = i(vtop2)[k]
+  echo "turnon $&t $&gate $&current"
+  let k = k + 1
+end
+
+* trim DAC ends
+alter vq7 dc = 0
+op
+let v_low = v(vref)
+echo "dac 0 $&v_low"
+alter vq7 dc = $supply_level
+alter vq6 dc = $supply_level
+alter vq5 dc = $supply_level
+alter vq4 dc = $supply_level
+alter vq3 dc = $supply_level
+alter vq2 dc = $supply_level
+alter vq1 dc = $supply_level
+alter vq0 dc = $supply_level
+op
+let v_high = v(vref)
+echo "dac 255 $&v_high"
+.endc
+.end
