@@ -779,16 +779,105 @@ whether jr_core was extracted.
 
    VREF from EN with the bias up, and from both rails at 0 V.
 
-Not yet characterised
+Error-and-noise model
 ---------------------
 
-The following rows have no figure yet.
+The Python model in model/ (``make model CORNER=...``) takes its parameters from block
+runs at the corner given: the output array's current against VREF with its gates held, the
+switch's current and turn-on, the node and plate capacitances, the gate coupling and
+filter, the replica loop's gain, the supply paths at 1 MHz and the output noise spectrum.
+It integrates the settle bench's own sequence of load events and is compared with the
+settle deck run on the same netlist. The table is from the model bench in the clean-clone
+CI run on commit 25969fa, on the extracted core.
 
-* Agreement of the error-and-noise model's settling time with the extracted transistors
-  (within 15 %), and the reference-induced SNDR loss on a 4096-sample record (stretch, at
-  most 0.5 dB). The model is not built.
-* jr_ctrl's bench and reset test, its setup and hold slack at the slow and fast corners
-  with a 5 % derate, and its routing violations. The rules above come from the
-  controller's RTL, and no maximum TCLK frequency or STROBE timing beyond them is given.
-* The production trim sequence on jr_top as a whole (``make tester MODE=trim``), and the
-  time VREF takes to settle after a code step.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Settling, model / transistors (ns)
+     - 1.110 / 1.215
+     - 1.445 / 1.568
+     - 1.479 / 1.600
+     - 0.895 / 0.988
+   * - Model against transistors, limit 15 % (%)
+     - 8.6
+     - 7.8
+     - 7.6
+     - 9.4
+   * - Shift after 40 rising events, model (mV)
+     - 0.246
+     - 0.283
+     - 0.294
+     - 0.226
+   * - tau = (R_SW + R_OUT) C (ns)
+     - 0.136
+     - 0.174
+     - 0.179
+     - 0.109
+   * - R_SW, R_OUT (Ohm)
+     - 30.7, 31.2
+     - 39.0, 33.4
+     - 37.2, 37.4
+     - 24.1, 30.0
+   * - Share of a VREF step on the NMOS gate (%)
+     - 5.1
+     - 4.9
+     - 4.6
+     - 5.5
+   * - PSRR at 1 MHz, model (dB)
+     - 45.8
+     - 44.7
+     - 41.7
+     - 46.4
+   * - Output noise, 1 kHz to 1 GHz, model (uV)
+     - 154.0
+     - 151.6
+     - 156.7
+     - 157.7
+   * - Trim step, model (mV)
+     - 0.375
+     - 0.374
+     - 0.374
+     - 0.375
+   * - SNDR loss, 4096 samples, stretch limit 0.5 dB (dB)
+     - 0.177
+     - 0.168
+     - 0.189
+     - 0.184
+
+The model reads 8 to 9 % short of the transistors at every corner. The SNDR loss is taken
+on a coherent -1 dBFS sine at 62.3 MHz, with the 1.5-bit first stage connecting a 2 pF
+capacitor to VREFP whenever its decision is not zero. Each sample's reference error is the
+model's residue 2.0 ns after the switch closes for that sample's step, with the gate state
+left by the samples before it, and the reference noise is drawn from the fitted spectrum
+with a fixed seed. The ideal converter gives 61.01 dB.
+
+Controller timing
+-----------------
+
+jr_ctrl is synthesised, placed and routed by the kit's stock OpenROAD flow with a 10 MHz
+TCLK, and timed at the slow and fast Liberty corners with a 5 % derate. From the flow bench
+in the clean-clone CI run on commit 25969fa:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack (ns)
+     - 49.02
+     - 49.30
+   * - Worst hold slack (ns)
+     - 1.369
+     - 0.286
+
+The routed controller has no violation in the stock router's own check. The controller's
+self-checking testbench (4292 checks in Icarus and in Verilator) and its
+Icarus reset test (59 checks) report no failure in the same run.

@@ -338,7 +338,7 @@ passes between benches.
 
 Model settling reads 8 to 9 % short
    At all four corners the model's worst event is 7.6 to 9.4 % shorter than the settle
-   deck's on the extracted core (design runs on the tree of this section's commit:
+   deck's on the extracted core (clean-clone CI run on commit 25969fa:
    1.110 / 1.215 ns at typical, 1.445 / 1.568 at slow_cold, 1.479 / 1.600 at slow_hot,
    0.895 / 0.988 at fast_hot), inside the 15 % of model_agreement. The steady shifts agree
    within 0.03 mV (0.294 / 0.279 mV rising at slow_hot). The switch's turn-on is taken
@@ -355,8 +355,9 @@ Model noise in the wrong load state
 
 The planted fault for the model draws the NMOS gate filter capacitor at a tenth of its
 area. At typical the model then reads 3.60 ns against the settle deck's 3.95 ns, both far
-over 2.0 ns, with kappa_n at 25.5 % against 5.1 % (design run on a patched copy); the
-project row model_settle fails on it.
+over 2.0 ns, with kappa_n at 25.5 % against 5.1 % (design run on a patched copy of the
+tree of commit 25969fa); the project row model_settle fails on it, and the CI run of that
+commit caught it there at 3.597 ns.
 
 Benches
 -------

@@ -37,6 +37,7 @@ current to the analog test pin.
 | jr_uvlo | circuits/jr_uvlo.sp | under-voltage lockout on VDD: hv comparator on VDDH finds whether VDD plus a copy of one DAC reference unit across an rppd string (a copy of VBG) is above VBG; disables the buffer below 0.88 V, enables above 0.98 V (15 mV/us ramps); 3 uA |
 | jr_test_mux | circuits/jr_test_mux.sp | hv transmission gates to ATEST, VDD-to-VDDH level shifters, 20 kOhm in series with VR |
 | jr_analog | circuits/jr_analog.sp | all analog blocks, with the series resistance of the core's drawn straps (circuits/jr_core_r.inc, written by the layout script) at the core's VDDO, VREF and VSS ports; every bench instantiates it or wires its blocks the same way |
+| jr_top | circuits/jr_top.sp | jr_analog with the test controller jr_ctrl, whose synthesised standard-cell netlist circuits/jr_ctrl.sp is written by `make jr_top`; the production tester's view of the IP |
 
 ## Ports of jr_analog
 
@@ -128,6 +129,35 @@ the straps drop under 1 mV at the quiescent current.
 
 The crossings of the specification's ranges are in doc/crossings.rst.
 
+### Model, controller and tester
+
+The error-and-noise model (model/, `make model`) is fitted at each corner from block runs
+on the same netlist and compared with the settle deck run in the same bench. Its figures
+come from the clean-clone run of .ci/run on commit 25969fa, on the extracted core only.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Model settling / settle deck (ns) | | 1.110 / 1.215 | 1.445 / 1.568 | 1.479 / 1.600 | 0.895 / 0.988 |
+| Model against transistors (%) | at most 15 | 8.6 | 7.8 | 7.6 | 9.4 |
+| Model settling (ns), own row | at most 2.0, typical | 1.110 | | | |
+| SNDR loss, 4096 samples (dB, stretch) | at most 0.5 | 0.177 | 0.168 | 0.189 | 0.184 |
+| Model PSRR at 1 MHz, noise (dB, uV) | | 45.8, 154.0 | 44.7, 151.6 | 41.7, 156.7 | 46.4, 157.7 |
+
+The controller rows are judged once, outside the analog corners, in the same run:
+
+| Row | Limit | Figure |
+|---|---|---|
+| Logic bench and reset test failures (Icarus and Verilator) | 0 | 0 of 8643 checks |
+| Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 49.02 (slow) |
+| Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.286 (fast) |
+| Routing violations of the controller | 0 | 0 |
+
+The four planted faults were caught in that run: the layout fault (PMOS well ties on the
+drains) by LVS in signoff/core.toml, the GP-bias mirror drawn ten times too wide by
+settle_typical, the NMOS gate filter capacitor at a tenth of its area by model_settle
+(3.597 ns from the model at typical), and the STROBE synchroniser cleared low at reset
+by the logic bench (903 failures).
+
 ## Drawn core
 
 jr_core is drawn by layout/jr_core.py, a klayout.db script that places the kit's PCells
@@ -196,6 +226,12 @@ make crossings                    # the shortest benches at the crossings, into 
 make psrr_sine CORNER=slow_hot    # direct 10 mV, 1 MHz sine on VDD
 make pex                          # DRC, LVS and extraction of jr_core through signoff
 make plot                         # doc/jr_core_layout.png from the drawn core
+make flow                         # jr_ctrl through the stock OpenROAD flow: slack at slow and fast with a 5 % derate, route violations
+make jr_top                       # circuits/jr_ctrl.sp from the flow's synthesis; fails if it differs from the committed copy
+make tester MODE=trim             # production trim sequence on jr_top in ngspice at typical, on the extracted core
+make model CORNER=slow_hot        # fits and prints the error-and-noise model at that corner
+make logic                        # jr_ctrl's self-checking testbench and reset test in Icarus and Verilator
+make datasheet                    # the plots of doc/datasheet.rst from the last make signoff
 make test                         # layout, pytest, then signoff run on every configuration
 ```
 
@@ -205,14 +241,13 @@ fast_hot), and T and VDD override the temperature and the 1.2 V rail. Settle and
 take the trim code as a parameter (128 unless `--at code=N` sets it) and print it.
 Logs and decks are left under build/. CI runs `.ci/run`, which installs what it needs,
 calls `make test` and prints the CPU time of all it ran. On a clean clone of commit
-0455709 with an empty HOME on 8 cores it took 24.9 min of wall time and 151.8 min of
-CPU: signoff/core.toml ended SIGNOFF PASS in 221 s, and signoff/jewref.toml ended
-SIGNOFF OPEN in 1262 s, with every built row met on the extracted core, the planted fault
-caught, and only the five rows of the model and the controller, which are not built yet,
-open in signoff/pending. A second clean-clone run, of commit eb470e9, which changes only
-documents, gave the same verdicts but took 35.9 min and 220.0 min (core.toml 313 s,
-jewref.toml 1832 s), on a host that then ran the same settle deck in 277 s instead of
-203 s. The 180-minute CPU budget is therefore still listed in signoff/pending.
+25969fa with an empty HOME on 8 cores it took 27.5 min of wall time and 151.7 min of CPU
+(user and system): signoff/core.toml ended SIGNOFF PASS in 204 s and signoff/jewref.toml
+SIGNOFF PASS in 1436 s, with every row met on the extracted core and all four planted
+faults caught. Two earlier clean-clone runs of the circuit without the model and the
+controller took 151.8 min (commit 0455709) and 220.0 min (commit eb470e9, documents
+only) of CPU; the second ran on a host that took 277 s instead of 203 s for the same
+settle deck, and on such a host the budget of 180 min would be missed.
 
 The locked limits are signoff/jewref.limits.toml and signoff/core.limits.toml. The
 project's configuration signoff/jewref.toml adds the blocks, the benches, rows of its own
@@ -233,6 +268,9 @@ in signoff/pending with its reason.
 | power | power_mw | average of both rails over 16 cycles at 250 MS/s |
 | noise | noise_uvrms | .noise at VREF with the switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
 | mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each TSEL state |
+| model | settle_model_ns, settle_bench_ns, settle_error_pct, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp, the model over the settle bench's events, and the settle deck on the same netlist |
+| logic | failures and the checks of each simulator | command bench (benches/logic.py): jr_ctrl's testbench in Icarus and Verilator, reset test in Icarus |
+| flow | setup_slack_ns, hold_slack_ns, route_violations | command bench (benches/flow.py): jr_ctrl through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
 | sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns and one recovery a event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V |
 
 Design failures met on the way are in doc/design_notes.rst, and the review of the plan
