@@ -14,6 +14,13 @@ ren ens en 1k
 * tester drivers, 1 kOhm and 1 ns edges; the control section writes their waveforms
 vtclk tclks 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rtclk tclks tclk 1k
+
+* ngspice sets no time points on the corners of a waveform changed during the run, and a
+* drive edge stepped over flipped a register's latch, so this pulse puts time points on
+* every drive edge (it falls with TCLK)
+vedges edges 0 pulse(0 1 75n 1n 1n 24n 100n)
+redges edges 0 1meg
+
 vrst rsts 0 pwl(0 0 1 0)
 rrst rsts rst_n 1k
 vtest tests 0 pwl(0 0 1 0)
@@ -64,6 +71,11 @@ rmeter atest 0 10meg
 vforce force 0 0
 rforce force atest 1e12
 
+* Time points are at most 2 ns apart, since steps of up to 10 ns over a drive edge
+* flipped a register's latch. A time point may take 100 Newton iterations, against the
+* time-step failures met at the DAC's summing node after code steps.
+.options itl4=100
+
 .control
 save atest vref trim0s trim1s trim2s trim3s trim4s trim5s trim6s trim7s sel0s sel1s
 + xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5 xdut.q6 xdut.q7 vforce#branch
@@ -79,8 +91,9 @@ let reset_cycles = 3
 let strobe_cycles = 2
 
 * A reading is the mean over two cycles, repeated every ten cycles until two readings
-* agree. A DAC step settles with a time constant of about 1.3 us (the summing mirror), so
-* a fixed wait long enough for every step would make each step several microseconds.
+* agree within 10 uV (10 nA for the sense current). A one-code step takes about 5 us to
+* get there and the carry from 127 to 128 about 9 us, so a fixed wait would have to
+* cover the slowest step.
 let read_cycles = 2
 let read_every = 10
 let reads_max = 20
@@ -120,8 +133,9 @@ while phase < 6
     let t_begin = t_end - read_cycles*period
     delete all
     stop when time > $&t_end
+    * the run pauses at every reading, and 1 ms only bounds it
     if started = 0
-      tran 1n 1m 0 10n
+      tran 1n 1m 0 2n
       let started = 1
     else
       resume
@@ -154,16 +168,16 @@ while phase < 6
 
   if phase = 1
     let vref_stored = reading
-    let stored = 0
+    let stored_code = 0
     let weight = 1
     foreach pin trim0s trim1s trim2s trim3s trim4s trim5s trim6s trim7s
-      let stored = stored + weight*(v($pin)[0] gt vh/2)
+      let stored_code = stored_code + weight*(v($pin)[0] gt vh/2)
       let weight = 2*weight
     end
     if reading > target
-      let start = stored + floor((reading - target)/step_max)
+      let start = stored_code + floor((reading - target)/step_max)
     else
-      let start = stored + floor((reading - target)/step_min)
+      let start = stored_code + floor((reading - target)/step_min)
     end
     let start = max(0, min(255, start))
     let new_code = start
@@ -294,6 +308,6 @@ let vref_stored_mv = vref_stored*1e3
 let vr_mv = vr_read*1e3
 let isense_ua = isense*1e6
 let sim_time_us = t_end*1e6
-print stored start_code code code_read steps vref_error_mv vref_pin_error_mv vref_stored_mv vr_mv isense_ua unsettled sim_time_us
+print stored_code start_code code code_read steps vref_error_mv vref_pin_error_mv vref_stored_mv vr_mv isense_ua unsettled sim_time_us
 .endc
 .end

@@ -712,6 +712,17 @@ code of an untrimmed part, reaches only dies whose VREF at code 128 is above 800
 The current at ATEST with TSEL_IN = 11 checks the output bias against 1/64 of the output
 NMOS current.
 
+``make tester MODE=trim`` plays this sequence on jr_top in ngspice at typical, with
+jr_core extracted and the controller as its synthesised kit cells. It takes its start code
+from one reading at the stored code, dividing VREF's distance from 800 mV by 0.45 mV (the
+largest step of the specification) when VREF is high and by 0.30 mV when it is low, and
+repeats each reading every microsecond until two agree within 10 uV, since a one-code step
+of the DAC settles in about 5 us and the 127 to 128 carry in about 9 us. On the nominal
+die with 128, 124 and 120 stored, it chose code 128 after 1, 2 and 3 steps, with VREF
+0.085 mV above 800 mV on ATEST and 0.122 mV at the VREF pin, VR 798.42 mV and a sense
+current of 13.962 uA into ATEST at 0 V (runs on the tree of commit d589709 with the
+tester deck of the next commit).
+
 Layout
 ------
 

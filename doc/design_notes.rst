@@ -438,6 +438,15 @@ CI over its CPU budget
    third slower. The budget is met only on the faster host and stays in signoff/pending;
    settle, with 20 runs over both configurations, is the cost to cut next.
 
+   The model bench runs the settle deck once more at each corner, and its planted fault
+   runs the model bench at typical. A profile of the settle deck at typical
+   (`rusage all` in a scratch copy) put 188 of its 216 s in loading the device models,
+   over 30641 time points, so no single block of the deck dominates its cost. The
+   clean-clone run of commit 25969fa, with the model, the controller's benches and flow
+   and the two new faults, took 151.7 min of CPU in 27.5 min of wall time on 8 cores, so
+   the budget is met on that run and has left signoff/pending. The flow bench took 79 s of
+   CPU and the logic bench a few seconds.
+
 Recorded runs
 -------------
 
@@ -502,3 +511,81 @@ Crossings
    table reader split the sequencing row's escaped pipes (\|V_GS\|) into cells, and the
    sequencing bench cannot run on the schematic, whose inner net names differ from the
    extraction's; the crossings now run on the extracted core.
+
+Production trim on jr_top
+-------------------------
+
+jr_top is jr_analog with the test controller, whose netlist (circuits/jr_ctrl.sp, 67 kit
+cells) is written by `make jr_top` from the stock flow's synthesis. `make tester
+MODE=trim` plays the production trim on it in one ngspice run at typical, with jr_core
+from its extraction (benches/tester.sp). TCLK runs at 10 MHz throughout, and every pin is
+driven through 1 kOhm with 1 ns edges, 25 ns after the rising TCLK edge. The die starts
+held in reset with its stored code on the TRIM pins (128 before trim). The sequence is:
+
+1. Reset is released with TEST high and TSEL_IN at 01, and VREF is read on ATEST by a
+   10 Mohm meter with 20 pF on the pin.
+2. The start code is the stored code plus the reading's distance from 800 mV divided by
+   the largest DAC step of the specification (0.45 mV) when VREF is high, or by the
+   smallest (0.30 mV) when it is low. Since the code only steps up and VREF falls as the
+   code rises, this leaves VREF at or above 800 mV whenever every step is within limits.
+   Reset loads the start code from the TRIM pins.
+3. STROBE pulses for two cycles, one code at a time, until the reading falls below
+   800 mV or the code reaches 255. The nearer of the last two codes is chosen.
+4. Reset loads the chosen code and VREF is read again.
+5. VR is read with TSEL_IN at 10, then the sense current with TSEL_IN at 11 and ATEST
+   held at 0 V by a force channel through 100 ohm.
+
+A reading is the mean over two TCLK cycles, repeated every microsecond until two readings
+agree within 10 uV (10 nA for the current). A one-code step of the DAC takes about 5 us to
+get there, and the carry from 127 to 128 about 9 us, with a first reading 0.6 mV under
+its final value. The rule keeps that undershoot from ending the search early.
+
+The runs below were made on an uncommitted tree on top of commit d589709, the first with
+`make tester MODE=trim` and the other two with `signoff sim signoff/jewref.toml tester
+--corner typical --samples 0 --at stored_code=124` (and 120). They are the same die with a
+lower code stored, so the search starts further below its answer. The three ran side by
+side on one host, and every one ended without a failure.
+
+=============================================  ==========  ==========  ==========
+Figure                                          stored 128  stored 124  stored 120
+=============================================  ==========  ==========  ==========
+VREF read at the stored code (mV)               800.093     801.59      803.09
+Start code                                      128         127         126
+Steps                                           1           2           3
+Chosen code, read back from TRIM_Q              128         128         128
+VREF error read on ATEST (mV)                   0.086       0.085       0.085
+VREF error at the VREF pin (mV)                 0.122       0.122       0.122
+VR read on ATEST (mV)                           798.42      798.42      798.42
+Sense current into ATEST at 0 V (uA)            13.962      13.962      13.962
+Simulated time (us)                             21.6        34.7        40.8
+Wall time (min)                                 13.1        20.2        23.8
+=============================================  ==========  ==========  ==========
+
+The ATEST reading is 0.036 mV under VREF itself, the drop of the mux gate into the
+meter. The run costs 22 s (alone) to 36 s (beside the other two) of CPU per simulated
+microsecond, since the 67 cells switch on every TCLK edge, against under 1 s for the
+schematic of jr_analog alone in a scratch run of code steps. An earlier version of the
+deck, run alone, took 8.4 min for 22.6 us.
+
+Three problems were met while the sequence was brought up.
+
+Registers at random after the operating point
+   With TCLK low the registers' slave latches hold, and the operating point left them at
+   code 0 for the first 50 ns. VREF then took about 6 us to recover. The deck now sets
+   the slave latch of each TRIM_Q register to the stored code (an .ic on net5 of
+   sg13g2_dfrbpq_1).
+
+Latches flipped between clock edges
+   A register's latch changed state with no clock edge where RST_N rose, once with time
+   steps of up to 10 ns and once with 2 ns. ngspice sets no time points on the corners of
+   a waveform that alter changes during the run, so the edge was stepped over. One run
+   loaded code 58 in place of 126, and another stepped the code with STROBE low. Time
+   points are now at most 2 ns apart, and a pulse source with corners on every drive edge
+   puts time points there. In the runs of the table every reading matches its code, and
+   the code read back from TRIM_Q is the chosen one.
+
+A fixed start code
+   The first cut started from code 88, 40 codes under 128, to cover the 3 sigma spread of
+   VREF before trim. At about 5 us a step that is over 200 us of simulation, one to two
+   hours at the cost above, so the start code is now taken from the reading at the stored
+   code.

@@ -1,4 +1,3 @@
-// jewref test controller
 module jr_ctrl (
   input  logic       TCLK,
   input  logic       STROBE,

@@ -152,7 +152,12 @@ The controller rows are judged once, outside the analog corners, in the same run
 | Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.286 (fast) |
 | Routing violations of the controller | 0 | 0 |
 
-The four planted faults were caught in that run: the layout fault (PMOS well ties on the
+`make tester MODE=trim` plays the production trim on jr_top at typical, with the
+controller as its synthesised kit cells (outside CI, 13 to 24 min a run). On the nominal
+die it chose code 128 from stored codes 128, 124 and 120 in 1, 2 and 3 steps, with VREF
+0.085 mV from 800 mV on ATEST (doc/design_notes.rst, Production trim on jr_top).
+
+The four planted faults were caught in the CI run of 25969fa: the layout fault (PMOS well ties on the
 drains) by LVS in signoff/core.toml, the GP-bias mirror drawn ten times too wide by
 settle_typical, the NMOS gate filter capacitor at a tenth of its area by model_settle
 (3.597 ns from the model at typical), and the STROBE synchroniser cleared low at reset
