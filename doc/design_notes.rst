@@ -445,7 +445,11 @@ CI over its CPU budget
    clean-clone run of commit 25969fa, with the model, the controller's benches and flow
    and the two new faults, took 151.7 min of CPU in 27.5 min of wall time on 8 cores, so
    the budget is met on that run and has left signoff/pending. The flow bench took 79 s of
-   CPU and the logic bench a few seconds.
+   CPU and the logic bench a few seconds. The clean-clone run of commit d1b0341, with the
+   same benches and circuits, took 178.1 min of CPU in 28.0 min, so the budget held there
+   by 1.9 min only, and signoff/core.toml took 238 s against 204 s: the host again
+   decides a sixth of the total. The settle deck, run 24 times over both configurations,
+   is still the cost to cut first if the budget is missed.
 
 Recorded runs
 -------------

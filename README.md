@@ -155,13 +155,13 @@ The controller rows are judged once, outside the analog corners, in the same run
 `make tester MODE=trim` plays the production trim on jr_top at typical, with the
 controller as its synthesised kit cells (outside CI, 13 to 24 min a run). On the nominal
 die it chose code 128 from stored codes 128, 124 and 120 in 1, 2 and 3 steps, with VREF
-0.085 mV from 800 mV on ATEST (doc/design_notes.rst, Production trim on jr_top).
+0.085 to 0.086 mV from 800 mV on ATEST (doc/design_notes.rst, Production trim on jr_top).
 
-The four planted faults were caught in the CI run of 25969fa: the layout fault (PMOS well ties on the
-drains) by LVS in signoff/core.toml, the GP-bias mirror drawn ten times too wide by
-settle_typical, the NMOS gate filter capacitor at a tenth of its area by model_settle
-(3.597 ns from the model at typical), and the STROBE synchroniser cleared low at reset
-by the logic bench (903 failures).
+The four planted faults were caught in the CI runs of 25969fa and d1b0341: the layout
+fault (PMOS well ties on the drains) by LVS in signoff/core.toml, the GP-bias mirror
+drawn ten times too wide by settle_typical, the NMOS gate filter capacitor at a tenth of
+its area by model_settle (3.597 ns from the model at typical), and the STROBE
+synchroniser cleared low at reset by the logic bench (903 failures).
 
 ## Drawn core
 
@@ -249,10 +249,14 @@ calls `make test` and prints the CPU time of all it ran. On a clean clone of com
 25969fa with an empty HOME on 8 cores it took 27.5 min of wall time and 151.7 min of CPU
 (user and system): signoff/core.toml ended SIGNOFF PASS in 204 s and signoff/jewref.toml
 SIGNOFF PASS in 1436 s, with every row met on the extracted core and all four planted
-faults caught. Two earlier clean-clone runs of the circuit without the model and the
-controller took 151.8 min (commit 0455709) and 220.0 min (commit eb470e9, documents
-only) of CPU; the second ran on a host that took 277 s instead of 203 s for the same
-settle deck, and on such a host the budget of 180 min would be missed.
+faults caught. A clean clone of commit d1b0341, whose benches and circuits differ only in
+the tester deck, which no row runs, gave the same verdicts and the same figures in
+28.0 min of wall time but 178.1 min of CPU (core.toml 238 s, jewref.toml 1431 s): the
+budget of 180 min held there by 1.9 min only. Two earlier runs of the circuit without the
+model and the controller took 151.8 min (commit 0455709) and 220.0 min (commit eb470e9,
+documents only), the second on a host that took 277 s instead of 203 s for the same
+settle deck. The CPU time moves by a third with the host, and settle, 24 runs of one deck
+over both configurations, is its largest part.
 
 The locked limits are signoff/jewref.limits.toml and signoff/core.limits.toml. The
 project's configuration signoff/jewref.toml adds the blocks, the benches, rows of its own
