@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import settle_clocks  # noqa: E402
+import spice_run  # noqa: E402
 from model import fit, jewref_model  # noqa: E402
 
 FIGURES = ["t_settle_ns", "t_rise_ns", "t_fall_ns", "t_rise_steady_ns", "t_fall_steady_ns",
@@ -63,7 +64,7 @@ def main():
 
     # block runs and fit
     started = time.time()
-    params = fit.fit(fit.parse(fit.run_ngspice(fit.block_deck(header, netlist), folder, "blocks")))
+    params = fit.fit(fit.parse(spice_run.run(fit.block_deck(header, netlist), folder, "blocks")))
     blocks_s = time.time() - started
 
     # model
@@ -77,7 +78,7 @@ def main():
 
     # transistor reference
     started = time.time()
-    reference = read_figures(fit.run_ngspice(settle_deck(header, netlist), folder, "settle"), FIGURES)
+    reference = read_figures(spice_run.run(settle_deck(header, netlist), folder, "settle"), FIGURES)
     settle_s = time.time() - started
     bench_ns = reference["t_settle_ns"]
 

@@ -2,10 +2,10 @@
 
 import itertools
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -148,28 +148,16 @@ def drift(readings):
     return max(abs(value - reference) for condition, value in conditions.items() if condition != TYPICAL)
 
 
-def simulate(text, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{name}: ngspice exit {result.returncode}, {errors[:3]}")
-    return output
-
-
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
 
-    vref = parse_sweep(simulate(sweep_deck(header, netlist), folder, "trim_search"))
+    vref = parse_sweep(spice_run.run(sweep_deck(header, netlist), folder, "trim_search"))
     code = nearest_code(vref)
 
-    readings = parse_hold(simulate(hold_deck(header, netlist, code), folder, "trim_hold"))
+    readings = parse_hold(spice_run.run(hold_deck(header, netlist, code), folder, "trim_hold"))
     reference = dict(readings).get(TYPICAL)
     if reference is None or abs(reference - vref[code]) > SAME_SAMPLE_MV:
         raise RuntimeError(f"hold run reads {reference} mV at code {code}, search read {vref[code]:.4f} mV")

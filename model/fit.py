@@ -2,8 +2,6 @@
 
 import math
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -22,18 +20,6 @@ FIELDS = {
 def block_deck(header, netlist):
     template = (ROOT / "model" / "blocks.sp").read_text()
     return template.format(header=header, netlist=netlist, root=ROOT, stdcells=STDCELLS)
-
-
-def run_ngspice(text, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{name}: ngspice exit {result.returncode}, {errors[:3]}")
-    return output
 
 
 def parse(text):

@@ -74,21 +74,16 @@ class Parameters:
 
     def r_switch(self):
         """Small-signal on-resistance at VREF."""
-        current = self.switch_at(self.vref, np.array([self.vref - 1e-3, self.vref + 1e-3]))
-        return -2e-3 / (current[1] - current[0])
+        step = self.switch_at(self.vref, self.vref + 1e-3) - self.switch_at(self.vref, self.vref - 1e-3)
+        return -2e-3 / step
 
     def tau(self):
         return (self.r_switch() + self.r_out()) * self.c_top
 
     def switch_at(self, source, top):
         """Switch current from VREF into the top plate, interpolated in both voltages."""
-        columns = [np.interp(top, self.switch_top, row) for row in self.switch_current]
-        return np.interp(source, self.switch_source, np.array(columns)) if np.ndim(top) == 0 else \
-            np.array([np.interp(source, self.switch_source, [column[k] for column in columns])
-                      for k in range(len(top))])
-
-    def share(self, time):
-        return np.interp(time, self.turnon_time, self.turnon_share, left=0.0, right=1.0)
+        column = [np.interp(top, self.switch_top, row) for row in self.switch_current]
+        return np.interp(source, self.switch_source, column)
 
 
 @dataclass
@@ -150,14 +145,15 @@ class Load:
         p = self.params
         w_n, w_p = self.weights
         v, d_n, d_p, g = state
+        ramp, ramp_share = p.turnon_time, p.turnon_share
         top = level
         times, errors = [], []
         for n in range(int(round((closed + OPEN_S) / step))):
             t = n * step
             share = 0.0
             if closed > 0:
-                share = np.interp(t, p.turnon_time, p.turnon_share, left=0.0, right=1.0)
-                share -= np.interp(t - closed, p.turnon_time, p.turnon_share, left=0.0, right=1.0)
+                share = (np.interp(t, ramp, ramp_share, left=0.0, right=1.0)
+                         - np.interp(t - closed, ramp, ramp_share, left=0.0, right=1.0))
             current = share * self.switch_current(v, top) if share > 0 else 0.0
             i_out = np.interp(v - d_n, p.iv_volts, p.i_n) - np.interp(v - d_p, p.iv_volts, p.i_p)
             dv = (i_out - current) / p.c_node
@@ -264,6 +260,8 @@ INPUT_CYCLES = 1021
 INPUT_DBFS = -1.0
 STEPS_V = np.linspace(0.0, 0.3, 7)
 NOISE_SEED = 1
+PERIOD_CLOSED_S = 2e-9
+UNIT_OFFSET_V = 1e-3
 
 
 def sndr_db(codes, cycles):
@@ -285,26 +283,23 @@ def event_map(params, step=STEP_S):
         state, times, error = load.event(rest, params.vref - size, PERIOD_CLOSED_S, step)
         errors.append(np.interp(RESIDUE_S, times, error))
         kicks.append(state[1:])
-    _, base_times, base_error = load.event(rest, params.vref, PERIOD_CLOSED_S, step)
-    base_state = load.event(rest, params.vref, PERIOD_CLOSED_S, step)[0][1:]
+    base, base_times, base_error = load.event(rest, params.vref, PERIOD_CLOSED_S, step)
+    base_state = base[1:]
     idle_base = load.event(rest, params.vref, 0.0, step)[0][1:]
+    w_n, w_p = params.weights()
     gain = np.zeros(3)
     transfer = np.zeros((3, 3))
     idle = np.zeros((3, 3))
     for k in range(3):
         offset = [0.0, 0.0, 0.0]
         offset[k] = UNIT_OFFSET_V
-        v0 = params.vref + params.weights()[0] * offset[0] + params.weights()[1] * offset[1]
+        v0 = params.vref + w_n * offset[0] + w_p * offset[1]
         state, times, error = load.event((v0, *offset), params.vref, PERIOD_CLOSED_S, step)
         gain[k] = (np.interp(RESIDUE_S, times, error) - np.interp(RESIDUE_S, base_times, base_error)) / UNIT_OFFSET_V
         transfer[:, k] = (np.array(state[1:]) - np.array(base_state)) / UNIT_OFFSET_V
         state = load.event((v0, *offset), params.vref, 0.0, step)[0]
         idle[:, k] = (np.array(state[1:]) - np.array(idle_base)) / UNIT_OFFSET_V
     return np.array(errors), np.array(kicks), gain, transfer, idle
-
-
-PERIOD_CLOSED_S = 2e-9
-UNIT_OFFSET_V = 1e-3
 
 
 def sndr_loss(params, seed=1, step=STEP_S):

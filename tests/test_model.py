@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import spice_run  # noqa: E402
 from model import fit, jewref_model as jm  # noqa: E402
 
 TAU = 150e-12
@@ -154,7 +155,7 @@ def test_missing_block_result_fails(tag):
 
 def test_failed_simulation_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        fit.run_ngspice("* broken\nr1 1 0\n.end\n", tmp_path, "broken")
+        spice_run.run("* broken\nr1 1 0\n.end\n", tmp_path, "broken")
 
 
 def test_reference_figures_must_all_be_printed():
