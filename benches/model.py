@@ -86,6 +86,8 @@ def main():
         "settle_model_ns": model_ns,
         "settle_bench_ns": bench_ns,
         "settle_error_pct": abs(model_ns - bench_ns) / bench_ns * 100,
+        "start_min_model_mv": min(abs(r.start_offset) for r in results) * 1e3,
+        "start_max_model_mv": max(abs(r.start_offset) for r in results) * 1e3,
         "settle_rise_model_ns": times["rise"] * 1e9,
         "settle_fall_model_ns": times["fall"] * 1e9,
         "settle_rise_steady_model_ns": times["rise_steady"] * 1e9,
