@@ -252,7 +252,10 @@ SIGNOFF PASS in 1436 s, with every row met on the extracted core and all four pl
 faults caught. A clean clone of commit d1b0341, whose benches and circuits differ only in
 the tester deck, which no row runs, gave the same verdicts and the same figures in
 28.0 min of wall time but 178.1 min of CPU (core.toml 238 s, jewref.toml 1431 s): the
-budget of 180 min held there by 1.9 min only. Two earlier runs of the circuit without the
+budget of 180 min held there by 1.9 min only. A clean clone of commit c204a5a (one ngspice
+runner for the trim and model benches, and the model's starting offsets printed) gave the
+same verdicts and figures in 27.5 min of wall time and 167.6 min of CPU (core.toml 287 s,
+jewref.toml 1342 s). Two earlier runs of the circuit without the
 model and the controller took 151.8 min (commit 0455709) and 220.0 min (commit eb470e9,
 documents only), the second on a host that took 277 s instead of 203 s for the same
 settle deck. The CPU time moves by a third with the host, and settle, 24 runs of one deck
