@@ -34,7 +34,7 @@ xmb nb pg VDDH VDDH sg13_hv_pmos w=1u l=5u ng=1
 xnb nb nb VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 * cascode gate 1.5 V below VDDH, 0.4 V across the mirror
 xncas vcas nb VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-xpcas vcas vcas VDDH VDDH sg13_hv_pmos w=0.5u l=5u ng=1
+xpcas vcas vcas VDDH VDDH sg13_hv_pmos w=0.5u l=8u ng=1
 
 * start-up
 * The start-up device moves charge from pg into nb, so the current it starts shuts it
