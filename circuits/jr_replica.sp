@@ -7,12 +7,14 @@
 xrn VDD GNF VR VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xrp VSS GPF VR VR sg13_lv_pmos w=30u l=0.13u ng=6
 
-* gp branch at 40 uA sets GN - GP; sized 1.33 times four tenths of a unit, which the
-* differing body effect of xqn needs for 100 uA a unit. Four tenths rather than one
-* keeps the quiescent-current spread within 10 % at 3 sigma
-xqn VDD GN qx VSS sg13_lv_nmos w=12.8u l=0.2u ng=2
-xqp GP GP qx qx sg13_lv_pmos w=16u l=0.13u ng=3
-xqs GP IREP VSS VSS sg13_lv_nmos w=40u l=1u ng=4
+* gp branch sets GN - GP; half a unit, finger for finger, so its qx sits at VR.
+* Its diode-connected PMOS has V_SD = V_SG (about 0.5 V) where a unit's has VR (0.8 V),
+* and at the same gate drive the unit's short channel then carries 1.19 times the
+* density, so 42 uA (4.2 I_REP) gives 100 uA a unit at typical. The unit current
+* follows I_REP, which falls with wcs resistors
+xqn VDD GN qx VSS sg13_lv_nmos w=12u l=0.2u ng=2
+xqp GP GP qx qx sg13_lv_pmos w=15u l=0.13u ng=3
+xqs GP IREP VSS VSS sg13_lv_nmos w=42u l=1u ng=4
 xqd IREP IREP VSS VSS sg13_lv_nmos w=10u l=1u
 
 * sense cascode gate, one hv vgs above VDD, and off with VCAS grounded unless TSEL

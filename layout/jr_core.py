@@ -12,9 +12,9 @@ R_HEADER = (
 DEVICES = """
 xrn    nmos    24    0.2   4  VDD   gnf     VR    VSS
 xrp    pmos    30    0.13  6  VSS   gpf     VR    VR
-xqn    nmos    12.8  0.2   2  VDD   GN      qx    VSS
-xqp    pmos    16    0.13  3  gp    gp      qx    qx
-xqs    nmos    40    1     4  gp    IREP    VSS   VSS
+xqn    nmos    12    0.2   2  VDD   GN      qx    VSS
+xqp    pmos    15    0.13  3  gp    gp      qx    qx
+xqs    nmos    42    1     4  gp    IREP    VSS   VSS
 xqd    nmos    10    1     1  IREP  IREP    VSS   VSS
 xvs    nmos    10    1     1  vs    IREP    VSS   VSS
 xvg    nmosHV  2     0.45  1  vq    SNSEN   vs    VSS
