@@ -1,17 +1,19 @@
 * sequencing: supply orders, VDD loss, a sag at the lockout threshold and an EN pulse
-.include ../circuits/jr_analog.sp
+.include ../circuits/jr_top.sp
 .param vdd=1.2 vddh=3.3
 
 * Prints the peak |V_GS| and |V_GD| over both runs of each class of thin-oxide devices
 * (vgs_CLASS_max_v, vgd_CLASS_max_v) and the largest of them (oxide_max_v, against
 * 1.65 V), the lockout's thresholds from a slow sweep (uvlo_fall_v, uvlo_rise_v), and
 * VREF's recovery to within 0.59 mV of its enabled value after each event that ends with
-* the buffer enabled (recovery_*_ns, recovery_max_ns). Terminal voltages come from node
-* voltages.
+* the buffer enabled (recovery_*_ns, and recovery_max_ns over the supply events).
+* Terminal voltages come from node voltages.
 
-* Loads and source impedances as in the startup bench, trim code 128. The logic inputs
-* (EN, TRIM_Q7) come from VDD logic, so they follow VDD; enc switches EN off. The rails
-* and enc are rewritten by alter for each run below.
+* Loads and source impedances as in the startup bench. The buffer runs as jr_top with
+* the controller outside test mode, TCLK idle and RST_N high, so the DAC takes its code
+* from the TRIM pins (stored code 128) through the controller as built. EN, RST_N and
+* TRIM7 come from VDD logic, so they follow VDD; enc switches EN off. The rails and enc
+* are rewritten by alter for each run below.
 vdd vdd 0 pwl(0 {vdd} 1 {vdd})
 vddh vddh 0 pwl(0 {vddh} 1 {vddh})
 vbg vbg0 0 1.2
@@ -19,31 +21,37 @@ rbg vbg0 vbg 1k
 venc enc 0 pwl(0 1 1 1)
 ben en0 0 v=v(vdd)*v(enc)
 ren en0 en 1k
-bq7 q70 0 v=v(vdd)
-rq7 q70 q7 1k
-rq6 q6 0 1k
-rq5 q5 0 1k
-rq4 q4 0 1k
-rq3 q3 0 1k
-rq2 q2 0 1k
-rq1 q1 0 1k
-rq0 q0 0 1k
-rs0 0 ts0 1k
-rs1 0 ts1 1k
+brst rst0 0 v=v(vdd)
+rrst rst0 rst_n 1k
+btrim7 trim70 0 v=v(vdd)
+rtrim7 trim70 trim7 1k
+rtrim6 trim6 0 1k
+rtrim5 trim5 0 1k
+rtrim4 trim4 0 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rtclk tclk 0 1k
+rstrobe strobe 0 1k
+rtest test 0 1k
+rsel0 tsel_in0 0 1k
+rsel1 tsel_in1 0 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
-xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
+xdut vdd vddh 0 vbg en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
++ tsel_in0 tsel_in1 vref atest jr_top
 
 * MDAC switch closed on the 2 pF
 xwire vref 0 cparasitic c=0.5p
 xsw top 0 vref vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xcs top 0 cap_cmim w=36.5u l=36.5u
 
-* inner nets of jr_core go by their extracted names (xrep_qx for xrep.qx), because every
-* bench simulates the drawn core; a --schematic run of this deck cannot find them
+* inner nets of jr_core go by their extracted names (xcore.xrep_qx for xrep.qx), because
+* every bench simulates the drawn core; a --schematic run of this deck cannot find them
 .control
-save en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vdd vddh vref xdut.enbh xdut.gn xdut.irep xdut.uvok xdut.vr xdut.xamp.enb xdut.xamp.enl xdut.xcore.gnf xdut.xcore.gp xdut.xcore.gpf xdut.xcore.xout_sd xdut.xcore.xrep_qx xdut.xcore.xrep_vs xdut.xdac.low xdut.xdac.out xdut.xdac.p0 xdut.xdac.p1 xdut.xdac.p2 xdut.xdac.p3 xdut.xdac.p4 xdut.xdac.q1 xdut.xdac.q2 xdut.xdac.q3 xdut.xdac.q4 xdut.xdac.q5 xdut.xdac.q5n xdut.xdac.q6 xdut.xdac.q7 xdut.xmux.eref xdut.xmux.esns xdut.xmux.evr xdut.xmux.t0b xdut.xmux.t1b
+save en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 tsel_in0 tsel_in1 xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5 xdut.q6 xdut.q7 xdut.tsel0 xdut.tsel1 vdd vddh vref xdut.xanalog.enbh xdut.xanalog.gn xdut.xanalog.irep xdut.xanalog.uvok xdut.xanalog.vr xdut.xanalog.xamp.enb xdut.xanalog.xamp.enl xdut.xanalog.xcore.gnf xdut.xanalog.xcore.gp xdut.xanalog.xcore.gpf xdut.xanalog.xcore.xout_sd xdut.xanalog.xcore.xrep_qx xdut.xanalog.xcore.xrep_vs xdut.xanalog.xdac.low xdut.xanalog.xdac.out xdut.xanalog.xdac.p0 xdut.xanalog.xdac.p1 xdut.xanalog.xdac.p2 xdut.xanalog.xdac.p3 xdut.xanalog.xdac.p4 xdut.xanalog.xdac.q1 xdut.xanalog.xdac.q2 xdut.xanalog.xdac.q3 xdut.xanalog.xdac.q4 xdut.xanalog.xdac.q5 xdut.xanalog.xdac.q5n xdut.xanalog.xdac.q6 xdut.xanalog.xdac.q7 xdut.xanalog.xmux.eref xdut.xanalog.xmux.esns xdut.xanalog.xmux.evr xdut.xanalog.xmux.t0b xdut.xanalog.xmux.t1b
 
 * results, in the const plot so that they outlive each analysis
 let vgs_out_n = 0
@@ -77,6 +85,7 @@ let rec_sweep = 0
 let rec_powerup_vdd_first = 0
 let rec_sag = 0
 let sag_locked = 0
+let unsettled = 1e6
 
 * the enabled VREF at code 128, the target of every recovery
 op
@@ -88,21 +97,23 @@ set high = "$&vhigh"
 let half = vhigh/2
 
 * Run 1, from discharged nodes: VDDH first (0 to 2 us), VDD and EN at 10 to 12 us.
-* 32 us: VDD to 0 V in 3 us, held 5 us, back in 3 us, VDDH held. 53 us: EN low for
-* 200 ns. 58 us: VDD to 1.0 V, down to 0.85 V and back to 1.0 V at 15 mV/us for the
-* lockout's two thresholds, then back to its corner value at 80 us.
+* 32 us: VDD to 0 V in 3 us, held 5 us, back in 3 us, VDDH held. 63 us: EN low for
+* 200 ns. 68 us: VDD to 1.0 V, down to 0.85 V and back to 1.0 V at 15 mV/us for the
+* lockout's two thresholds, then back to its corner value at 90 us. Each supply event
+* has 20 us to recover and the EN pulse 4.8 us.
 alter @vddh[pwl] = [ 0 0 2u $high 1 $high ]
-alter @vdd[pwl] = [ 0 0 10u 0 12u $supply 32u $supply 35u 0 40u 0 43u $supply 58u $supply 59u 1.0 69u 0.85 79u 1.0 80u $supply 1 $supply ]
-alter @venc[pwl] = [ 0 1 53u 1 53.001u 0 53.2u 0 53.201u 1 1 1 ]
-tran 5n 95u uic
+alter @vdd[pwl] = [ 0 0 10u 0 12u $supply 32u $supply 35u 0 40u 0 43u $supply 68u $supply 69u 1.0 79u 0.85 89u 1.0 90u $supply 1 $supply ]
+alter @venc[pwl] = [ 0 1 63u 1 63.001u 0 63.2u 0 63.201u 1 1 1 ]
+tran 5n 110u uic
 set run1 = $curplot
-meas tran fall_at find v(vdd) when v(xdut.uvok)=$&half fall=1 from=58u to=80u
-meas tran rise_at find v(vdd) when v(xdut.uvok)=$&half rise=1 from=69u to=80u
+meas tran fall_at find v(vdd) when v(xdut.xanalog.uvok)=$&half fall=1 from=68u to=90u
+meas tran rise_at find v(vdd) when v(xdut.xanalog.uvok)=$&half rise=1 from=79u to=90u
 let uvlo_fall_v = fall_at
 let uvlo_rise_v = rise_at
 
 * recovery: from the end of each event to the last time VREF is outside 0.59 mV of the
-* target; the whole window if it is still outside when the window closes
+* target. An event still outside when its window closes reads 1 ms, which fails every
+* recovery row, however long the window.
 let err = abs(v(vref) - target)
 let t0 = 12u
 let t1 = 32u
@@ -114,11 +125,11 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = (t1 - t0)*1e9
+ let rec = unsettled
 end
 let rec_powerup_vddh_first = rec
 let t0 = 43u
-let t1 = 53u
+let t1 = 63u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
 let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
@@ -127,11 +138,11 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = (t1 - t0)*1e9
+ let rec = unsettled
 end
 let rec_vdd_loss = rec
-let t0 = 53.201u
-let t1 = 58u
+let t0 = 63.201u
+let t1 = 68u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
 let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
@@ -140,11 +151,11 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = (t1 - t0)*1e9
+ let rec = unsettled
 end
 let rec_en_pulse = rec
-let t0 = 80u
-let t1 = 95u
+let t0 = 90u
+let t1 = 110u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
 let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
@@ -153,7 +164,7 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = (t1 - t0)*1e9
+ let rec = unsettled
 end
 let rec_sweep = rec
 
@@ -165,9 +176,9 @@ set sag = "$&vsag"
 alter @vddh[pwl] = [ 0 0 10u 0 12u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 2u $supply 32u $supply 34u $sag 44u $sag 46u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 1 1 ]
-tran 5n 60u uic
+tran 5n 66u uic
 set run2 = $curplot
-meas tran ok_sag find v(xdut.uvok) at=43.9u
+meas tran ok_sag find v(xdut.xanalog.uvok) at=43.9u
 if ok_sag < half
   let sag_locked = 1
 end
@@ -182,11 +193,11 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = (t1 - t0)*1e9
+ let rec = unsettled
 end
 let rec_powerup_vdd_first = rec
 let t0 = 46u
-let t1 = 60u
+let t1 = 66u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
 let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
@@ -195,7 +206,7 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = (t1 - t0)*1e9
+ let rec = unsettled
 end
 let rec_sag = rec
 
@@ -204,90 +215,100 @@ let rec_sag = rec
 foreach run $run1 $run2
  setplot $run
  * output NMOS, ten units (D VDD, G GNF, S VREF)
- let x = vecmax(abs(v(xdut.xcore.gnf) - v(vref)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(vref)))
  if x > vgs_out_n
   let vgs_out_n = x
  end
- let x = vecmax(abs(v(xdut.xcore.gnf) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(vdd)))
  if x > vgd_out_n
   let vgd_out_n = x
  end
  * output PMOS, ten units (D VSS, G GPF, S VREF)
- let x = vecmax(abs(v(xdut.xcore.gpf) - v(vref)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gpf) - v(vref)))
  if x > vgs_out_p
   let vgs_out_p = x
  end
- let x = vecmax(abs(v(xdut.xcore.gpf)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gpf)))
  if x > vgd_out_p
   let vgd_out_p = x
  end
  * sense copy xsn (D sd, G GNF, S VREF)
- let x = vecmax(abs(v(xdut.xcore.gnf) - v(vref)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(vref)))
  if x > vgs_sense
   let vgs_sense = x
  end
- let x = vecmax(abs(v(xdut.xcore.gnf) - v(xdut.xcore.xout_sd)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(xdut.xanalog.xcore.xout_sd)))
  if x > vgd_sense
   let vgd_sense = x
  end
  * replica NMOS xrn (D VDD, G GN, S VR)
- let x = vecmax(abs(v(xdut.gn) - v(xdut.vr)))
+ let x = vecmax(abs(v(xdut.xanalog.gn) - v(xdut.xanalog.vr)))
  if x > vgs_rep_n
   let vgs_rep_n = x
  end
- let x = vecmax(abs(v(xdut.gn) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xanalog.gn) - v(vdd)))
  if x > vgd_rep_n
   let vgd_rep_n = x
  end
  * replica PMOS xrp (D VSS, G GP, S VR)
- let x = vecmax(abs(v(xdut.xcore.gp) - v(xdut.vr)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gp) - v(xdut.xanalog.vr)))
  if x > vgs_rep_p
   let vgs_rep_p = x
  end
- let x = vecmax(abs(v(xdut.xcore.gp)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gp)))
  if x > vgd_rep_p
   let vgd_rep_p = x
  end
  * GP branch xqn (D VDD, G GN, S qx), xqp (diode GP, S qx), xqs (D GP, G IREP), xqd (diode IREP)
- let x = vecmax(abs(v(xdut.gn) - v(xdut.xcore.xrep_qx)))
+ let x = vecmax(abs(v(xdut.xanalog.gn) - v(xdut.xanalog.xcore.xrep_qx)))
  if x > vgs_gp
   let vgs_gp = x
  end
- let x = vecmax(abs(v(xdut.xcore.gp) - v(xdut.xcore.xrep_qx)))
+ let x = vecmax(abs(v(xdut.xanalog.xcore.gp) - v(xdut.xanalog.xcore.xrep_qx)))
  if x > vgs_gp
   let vgs_gp = x
  end
- let x = vecmax(abs(v(xdut.irep)))
+ let x = vecmax(abs(v(xdut.xanalog.irep)))
  if x > vgs_gp
   let vgs_gp = x
  end
- let x = vecmax(abs(v(xdut.gn) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xanalog.gn) - v(vdd)))
  if x > vgd_gp
   let vgd_gp = x
  end
- let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.gp)))
+ let x = vecmax(abs(v(xdut.xanalog.irep) - v(xdut.xanalog.xcore.gp)))
  if x > vgd_gp
   let vgd_gp = x
  end
  * sense cascode bias xvs (D vs, G IREP, S VSS)
- let x = vecmax(abs(v(xdut.irep)))
+ let x = vecmax(abs(v(xdut.xanalog.irep)))
  if x > vgs_vcas
   let vgs_vcas = x
  end
- let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.xrep_vs)))
+ let x = vecmax(abs(v(xdut.xanalog.irep) - v(xdut.xanalog.xcore.xrep_vs)))
  if x > vgd_vcas
   let vgd_vcas = x
  end
  * DAC sink xnd (diode low), xno (D out, G low)
- let x = vecmax(abs(v(xdut.xdac.low)))
+ let x = vecmax(abs(v(xdut.xanalog.xdac.low)))
  if x > vgs_dac
   let vgs_dac = x
  end
- let x = vecmax(abs(v(xdut.xdac.low) - v(xdut.xdac.out)))
+ let x = vecmax(abs(v(xdut.xanalog.xdac.low) - v(xdut.xanalog.xdac.out)))
  if x > vgd_dac
   let vgd_dac = x
  end
- * standard cells on VDD (EN buffer, DAC decoder, mux decoder): inputs against both rails and against the output
+ * standard cells on VDD (controller, EN buffer, DAC decoder, mux decoder): inputs against both rails and against the output
+ foreach pin tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 tsel_in0 tsel_in1
+  let x = vecmax(abs(v($pin)))
+  if x > vgs_logic
+   let vgs_logic = x
+  end
+  let x = vecmax(abs(v($pin) - v(vdd)))
+  if x > vgs_logic
+   let vgs_logic = x
+  end
+ end
  let x = vecmax(abs(v(en)))
  if x > vgs_logic
   let vgs_logic = x
@@ -296,247 +317,247 @@ foreach run $run1 $run2
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xamp.enb)))
+ let x = vecmax(abs(v(xdut.xanalog.xamp.enb)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xamp.enb) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xanalog.xamp.enb) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q7)))
+ let x = vecmax(abs(v(xdut.q7)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q7) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q7) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q6)))
+ let x = vecmax(abs(v(xdut.q6)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q6) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q6) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q5)))
+ let x = vecmax(abs(v(xdut.q5)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q5) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q5) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xdac.q5n)))
+ let x = vecmax(abs(v(xdut.xanalog.xdac.q5n)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xdac.q5n) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xanalog.xdac.q5n) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q4)))
+ let x = vecmax(abs(v(xdut.q4)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q4) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q4) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q3)))
+ let x = vecmax(abs(v(xdut.q3)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q3) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q3) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q2)))
+ let x = vecmax(abs(v(xdut.q2)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q2) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q2) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q1)))
+ let x = vecmax(abs(v(xdut.q1)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q1) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q1) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q0)))
+ let x = vecmax(abs(v(xdut.q0)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(q0) - v(vdd)))
+ let x = vecmax(abs(v(xdut.q0) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(ts0)))
+ let x = vecmax(abs(v(xdut.tsel0)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(ts0) - v(vdd)))
+ let x = vecmax(abs(v(xdut.tsel0) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(ts1)))
+ let x = vecmax(abs(v(xdut.tsel1)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(ts1) - v(vdd)))
+ let x = vecmax(abs(v(xdut.tsel1) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xmux.t0b)))
+ let x = vecmax(abs(v(xdut.xanalog.xmux.t0b)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xmux.t0b) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xanalog.xmux.t0b) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xmux.t1b)))
+ let x = vecmax(abs(v(xdut.xanalog.xmux.t1b)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xmux.t1b) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xanalog.xmux.t1b) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(en) - v(xdut.xamp.enb)))
+ let x = vecmax(abs(v(en) - v(xdut.xanalog.xamp.enb)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xamp.enb) - v(xdut.xamp.enl)))
+ let x = vecmax(abs(v(xdut.xanalog.xamp.enb) - v(xdut.xanalog.xamp.enl)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q7) - v(xdut.xdac.q1)))
+ let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q6) - v(xdut.xdac.q1)))
+ let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q5) - v(xdut.xdac.q1)))
+ let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q7) - v(xdut.xdac.q2)))
+ let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q2)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q6) - v(xdut.xdac.q2)))
+ let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q2)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q6) - v(xdut.xdac.q3)))
+ let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q5) - v(xdut.xdac.q3)))
+ let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q7) - v(xdut.xdac.q3)))
+ let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q7) - v(xdut.xdac.q4)))
+ let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q4)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q6) - v(xdut.xdac.q5n)))
+ let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q5n)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q5) - v(xdut.xdac.q5n)))
+ let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q5n)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q7) - v(xdut.xdac.q5n)))
+ let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q5n)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xdac.q5n) - v(xdut.xdac.q5)))
+ let x = vecmax(abs(v(xdut.xanalog.xdac.q5n) - v(xdut.xanalog.xdac.q5)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q7) - v(xdut.xdac.q6)))
+ let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q6)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q6) - v(xdut.xdac.q6)))
+ let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q6)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q7) - v(xdut.xdac.q7)))
+ let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q7)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q6) - v(xdut.xdac.q7)))
+ let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q7)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q5) - v(xdut.xdac.q7)))
+ let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q7)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q4) - v(xdut.xdac.p4)))
+ let x = vecmax(abs(v(xdut.q4) - v(xdut.xanalog.xdac.p4)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q3) - v(xdut.xdac.p3)))
+ let x = vecmax(abs(v(xdut.q3) - v(xdut.xanalog.xdac.p3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q2) - v(xdut.xdac.p2)))
+ let x = vecmax(abs(v(xdut.q2) - v(xdut.xanalog.xdac.p2)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q1) - v(xdut.xdac.p1)))
+ let x = vecmax(abs(v(xdut.q1) - v(xdut.xanalog.xdac.p1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(q0) - v(xdut.xdac.p0)))
+ let x = vecmax(abs(v(xdut.q0) - v(xdut.xanalog.xdac.p0)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(ts0) - v(xdut.xmux.t0b)))
+ let x = vecmax(abs(v(xdut.tsel0) - v(xdut.xanalog.xmux.t0b)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(ts1) - v(xdut.xmux.t1b)))
+ let x = vecmax(abs(v(xdut.tsel1) - v(xdut.xanalog.xmux.t1b)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xmux.t0b) - v(xdut.xmux.eref)))
+ let x = vecmax(abs(v(xdut.xanalog.xmux.t0b) - v(xdut.xanalog.xmux.eref)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(ts1) - v(xdut.xmux.eref)))
+ let x = vecmax(abs(v(xdut.tsel1) - v(xdut.xanalog.xmux.eref)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(ts0) - v(xdut.xmux.evr)))
+ let x = vecmax(abs(v(xdut.tsel0) - v(xdut.xanalog.xmux.evr)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xmux.t1b) - v(xdut.xmux.evr)))
+ let x = vecmax(abs(v(xdut.xanalog.xmux.t1b) - v(xdut.xanalog.xmux.evr)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(ts0) - v(xdut.xmux.esns)))
+ let x = vecmax(abs(v(xdut.tsel0) - v(xdut.xanalog.xmux.esns)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(ts1) - v(xdut.xmux.esns)))
+ let x = vecmax(abs(v(xdut.tsel1) - v(xdut.xanalog.xmux.esns)))
  if x > vgd_logic
   let vgd_logic = x
  end
@@ -633,9 +654,6 @@ if rec_powerup_vdd_first > recovery_max
 end
 if rec_vdd_loss > recovery_max
  let recovery_max = rec_vdd_loss
-end
-if rec_en_pulse > recovery_max
- let recovery_max = rec_en_pulse
 end
 if rec_sweep > recovery_max
  let recovery_max = rec_sweep
