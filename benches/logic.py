@@ -11,9 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "rtl" / "jr_ctrl.sv"
 BENCHES = ROOT / "benches" / "logic"
 
-BENCH_CASES = ["reset_strobe_high", "reset_load", "walk_to_255", "strobe_outside_test",
-               "test_drop_mid_walk", "tsel_follows", "random"]
-RESET_CASES = ["power_on_reset_test_mode", "reset_strobe_high", "reset_outside_test_mode"]
+BENCH_CASES = ["reset_strobe_high", "reset_load", "test_entry_load", "walk_to_255",
+               "strobe_outside_test", "test_drop_mid_walk", "tsel_follows", "pass_through_idle_clock",
+               "random"]
+RESET_CASES = ["power_on_pass_through", "power_on_reset_test_mode", "reset_strobe_high",
+               "reset_outside_test_mode", "vdd_loss"]
 
 SUMMARY = re.compile(r"summary: (\d+) checks, (\d+) failures")
 CASE = re.compile(r"case (\w+): (\d+) checks, (\d+) failures")

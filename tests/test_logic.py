@@ -18,21 +18,21 @@ def bench_log(name):
 # logs of real runs
 
 def test_good_run_icarus():
-    assert logic.read_log(bench_log("logic_bench_icarus.log"), logic.BENCH_CASES) == (4292, 0)
+    assert logic.read_log(bench_log("logic_bench_icarus.log"), logic.BENCH_CASES) == (4506, 0)
 
 
 def test_good_run_verilator():
-    assert logic.read_log(bench_log("logic_bench_verilator.log"), logic.BENCH_CASES) == (4292, 0)
+    assert logic.read_log(bench_log("logic_bench_verilator.log"), logic.BENCH_CASES) == (4506, 0)
 
 
 def test_cleared_synchroniser_counted_exactly():
     text = bench_log("logic_bench_sync_cleared.log")
-    assert logic.read_log(text, logic.BENCH_CASES) == (4292, 451)
+    assert logic.read_log(text, logic.BENCH_CASES) == (4506, 95)
 
 
 def test_reset_test_with_cleared_synchroniser():
     text = bench_log("logic_reset_sync_cleared.log")
-    assert logic.read_log(text, logic.RESET_CASES) == (59, 1)
+    assert logic.read_log(text, logic.RESET_CASES) == (118, 1)
 
 
 # damaged logs
@@ -45,7 +45,7 @@ def test_missing_summary_fails():
 
 
 def test_garbled_summary_fails():
-    text = bench_log("logic_bench_icarus.log").replace("4292 checks, 0 failures", "4292 checks, x failures")
+    text = bench_log("logic_bench_icarus.log").replace("4506 checks, 0 failures", "4506 checks, x failures")
     with pytest.raises(ValueError, match="unreadable summary"):
         logic.read_log(text, logic.BENCH_CASES)
 
@@ -64,7 +64,7 @@ def test_cut_log_fails():
 
 
 def test_summary_against_cases_fails():
-    text = bench_log("logic_bench_sync_cleared.log").replace("4292 checks, 451 failures", "4292 checks, 0 failures")
+    text = bench_log("logic_bench_sync_cleared.log").replace("4506 checks, 95 failures", "4506 checks, 0 failures")
     with pytest.raises(ValueError, match="failures do not add up"):
         logic.read_log(text, logic.BENCH_CASES)
 

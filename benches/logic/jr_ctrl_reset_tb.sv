@@ -22,7 +22,10 @@ module jr_ctrl_reset_tb;
     .TSEL(TSEL)
   );
 
-  always #5ns TCLK = ~TCLK;
+  // a stopped clock parks low
+  bit clock_running = 1'b0;
+
+  always #5ns TCLK = clock_running ? ~TCLK : 1'b0;
 
   string case_name = "";
   int    checks = 0;
@@ -71,6 +74,11 @@ module jr_ctrl_reset_tb;
     #1ns;
   endtask
 
+  task automatic check_pass_through(string what);
+    check_known(what);
+    check_code(TRIM, what);
+  endtask
+
   task automatic start_case(string name);
     case_name = name;
     case_checks = 0;
@@ -84,11 +92,42 @@ module jr_ctrl_reset_tb;
   initial begin
     $timeformat(-9, 3, " ns", 0);
 
-    // every register starts unknown; one reset edge must define both outputs
-    start_case("power_on_reset_test_mode");
+    // every register starts unknown; outside test mode the pins alone define the code
+    start_case("power_on_pass_through");
+    RST_N = 1'b1;
+    TSEL_IN = 2'b11;
+    #1ns;
+    check_pass_through("power on, TCLK stopped");
+    TRIM = 8'd37;
+    #1ns;
+    check_pass_through("TRIM changed, TCLK stopped");
+    STROBE = 1'b1;
+    RST_N = 1'b0;
+    TRIM = 8'd200;
+    #1ns;
+    check_pass_through("RST_N and STROBE, TCLK stopped");
+    RST_N = 1'b1;
+    STROBE = 1'b0;
+    clock_running = 1'b1;
+    run_checked(4, "TCLK running, no reset");
+    check_code(8'd200, "TCLK running, no reset");
     TEST = 1'b1;
+    run_checked(4, "test mode entered, no reset");
+    check_code(8'd200, "test mode entered, no reset");
+    end_case();
+
+    // one reset edge must define both outputs, in test mode too
+    start_case("power_on_reset_test_mode");
+    clock_running = 1'b0;
+    #10ns;
+    dut.code = 'x;
+    dut.test_q = 'x;
+    dut.strobe_sync = 'x;
+    RST_N = 1'b0;
+    TRIM = 8'd128;
     TSEL_IN = 2'b10;
     STROBE = 1'b0;
+    clock_running = 1'b1;
     cycles(1);
     check_known("after one reset edge");
     check_code(8'd128, "after one reset edge");
@@ -125,6 +164,32 @@ module jr_ctrl_reset_tb;
     run_checked(3, "outside test mode");
     STROBE = 1'b1;
     run_checked(3, "STROBE outside test mode");
+    end_case();
+
+    // a supply loss leaves every flip-flop unknown, with TCLK stopped and no reset after it
+    start_case("vdd_loss");
+    TEST = 1'b1;
+    STROBE = 1'b0;
+    TRIM = 8'd90;
+    run_checked(4, "test mode before the loss");
+    STROBE = 1'b1;
+    run_checked(4, "STROBE rising before the loss");
+    check_code(8'd91, "one step before the loss");
+    TEST = 1'b0;
+    STROBE = 1'b0;
+    clock_running = 1'b0;
+    #10ns;
+    dut.code = 'x;
+    dut.test_q = 'x;
+    dut.strobe_sync = 'x;
+    #1ns;
+    check_pass_through("after the loss, TCLK stopped");
+    TRIM = 8'd91;
+    #1ns;
+    check_pass_through("TRIM changed after the loss");
+    clock_running = 1'b1;
+    run_checked(4, "TCLK back, no reset");
+    check_code(8'd91, "TCLK back, no reset");
     end_case();
 
     $display("summary: %0d checks, %0d failures", checks, failures);

@@ -26,29 +26,45 @@ module jr_ctrl_tb;
     .TSEL(TSEL)
   );
 
-  always #(HALF_PERIOD_PS * 1ps) TCLK = ~TCLK;
+  // a stopped clock parks low
+  bit clock_running = 1'b1;
+
+  always #(HALF_PERIOD_PS * 1ps) TCLK = clock_running ? ~TCLK : 1'b0;
 
   // reference model
   // STROBE is taken at every TCLK edge. A sample counts as a rising edge once two more
   // samples have been taken behind it (the synchroniser's two stages), and it steps the
-  // code only if TEST is high at that edge. Reset fills the sample history with ones.
+  // register only if TEST is high at that edge and was high at the edge before. An edge
+  // after one with TEST low loads the register from TRIM, and so does reset, which also
+  // fills the sample history with ones. The output is the register while TEST is high and
+  // was high at the last edge, else TRIM. A value of -1 is a state the model does not know.
   int model_code = -1;
+  int model_test = -1;
   bit strobe_history [0:2] = '{1'b1, 1'b1, 1'b1};
   int model_steps = 0;
   int model_held = 0;
   int model_ignored = 0;
+  int model_entries = 0;
   int model_resets = 0;
 
   always @(posedge TCLK) begin
+    bit rising;
+    rising = strobe_history[1] && !strobe_history[2];
     if (!RST_N) begin
       model_code = int'(TRIM);
       strobe_history = '{1'b1, 1'b1, 1'b1};
       model_resets = model_resets + 1;
     end else begin
-      if (strobe_history[1] && !strobe_history[2]) begin
-        if (!TEST) begin
-          model_ignored = model_ignored + 1;
-        end else if (model_code < 255) begin
+      if (rising && !TEST)
+        model_ignored = model_ignored + 1;
+      if (model_test == 0) begin
+        model_code = int'(TRIM);
+        if (TEST)
+          model_entries = model_entries + 1;
+      end else if (model_test < 0) begin
+        model_code = -1;
+      end else if (rising && TEST && model_code >= 0) begin
+        if (model_code < 255) begin
           model_code = model_code + 1;
           model_steps = model_steps + 1;
         end else begin
@@ -59,7 +75,16 @@ module jr_ctrl_tb;
       strobe_history[1] = strobe_history[0];
       strobe_history[0] = STROBE;
     end
+    model_test = int'(TEST);
   end
+
+  function automatic int model_output();
+    if (!TEST || model_test == 0)
+      return int'(TRIM);
+    if (model_test < 0)
+      return -1;
+    return model_code;
+  endfunction
 
   // comparison, half a cycle after each edge
   string case_name = "";
@@ -76,13 +101,15 @@ module jr_ctrl_tb;
   endfunction
 
   always @(negedge TCLK) begin
-    if (model_code >= 0) begin
+    int code;
+    code = model_output();
+    if (case_name != "" && code >= 0) begin
       logic [1:0] model_tsel;
       model_tsel = TEST ? TSEL_IN : 2'b00;
       checks = checks + 1;
       case_checks = case_checks + 1;
-      if (TRIM_Q !== 8'(model_code))
-        fail($sformatf("TRIM_Q %0d, model %0d", TRIM_Q, model_code));
+      if (TRIM_Q !== 8'(code))
+        fail($sformatf("TRIM_Q %0d, model %0d", TRIM_Q, code));
       if (TSEL !== model_tsel)
         fail($sformatf("TSEL %b, model %b", TSEL, model_tsel));
     end
@@ -135,6 +162,28 @@ module jr_ctrl_tb;
     end
   endtask
 
+  // stops the clock low and waits out its last half period
+  task automatic stop_clock();
+    clock_running = 1'b0;
+    wait (TCLK == 1'b0);
+    #(HALF_PERIOD_PS * 1ps);
+    #1ns;
+  endtask
+
+  task automatic start_clock();
+    clock_running = 1'b1;
+    cycles(1);
+  endtask
+
+  // every flip-flop of the design set at once, as a supply loss may leave them
+  task automatic scramble(logic [31:0] value);
+    dut.code = value[7:0];
+    dut.test_q = value[8];
+    dut.strobe_sync = value[11:9];
+    model_code = -1;
+    model_test = -1;
+  endtask
+
   // xorshift32, one state per process so that both simulators draw the same sequence
   function automatic logic [31:0] xorshift(logic [31:0] state);
     state = state ^ (state << 13);
@@ -144,6 +193,7 @@ module jr_ctrl_tb;
 
   logic [31:0] stimulus_state = 32'h2545f491;
   logic [31:0] strobe_state = 32'h9e3779b9;
+  logic [31:0] scramble_state = 32'h85ebca6b;
   bit          random_strobe = 1'b0;
 
   // asynchronous STROBE, each level 0.5 to 40 ns long
@@ -191,7 +241,7 @@ module jr_ctrl_tb;
     end_case();
 
     start_case("reset_load");
-    TEST = 1'b0;
+    TEST = 1'b1;
     reset(8'd37);
     cycles(1);
     expect_code(37, "load of 37");
@@ -204,6 +254,33 @@ module jr_ctrl_tb;
     reset(8'd0);
     cycles(1);
     expect_code(0, "load of 0");
+    end_case();
+
+    start_case("test_entry_load");
+    TEST = 1'b0;
+    TRIM = 8'd77;
+    cycles(4);
+    expect_code(77, "TRIM outside test mode");
+    TEST = 1'b1;
+    #1ns;
+    expect_code(77, "TEST rising, before the next edge");
+    cycles(1);
+    expect_code(77, "entry edge");
+    TRIM = 8'd10;
+    cycles(3);
+    expect_code(77, "TRIM pins changed in test mode");
+    pulse(2);
+    expect_code(79, "two steps after entry");
+    TEST = 1'b0;
+    #1ns;
+    expect_code(10, "TEST falling, before the next edge");
+    cycles(3);
+    expect_code(10, "outside test mode again");
+    TEST = 1'b1;
+    cycles(1);
+    expect_code(10, "second entry loads the pins, not the old register");
+    pulse(1);
+    expect_code(11, "step after the second entry");
     end_case();
 
     start_case("walk_to_255");
@@ -228,6 +305,9 @@ module jr_ctrl_tb;
     pulse(4, 1, 1);
     expect_code(100, "STROBE outside test mode");
     expect_tsel(2'b00, "TSEL outside test mode");
+    TEST = 1'b1;
+    cycles(4);
+    expect_code(100, "entry after STROBE outside test mode");
     end_case();
 
     start_case("test_drop_mid_walk");
@@ -241,12 +321,13 @@ module jr_ctrl_tb;
     TEST = 1'b0;
     cycles(1);
     expect_tsel(2'b00, "TSEL after TEST falls");
+    expect_code(60, "TRIM after TEST falls");
     pulse(5);
-    expect_code(65, "pulses after TEST falls");
+    expect_code(60, "pulses after TEST falls");
     TEST = 1'b1;
     cycles(1);
     pulse(1);
-    expect_code(66, "step after TEST returns");
+    expect_code(61, "step after TEST returns");
     end_case();
 
     start_case("tsel_follows");
@@ -266,11 +347,51 @@ module jr_ctrl_tb;
     expect_code(128, "code through the TSEL case");
     end_case();
 
+    // TRIM_Q must follow the pins with TCLK stopped, whatever the register holds
+    start_case("pass_through_idle_clock");
+    TEST = 1'b1;
+    reset(8'd20);
+    cycles(2);
+    pulse(3);
+    expect_code(23, "three steps in test mode");
+    stop_clock();
+    TEST = 1'b0;
+    #1ns;
+    expect_code(20, "TEST falling with TCLK stopped");
+    expect_tsel(2'b00, "TSEL with TCLK stopped");
+    for (int change = 0; change < 64; change++) begin
+      logic [31:0] value;
+      scramble_state = xorshift(scramble_state);
+      value = scramble_state;
+      if (change >= 16)
+        scramble(value);
+      TRIM = value[19:12];
+      RST_N = value[20];
+      STROBE = value[21];
+      TSEL_IN = value[23:22];
+      #3ns;
+      expect_code(int'(value[19:12]), change < 16 ? "TRIM, register at 23" : "TRIM, register scrambled");
+      expect_tsel(2'b00, "TSEL with TCLK stopped");
+    end
+    RST_N = 1'b1;
+    STROBE = 1'b0;
+    TRIM = 8'd90;
+    start_clock();
+    cycles(4);
+    expect_code(90, "clock back, outside test mode");
+    TEST = 1'b1;
+    cycles(1);
+    expect_code(90, "entry after the scramble");
+    pulse(1);
+    expect_code(91, "step after the scramble");
+    end_case();
+
     // random run: TEST spells of tens of cycles, occasional resets
     start_case("random");
     model_steps = 0;
     model_held = 0;
     model_ignored = 0;
+    model_entries = 0;
     model_resets = 0;
     random_strobe = 1'b1;
     for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
@@ -288,9 +409,10 @@ module jr_ctrl_tb;
       end
     end
     random_strobe = 1'b0;
-    $display("random run: %0d steps, %0d edges at 255, %0d edges outside test mode, %0d reset cycles",
-             model_steps, model_held, model_ignored, model_resets);
-    if (model_steps < 100 || model_held == 0 || model_ignored < 100 || model_resets < 5)
+    $display("random run: %0d steps, %0d edges at 255, %0d edges outside test mode, %0d entries, %0d reset cycles",
+             model_steps, model_held, model_ignored, model_entries, model_resets);
+    if (model_steps < 100 || model_held == 0 || model_ignored < 100 || model_entries < 10 ||
+        model_resets < 5)
       fail("the random run left a rule unexercised");
     end_case();
 
