@@ -48,18 +48,8 @@ rtrim6 trim6s trim6 1k
 vtrim7 trim7s 0 pwl(0 {vdd*(floor(stored_code/128)%2)} 1 {vdd*(floor(stored_code/128)%2)})
 rtrim7 trim7s trim7 1k
 
-* The die has been powered and held in reset with the stored code long before the
-* sequence. The registers' slave latches (net5 of sg13g2_dfrbpq_1) are set to that code,
-* since an operating point left free settles them at random, and a code that is wrong
-* for even one cycle disturbs the DAC for several microseconds.
-.ic v(xdut.xctrl.xtrim_q_0_dffe_pp.net5)={vdd*(floor(stored_code/1)%2)}
-.ic v(xdut.xctrl.xtrim_q_1_dffe_pp.net5)={vdd*(floor(stored_code/2)%2)}
-.ic v(xdut.xctrl.xtrim_q_2_dffe_pp.net5)={vdd*(floor(stored_code/4)%2)}
-.ic v(xdut.xctrl.xtrim_q_3_dffe_pp.net5)={vdd*(floor(stored_code/8)%2)}
-.ic v(xdut.xctrl.xtrim_q_4_dffe_pp.net5)={vdd*(floor(stored_code/16)%2)}
-.ic v(xdut.xctrl.xtrim_q_5_dffe_pp.net5)={vdd*(floor(stored_code/32)%2)}
-.ic v(xdut.xctrl.xtrim_q_6_dffe_pp.net5)={vdd*(floor(stored_code/64)%2)}
-.ic v(xdut.xctrl.xtrim_q_7_dffe_pp.net5)={vdd*(floor(stored_code/128)%2)}
+* The flip-flops get no initial state. The DAC takes the code from the TRIM pins until the
+* first TCLK edge in test mode, and the register has loaded those pins by then.
 
 xdut vdd vddh 0 vbg en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + tsel_in0 tsel_in1 vref atest jr_top
