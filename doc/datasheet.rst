@@ -77,15 +77,15 @@ Pins
    * - TCLK
      - input
      - VDD logic
-     - Controller clock. RST_N and STROBE are sampled on its rising edge.
+     - Controller clock. RST_N, TEST and STROBE are sampled on its rising edge.
    * - RST_N
      - input
      - VDD logic
-     - Reset, active low, synchronous to TCLK. Loads the trim code from TRIM.
+     - Reset, active low, synchronous to TCLK. Loads the test register from TRIM.
    * - TEST
      - input
      - VDD logic
-     - Test mode, active high
+     - Test mode, active high. Outside test mode the trim code is TRIM.
    * - STROBE
      - input
      - VDD logic
@@ -631,29 +631,33 @@ stay at 0.5 and 1.1 V, so the start-offset and shift rows do not apply there.
 Controller
 ~~~~~~~~~~
 
-jr_ctrl holds the trim code in an 8-bit register and runs on TCLK. RST_N is synchronous,
+Outside test mode jr_ctrl passes TRIM to TRIM_Q through gates alone. The stored code
+reaches the DAC without a clock or a reset, and whatever the flip-flops hold after VDD
+has been lost and restored does not change it. In test mode TRIM_Q is an 8-bit test
+register, which runs on TCLK. TRIM_Q switches to the register on the first rising edge of
+TCLK that samples TEST high, and back to TRIM as soon as TEST falls. RST_N is synchronous,
 so TCLK must run while RST_N is low.
 
-.. list-table:: jr_ctrl on a rising edge of TCLK
+.. list-table:: jr_ctrl test register on a rising edge of TCLK
    :header-rows: 1
-   :widths: 12 12 76
+   :widths: 12 22 66
 
    * - RST_N
      - TEST
      - Action
    * - low
      - any
-     - TRIM_Q loads TRIM. The STROBE synchroniser is set so that a STROBE held high
-       through reset is not counted as an edge.
+     - The register loads TRIM. The STROBE synchroniser is set so that a STROBE held
+       high through reset is not counted as an edge.
    * - high
-     - low
-     - TRIM_Q holds. STROBE is ignored.
+     - low, or high for the first edge
+     - The register loads TRIM. STROBE is ignored.
    * - high
-     - high
-     - A rising edge of STROBE, after two synchronising flip-flops, adds one to TRIM_Q.
-       At 255 the code stays at 255.
+     - high since the edge before
+     - A rising edge of STROBE, after two synchronising flip-flops, adds one to the
+       register. At 255 the code stays at 255.
 
-TRIM_Q steps two rising TCLK edges after the edge that first samples STROBE high.
+The register steps two rising TCLK edges after the edge that first samples STROBE high.
 STROBE must stay high, and then low, for more than one TCLK period so that each
 level is sampled.
 
@@ -705,9 +709,10 @@ code of an untrimmed part, reaches only dies whose VREF at code 128 is above 800
 #. Pulse STROBE and read VREF after each step until VREF is below 800 mV. The code
    reached is the start code plus the number of pulses, up to 255.
 #. Take the code whose VREF lies nearest 800 mV (the lower code on a tie). Store it so
-   that it is on TRIM at every reset, reset the controller, and check that VREF is within
-   ±0.6 mV of 800 mV.
-#. Set TEST low. ATEST is then open and STROBE is ignored.
+   that it is on TRIM, reset the controller, and check that VREF is within ±0.6 mV of
+   800 mV.
+#. Set TEST low. The DAC then takes the stored code from TRIM, ATEST is open and STROBE
+   is ignored.
 
 The current at ATEST with TSEL_IN = 11 checks the output bias against 1/64 of the output
 NMOS current.

@@ -516,10 +516,35 @@ Crossings
    sequencing bench cannot run on the schematic, whose inner net names differ from the
    extraction's; the crossings now run on the extracted core.
 
+Test controller
+---------------
+
+Trim code lost on a VDD loss (fixed)
+   The code at the DAC did not survive a loss of VDD. TRIM_Q was the controller's register
+   itself, loaded from the TRIM pins only on a rising TCLK edge with RST_N low, and its
+   flip-flops are on VDD. After VDD was lost and restored, the DAC took whatever the
+   flip-flops held (code 0 in a run of jr_ctrl alone) until the ADC reset the controller
+   with TCLK running. Outside test mode TRIM_Q is now the TRIM pins through a multiplexer,
+   whose select is TEST together with a copy of TEST sampled on TCLK, so no clock, reset
+   or flip-flop stands between the stored code and the DAC. The register reloads from
+   TRIM on every edge until that copy is high. On entry to test mode it already holds the
+   pins' code, and the multiplexer switches between equal codes without a glitch. Reset
+   and the STROBE synchroniser work as before. The netlist grew from 67 to 85 kit cells.
+
+   The logic bench now checks TRIM_Q against TRIM with TCLK stopped, first with the
+   register stepped away from the pins and then with every flip-flop set at random. The
+   reset test sets every flip-flop unknown with TCLK stopped and no reset after it, and
+   fails on any unknown output. In design runs of the change, `make logic` reported no
+   failure in 4506 checks in each of Icarus and Verilator and 118 in the reset test, and
+   `make flow` gave a worst setup slack of 47.58 ns (slow), a worst hold slack of
+   0.211 ns (fast) and no routing violation. The planted fault that clears the STROBE
+   synchroniser at reset gave 191 failures, against 903 before the change, since every
+   entry to test mode now reloads the register and clears the false step sooner.
+
 Production trim on jr_top
 -------------------------
 
-jr_top is jr_analog with the test controller, whose netlist (circuits/jr_ctrl.sp, 67 kit
+jr_top is jr_analog with the test controller, whose netlist (circuits/jr_ctrl.sp, 85 kit
 cells) is written by `make jr_top` from the stock flow's synthesis. `make tester
 MODE=trim` plays the production trim on it in one ngspice run at typical, with jr_core
 from its extraction (benches/tester.sp). TCLK runs at 10 MHz throughout, and every pin is
@@ -575,9 +600,16 @@ Three problems were met while the sequence was brought up.
 
 Registers at random after the operating point
    With TCLK low the registers' slave latches hold, and the operating point left them at
-   code 0 for the first 50 ns. VREF then took about 6 us to recover. The deck now sets
-   the slave latch of each TRIM_Q register to the stored code (an .ic on net5 of
-   sg13g2_dfrbpq_1).
+   code 0 for the first 50 ns. VREF then took about 6 us to recover. The deck set the
+   slave latch of each TRIM_Q register to the stored code (an .ic on net5 of
+   sg13g2_dfrbpq_1). Since the controller passes TRIM through outside test mode (Test
+   controller, Trim code lost on a VDD loss), the DAC takes the stored code from the
+   operating point on, and the register has loaded the pins before the first TCLK edge
+   in test mode. The .ic has been removed. A 1.2 us run of the start of the deck, on the
+   schematic of jr_core with 128 and with 85 stored, kept every bit of the code at the
+   DAC unchanged from the operating point through the entry to test mode. The whole
+   sequence has not been run again on the new controller, so the table above is from the
+   previous one.
 
 Latches flipped between clock edges
    A register's latch changed state with no clock edge where RST_N rose, once with time
