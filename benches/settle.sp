@@ -40,9 +40,12 @@ xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 xwire vref 0 cparasitic c=0.5p
 xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
 
-* a 20 ps step limit reads 2 to 3.5 ps (0.3 %) shorter than 10 ps at typical, slow_hot and
-* fast_hot, with the same steady shifts, in two thirds of the time (doc/design_notes.rst)
-.tran 20p 365n
+* The breakpoints of vgrid (settle_clocks.inc) hold the step to 21 ps or less through
+* each measured window, and elsewhere it may grow to 100 ps where the truncation error
+* allows. At slow_hot this reads 4.2 ps (0.3 %) longer than a 20 ps limit over the whole
+* run, with the steady shifts within 0.2 uV, on 17372 time points against 27323
+* (doc/design_notes.rst).
+.tran 20p 365n 0 100p
 
 .control
 save vref vdd xload.top xload.gate xdut.xcore.gnf q0 q1 q2 q3 q4 q5 q6 q7

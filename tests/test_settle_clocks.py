@@ -126,3 +126,21 @@ def test_rendered_levels():
     assert re.search(r"^vlow low0 0 0\.5$", text, re.M) and re.search(r"^vhigh high0 0 1\.1$", text, re.M)
     for node in ("ck", "ckn", "cknb", "ckp", "ckpb", "low", "high"):
         assert re.search(rf"^r{node} {node}0 {node} 50$", text, re.M)
+
+
+def test_settle_grid_covers_every_window():
+    text = settle_clocks.render("settle")
+    grid = [time for time, _ in points(text, "vgrid")]
+    windows = [tuple(map(lambda x: float(x.rstrip("n")), line.split()[4:6]))
+               for line in text.splitlines() if line.startswith("* window")]
+    assert len(windows) == 6
+    assert all(b > a for a, b in zip(grid, grid[1:]))
+    for begin, finish in windows:
+        inside = [time for time in grid if begin - 0.2 - 1e-9 <= time <= finish + 1e-9]
+        assert inside[0] == pytest.approx(begin - 0.2) and inside[-1] == pytest.approx(finish)
+        assert all(b - a == pytest.approx(0.04) for a, b in zip(inside, inside[1:]))
+
+
+def test_grid_only_in_settle():
+    assert "vgrid" not in settle_clocks.render("psrr")
+    assert "vgrid" not in settle_clocks.render("sine")
