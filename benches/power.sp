@@ -33,7 +33,10 @@ xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 xwire vref 0 cparasitic c=0.5p
 xload vref ck ckn cknb ckp ckpb low high vddload 0 mdac_load
 
-.tran 10p 89n
+* The average needs no 10 ps step limit: with steps of up to 100 ps, which the truncation
+* error and the clock edges' breakpoints shorten, it reads 0.04 % higher at slow_hot in
+* half the time (doc/design_notes.rst).
+.tran 10p 89n 0 100p
 
 .control
 run

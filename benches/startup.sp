@@ -46,8 +46,10 @@ set supply = "$&vsupply"
 let vhigh = v(vddh)
 set high = "$&vhigh"
 
-* enable at 100 ns, code 128
-tran 1n 3u
+* enable at 100 ns, code 128. Steps of up to 5 ns here and 20 ns over the power-up read
+* 0.9 ns shorter and 0.6 ns longer at slow_hot than 1 and 2 ns, in a third of the time
+* (doc/design_notes.rst).
+tran 1n 3u 0 5n
 meas tran final128 find v(vref) at=2.99u
 let err = abs(v(vref) - final128)
 meas tran last128 when err=0.59m cross=last from=101n to=3u
@@ -76,7 +78,7 @@ alter vq3 dc = $supply
 alter vq2 dc = $supply
 alter vq1 dc = $supply
 alter vq0 dc = $supply
-tran 1n 3u
+tran 1n 3u 0 5n
 meas tran final255 find v(vref) at=2.99u
 let err = abs(v(vref) - final255)
 meas tran last255 when err=0.59m cross=last from=101n to=3u
@@ -112,7 +114,7 @@ alter vq0 dc = 0
 alter @vdd[pwl] = [ 0 0 1u $supply 10 $supply ]
 alter @vddh[pwl] = [ 0 0 1u $high 10 $high ]
 alter @ven[pwl] = [ 0 0 1u $supply 10 $supply ]
-tran 2n 30u uic
+tran 2n 30u 0 20n uic
 let err = abs(v(vref) - $target)
 meas tran lastup when err=0.59m cross=last from=1u to=30u
 meas tran errend find err at=29.99u
