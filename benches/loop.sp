@@ -31,7 +31,8 @@ xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
 xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
 xamp vdd vddh 0 en vset vrin gn iamp enh enbh uvok jr_error_amp
 xcore vdd vddo vddh vssc gn vr vrefc irep enh enbh isns snsen snsenb jr_core
-rvddo vdd vddo {r_vddo_ohm}
+rvddo vdd vddm {r_vddo_ohm}
+vunits vddm vddo 0
 rvref vrefc vref {r_vref_ohm}
 rvss vssc 0 {r_vss_ohm}
 xmux vdd vddh 0 ts0 ts1 vref vr isns atest snsen snsenb jr_test_mux
@@ -42,7 +43,7 @@ cinject vrin inject 1g
 vinject inject 0 dc 0 ac 1
 
 .control
-save vr vrin vdd xcore.gp vdd#branch
+save vr vrin vdd xcore.gp vdd#branch vunits#branch
 op
 let gp_mv = v(xcore.gp)*1e3
 echo "gp_mv = $&gp_mv"
@@ -50,6 +51,10 @@ echo "gp_mv = $&gp_mv"
 * quiescent current from VDD, nearly all of it in the output array and the replica
 let iq_ua = -i(vdd)*1e6
 echo "iq_ua = $&iq_ua"
+
+* standing current of one output unit: the VDDO strap feeds only the ten units' drains
+let unit_ua = i(vunits)*1e6/10
+echo "unit_ua = $&unit_ua"
 let vsupply = v(vdd)
 set supply = "$&vsupply"
 ac dec 20 10 1g

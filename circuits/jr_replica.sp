@@ -7,11 +7,11 @@
 xrn VDD GNF VR VSS sg13_lv_nmos w=24u l=0.2u ng=4
 xrp VSS GPF VR VR sg13_lv_pmos w=30u l=0.13u ng=6
 
-* gp branch sets GN - GP; half a unit, finger for finger, so its qx sits at VR.
-* Its diode-connected PMOS has V_SD = V_SG (about 0.5 V) where a unit's has VR (0.8 V),
-* and at the same gate drive the unit's short channel then carries 1.19 times the
-* density, so 42 uA (4.2 I_REP) gives 100 uA a unit at typical. The unit current
-* follows I_REP, which falls with wcs resistors
+* gp branch sets GN - GP; half a unit, finger for finger, so its qx sits within 10 mV
+* of VR. Its diode-connected PMOS has V_SD = V_SG (0.39 to 0.55 V) where a unit's has
+* VR (0.8 V), and at the same gate drive the unit's short channel then carries 1.22 times
+* the density at typical, so 42 uA (4.2 I_REP) gives about 100 uA a unit. The unit
+* current follows I_REP, which falls with wcs resistors (83 to 125 uA over the corners)
 xqn VDD GN qx VSS sg13_lv_nmos w=12u l=0.2u ng=2
 xqp GP GP qx qx sg13_lv_pmos w=15u l=0.13u ng=3
 xqs GP IREP VSS VSS sg13_lv_nmos w=42u l=1u ng=4

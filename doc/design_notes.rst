@@ -31,6 +31,24 @@ Quiescent current 34 % high
    instead of 100 uA. The branch devices are now 1.33 times a tenth of a unit, which gives
    100 uA a unit at typical.
 
+Unit current off its design point
+   The GP branch carried 40 uA in devices of 1.33 times four tenths of a unit, a ratio
+   said to make up for the body effect of xqn. The loop bench read 1023 uA from VDD at
+   typical and 828 uA at slow_cold, so a unit carried 89 and 72 uA, not 100 uA. The body
+   effect does not differ, since qx sits within 10 mV of VR. The ratio is set by drain
+   voltage: the branch's diode-connected PMOS has V_SD = V_SG (0.39 to 0.55 V) and a
+   unit's PMOS has VR (0.8 V) across it, and at the same gate drive its 0.13 um channel
+   then carries 1.22 times the density at typical. A diode cannot have 0.8 V across it,
+   since its drain is GP, 0.25 to 0.42 V above VSS. The branch is now half a unit, finger for
+   finger (12/0.2 um NMOS, 15/0.13 um PMOS), at 42 uA, and the loop bench prints the
+   current of one unit from the VDDO strap (unit_ua). On the schematic a unit carries 102,
+   83, 88 and 125 uA at typical, slow_cold, slow_hot and fast_hot (`signoff sim
+   signoff/jewref.toml loop --schematic --samples 0`). The unit current still follows
+   I_REP, which falls with wcs resistors. At slow_hot on the extracted core the settle
+   bench reads 1.524 ns against 1.604 ns before, on the same deck (its steady shifts
+   0.261 and -0.218 mV against 0.278 and -0.233 mV), and the power bench at slow_hot reads
+   2.317 mW.
+
 Sense copy 18 % low
    The 1/64 sense NMOS was one narrow finger (3.75 um against the output's 6 um), and its
    hv cascode ran at 2.5 times the current density of the diode that biases it, which
@@ -173,6 +191,21 @@ Phase margin close to its target at ss
 Duplicate instance name
    The name xcset was given to a cascode and to C_SET, so one of them was lost. C_SET is
    now xcapset.
+
+Mirror devices at the edge of saturation
+   The cascode gate came from a 0.5/5 um hv PMOS diode at 1 uA, which left the mirror
+   devices (xmvti, xmset, xmdac, xmamp, xmrep) 0.385 V across them against 0.363 V of
+   V_dsat at slow_cold, a margin of 22 mV (44 mV at fast_hot). I_SET, I_REP and the DAC
+   reference then depended on their drain voltages. The diode is now 0.5/8 um, which
+   lifts its V_SG by about 0.21 V. The vti_loop bench prints the smallest V_DS - V_dsat of
+   the mirrors, their cascodes and the amplifier's tail (mirror_margin_mv), with a row of
+   100 mV at every corner and one on the mean less 3 sigma of 20 samples at slow_cold. In
+   a design run on the extracted core (`signoff sim signoff/jewref.toml vti_loop --samples 0`)
+   the mirrors sit 196, 172, 204 and 237 mV above V_dsat at typical, slow_cold, slow_hot
+   and fast_hot, and the binding device is now the amplifier's tail, at 149, 116, 127 and
+   184 mV. Twenty samples at slow_cold (seed 7) gave a mean of 115 mV and a mean less
+   3 sigma of 108 mV. The cascodes keep over 0.9 V of margin, and the V-to-I phase
+   margin reads 77.7 to 80.3 degrees.
 
 Trim DAC
 --------
