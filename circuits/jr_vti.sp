@@ -60,9 +60,12 @@ xrv13 r12 r13 VSS rppd w=1u l=30.87u b=0
 xrv14 r13 r14 VSS rppd w=1u l=30.87u b=0
 xrv15 r14 VSS VSS rppd w=1u l=30.87u b=0
 
-* r_set 8.0k and c_set 5 pF, 40 ns
+* r_set 8.0k and c_set 10 pF, 80 ns
+* c_set at 10 pF halves the bandwidth of the set-point noise, the largest part of the
+* output noise. It is two 5 pF devices because one mim may not exceed 5625 um2
 xrset VSET VSS VSS rppd w=1u l=30.87u b=0
 xcapset VSET VSS cap_cmim w=57.7u l=57.7u
+xcapset2 VSET VSS cap_cmim w=57.7u l=57.7u
 
 * wire loads
 xwpg pg VSS cparasitic c=20f
