@@ -292,11 +292,15 @@ shorter record moves by at most 0.03 dB.
 A settling event starts at the 50 % point of the switch gate's fall and ends at the last
 time the capacitor is more than 0.59 mV from VREF as it stood before the first event. The
 six measured events are a rising and a falling event in alternation, and the last two of
-40 events from each side in a row. The shift rows give the capacitor's error at the end
-of the window after 40 events from one side. The noise figure is an estimate, since
-ngspice has no periodic noise analysis. It misses its stretch limit at every corner and
-gates nothing. The direct 1 MHz sine on VDD (``make psrr_sine``) gave 46.26 dB at typical
-and 42.04 dB at slow_hot on the schematic of commit 38ddfab, before the strap resistances.
+40 events from each side in a row. The shift rows give the capacitor's error at the end of
+the window after 40 events from one side. The noise figure is an estimate, since ngspice
+has no periodic noise analysis. It gates nothing, and in the table it misses its stretch
+limit at every corner. C_SET went from 5 pF to 10 pF after those runs (commit b91f03d),
+and the noise bench then read 135.3, 131.0, 139.0 and 141.8 uV on the schematic and 135.2,
+130.9, 138.8 and 141.6 uV on the extracted core, at typical, slow_cold, slow_hot and
+fast_hot (design notes, Output noise). The direct 1 MHz sine on VDD (``make psrr_sine``)
+gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of commit 38ddfab,
+before the strap resistances.
 
 .. list-table:: Loops, start-up, trim and power
    :header-rows: 2
@@ -424,13 +428,15 @@ and 42.04 dB at slow_hot on the schematic of commit 38ddfab, before the strap re
      - 3.47
 
 The replica loop is broken at the error amplifier's inverting input. Start-up from EN is
-the worse of codes 128 and 255, with the bias already up. Power-up ramps both rails from
-0 V in 1 us with every node discharged and EN following VDD. The trim bench searches the
-code at typical supplies and 27 C, then holds it over VDD 1.08 to 1.32 V, VDDH 3.0 to
-3.6 V and 0 to 85 C at the typical process. Power is the average of both rails over 16
-cycles at 250 MS/s, at code 168 because the DAC draws more with code and a die at the
-+3 sigma end of the spread below trims to about code 163. The power row is judged at
-typical only.
+the worse of codes 128 and 255, with the bias already up. With C_SET at 10 pF (commit
+b91f03d), V_SET recovers more slowly from the kick of the amplifier's input pair at
+enable, and start-up from EN reads 475, 552, 572 and 409 ns on the schematic at typical,
+slow_cold, slow_hot and fast_hot, within its 1000 ns. Power-up ramps both rails from 0 V
+in 1 us with every node discharged and EN following VDD. The trim bench searches the code
+at typical supplies and 27 C, then holds it over VDD 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and
+0 to 85 C at the typical process. Power is the average of both rails over 16 cycles at
+250 MS/s, at code 168 because the DAC draws more with code and a die at the +3 sigma end
+of the spread below trims to about code 163. The power row is judged at typical only.
 
 .. list-table:: Test pin
    :header-rows: 2

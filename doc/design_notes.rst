@@ -174,6 +174,114 @@ Duplicate instance name
    The name xcset was given to a cascode and to C_SET, so one of them was lost. C_SET is
    now xcapset.
 
+Output noise
+   The noise bench read 153.8 uV at typical, 151.4 uV at slow_cold, 156.5 uV at slow_hot
+   and 157.7 uV at fast_hot on the schematic of commit bb09ddd, over its 150 uV stretch
+   row. ngspice's per-device entries of the PSP and r3_cmc devices do not add up to the
+   total, so the noise of the typical and fast_hot runs was split by runs with one part
+   made quiet. The devices of that part were given, in a scratch copy of the bench's run
+   deck, copies of their kit models with every noise source off: fnto, nfalw, nfblw, nfclw
+   and swign at zero, the parasitic gate, bulk and junction resistances (rint, rshg, rgo,
+   rbulko, rwello, rjunso, rjundo) at zero, sw_noise=0 on the rppd resistors and noisy=0
+   on ideal resistors. jr_uvlo kept its parasitic resistances, because without its gate
+   resistances the lockout's bias settled elsewhere and moved V_SET by 4 mV. Every run
+   held VREF, V_SET, GN, GP, IDAC and the V-to-I bias nodes within 1 uV of the full run. A
+   part's power is the total's less that of the run without it, and its band holds the
+   middle 80 % of that power. With every part quiet, 0.29 uV (typical) and 0.81 uV
+   (fast_hot) are left, the shot noise of junction and gate currents that the models
+   cannot switch off. The parts add up to 99.99 % and 99.98 % of the total power.
+
+   =========================================  =======  =======  ===========  ========  =======  ===========
+   Part                                       typical  share    band (MHz)   fast_hot  share    band (MHz)
+                                              (uV)                           (uV)
+   =========================================  =======  =======  ===========  ========  =======  ===========
+   jr_vti with VBG's source, R_SET and C_SET  139.9    82.7 %   0.18 to 4.5  139.9     78.7 %   0.16 to 5.6
+   jr_error_amp                               47.4     9.5 %    2.5 to 63    55.6      12.4 %   2.8 to 63
+   jr_replica with R_F and the GP branch      27.0     3.1 %    0.01 to 50   30.8      3.8 %    0.013 to 50
+   jr_trim_dac                                24.4     2.5 %    0.28 to 13   25.2      2.6 %    0.36 to 16
+   jr_output                                  21.4     1.9 %    28 to 890    23.7      2.3 %    32 to 890
+   MDAC switch                                6.6      0.2 %    450 to 1000  6.0       0.1 %    450 to 1000
+   Everything else                            3.2      0.04 %   89 to 890    3.6       0.05 %   56 to 890
+   Sum of the parts                           153.8    100.0 %               157.6     100.0 %
+   =========================================  =======  =======  ===========  ========  =======  ===========
+
+   The source of VBG is the bench's 1 kOhm. Everything else is jr_uvlo, jr_test_mux, the
+   straps, the rest of the MDAC load, the bench's own resistors and the shot noise left
+   with every part quiet. Inside jr_vti, device by device:
+
+   ======================================  =======  ======  ===========  ========  ======  ===========
+   Device                                  typical  share   band (MHz)   fast_hot  share   band (MHz)
+                                           (uV)                          (uV)
+   ======================================  =======  ======  ===========  ========  ======  ===========
+   xmvti, mirror output into R_VTI         88.1     32.8 %  0.14 to 3.2  82.7      27.5 %  0.11 to 3.2
+   xin1 and xin2, OTA input pair           58.2     14.3 %  0.08 to 3.2  61.7      15.3 %  0.07 to 3.2
+   xmset, mirror output into R_SET         45.4     8.7 %   0.45 to 11   48.2      9.4 %   0.56 to 13
+   R_VTI, xrv1 to xrv15                    43.5     8.0 %   0.22 to 3.2  43.5      7.6 %   0.20 to 3.2
+   xld1 and xld2, OTA loads                40.0     6.8 %   0.14 to 3.2  41.9      7.1 %   0.11 to 3.2
+   xnb, bias diode                         29.6     3.7 %   1.0 to 5.0   28.4      3.3 %   0.89 to 5.0
+   R_SET, xrset                            27.0     3.1 %   0.45 to 11   30.8      3.8 %   0.56 to 14
+   xncas, cascode-gate sink                23.8     2.4 %   1.0 to 5.0   22.2      2.0 %   0.89 to 5.6
+   xmb, bias mirror output                 18.2     1.4 %   1.0 to 5.0   17.3      1.2 %   0.89 to 5.6
+   xpcas, cascode-gate diode               12.6     0.7 %   1.0 to 5.0   11.6      0.5 %   0.89 to 5.6
+   xmdac, xmamp and xmrep, bias outputs    10.9     0.5 %   5.0 to 79    13.3      0.7 %   7.1 to 71
+   Tail, cascodes, start-up, VBG's source  9.2      0.4 %   0.71 to 13   9.7       0.4 %   0.71 to 16
+   jr_vti                                  139.9    82.7 %  0.18 to 4.5  139.9     78.7 %  0.16 to 5.6
+   ======================================  =======  ======  ===========  ========  ======  ===========
+
+   Cause: the set point carries the V-to-I converter's noise. The V-to-I loop holds the
+   current of xmvti at VBG over R_VTI, so the noise of the OTA, of R_VTI and of xmvti
+   itself moves the mirror gate and is copied into I_SET at 53:5. Across R_SET that is
+   0.71 times their voltage (10.6 times 8 kOhm over 120 kOhm). These terms reach up to
+   the V-to-I loop's unity-gain frequency (1.07 MHz at slow_hot and 1.24 MHz at
+   fast_hot). xmset, R_SET and the bias devices reach on to the pole of R_SET and C_SET
+   (4 MHz with 5 pF). The replica loop crosses over at 11 to 17 MHz, so VREF follows
+   V_SET over the whole band.
+
+   Fix: C_SET is now 10 pF, which puts that pole at 2 MHz. It is xcapset and a second
+   5 pF cap_cmim, xcapset2, because one MIM device may not exceed 5625 um2 (rule MIM.g).
+   No other device changed. jr_vti is not part of the drawn core, so the layout is
+   unchanged. After the fix jr_vti gives 120.6 uV (79.5 %) of 135.3 uV at typical and
+   123.4 uV (75.8 %) of 141.8 uV at fast_hot, and jr_error_amp 46.5 and 54.3 uV.
+
+   ===========================================  =======  =========  ========  ========
+   Noise (uV)                                   typical  slow_cold  slow_hot  fast_hot
+   ===========================================  =======  =========  ========  ========
+   C_SET 5 pF, schematic, commit bb09ddd        153.8    151.4      156.5     157.7
+   C_SET 10 pF, schematic, commit b91f03d       135.3    131.0      139.0     141.8
+   C_SET 10 pF, extracted core, commit b91f03d  135.2    130.9      138.8     141.6
+   ===========================================  =======  =========  ========  ========
+
+   Each figure is one run of ``signoff sim signoff/jewref.toml noise --corner CORNER
+   --samples 0 -j 1``, with ``--schematic`` for the schematic rows.
+
+   The larger C_SET also slows the recovery of V_SET from the kick that the amplifier's
+   input pair gives it at enable (86 mV with 5 pF and 49 mV with 10 pF at slow_hot, in
+   scratch copies of the startup deck), since the kick now decays over 80 ns instead of
+   40 ns. Start-up from EN went from 387 to 572 ns at slow_hot, against 1000 ns. The other
+   rows that the change could move were checked on the schematic of commit b91f03d, one
+   bench at one corner at a time (settle and psrr ran on the same devices before the
+   commit):
+
+   ================================  ============  =======  =============  =============
+   Row                               Limit         typical  slow_hot       fast_hot
+   ================================  ============  =======  =============  =============
+   Settling into 2 pF (ns)           at most 2.0            1.576          0.963
+   Steady shift, rise and fall (mV)  within 0.3             0.297, -0.248  0.269, -0.186
+   PSRR, worst of DC to 1 MHz (dB)   at least 40            41.82          46.49
+   Replica-loop phase margin (deg)   at least 60            75.9           73.2
+   V-to-I phase margin (deg)         at least 60            77.2           78.0
+   Start-up from EN (ns)             at most 1000  475      572            409
+   Power-up from 0 V (us)            at most 20    13.35    17.07          12.76
+   Power at code 168 (mW)            at most 3.0   2.722
+   ================================  ============  =======  =============  =============
+
+   Start-up from EN reads 552 ns at slow_cold. Before the change, on commit bb09ddd,
+   start-up read 387 ns, power-up 17.02 us, the replica-loop margin 75.3 degrees and the
+   V-to-I margin 77.1 degrees at slow_hot. Settling, the steady shifts and power agree
+   with the README's schematic figures of commit 5f8cfb9 to their last digit, and PSRR
+   within 0.02 dB (that run used the 200-cycle psrr bench). The sequencing bench was not
+   rerun.
+
 Trim DAC
 --------
 

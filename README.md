@@ -28,7 +28,7 @@ current to the analog test pin.
 
 | Block | File | Function |
 |---|---|---|
-| jr_vti | circuits/jr_vti.sp | hv OTA forces VBG across R_VTI (120 kOhm rppd); cascoded hv mirrors give I_SET into R_SET (8 kOhm, 5 pF across it) and three 10 uA biases; start-up branch; runs whenever VDDH is up |
+| jr_vti | circuits/jr_vti.sp | hv OTA forces VBG across R_VTI (120 kOhm rppd); cascoded hv mirrors give I_SET into R_SET (8 kOhm, 10 pF across it) and three 10 uA biases; start-up branch; runs whenever VDDH is up |
 | jr_trim_dac | circuits/jr_trim_dac.sp | 0.5 uA hv unit cells, seven 32-unit segments from a 3-to-7 standard-cell decoder and five binary bits, summed into a 32:3 hv mirror and sunk from V_SET by a cascoded 1:1 sink |
 | jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair (240/1 um) at 60 uA a side, 20 uA cascode branches; EN buffer on VDD and level shifter to VDDH, gated by jr_uvlo; small pulls that hold every node of the disabled amplifier |
 | jr_replica | circuits/jr_replica.sp | replica pair (one unit) on the filtered gates GNF and GPF, GP branch at four tenths of a unit, GN-to-VR limiter, GN-to-VDD clamp, 2.5 kOhm and 4.5 pF gate filters (the loop's dominant pole), sense-cascode bias gated on TSEL = 11, default-on pull-downs |
@@ -100,11 +100,18 @@ below; the schematic ones are from the 200-cycle bench, and cutting those runs' 
 to 100 cycles moves them by at most 0.03 dB (doc/design_notes.rst, CI over its CPU
 budget).
 
-The power row is judged at typical only; fast_hot reads 3.47 mW. The noise estimate
-misses its stretch limit at every corner, which gates nothing. The direct 1 MHz sine of
-`make psrr_sine` gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of
-commit 38ddfab, before the strap resistances (the step method then read 41.79 dB at
-slow_hot).
+The power row is judged at typical only; fast_hot reads 3.47 mW. The noise estimate gates
+nothing, and in the table it misses its stretch limit at every corner. C_SET went from
+5 pF to 10 pF after those runs (commit b91f03d), which narrows the band of the set-point
+noise. The noise bench then reads 135.3, 131.0, 139.0 and 141.8 uV on the schematic and
+135.2, 130.9, 138.8 and 141.6 uV on the extracted core, at typical, slow_cold, slow_hot
+and fast_hot. Start-up from EN on the schematic became 475, 552, 572 and 409 ns, since
+V_SET now recovers more slowly from the kick of the amplifier's input pair at enable.
+Settling, PSRR, both phase margins and power-up were rerun on the schematic at slow_hot
+and fast_hot, and power at typical. None moved by more than 0.001 ns, 0.02 dB, 0.6 degrees
+or 0.05 us (doc/design_notes.rst, Output noise). The direct 1 MHz sine of `make psrr_sine`
+gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of commit 38ddfab,
+before the strap resistances (the step method then read 41.79 dB at slow_hot).
 
 The steady shift of the rising events at slow_hot, 0.297 mV on the schematic, is 3 uV
 inside its project row; on the extracted core it is 0.279 mV. The schematic reads higher
