@@ -61,11 +61,13 @@ alter rholdn = 1e12
 alter rholdp = 1e12
 alter vdd ac = 0
 
-* 100 samples at the end of each settling phase, without and with the step, in microvolts
+* 50 samples at the end of each settling phase, without and with the step, in microvolts
 * from 0.8 V. The samples are taken from a microvolt vector because meas rounds its result
-* to seven digits, which is 0.1 uV on the volt scale. psrr_post.py does the rest.
+* to seven digits, which is 0.1 uV on the volt scale. psrr_post.py does the rest. Against
+* 100 samples at slow_hot the 1 MHz figure moves by -0.001 dB and DC by -0.16 dB, in a
+* bench that takes about half the time (doc/design_notes.rst).
 alter @vstep[pulse] = [ 0 0 9n 1n 1n 10u 20u ]
-tran 50p 0.41u
+tran 50p 0.21u
 
 * the trim code, read back from the DAC pins
 meas tran pin_supply find v(vdd) at=0.9n
@@ -81,7 +83,7 @@ end
 echo "trim_code = $&trim_code"
 let deviation = (v(xload.top) - 0.8)*1e6
 let k = 0
-while k < 100
+while k < 50
   let at = 1n + (k + 2)*4n + 1.98n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
@@ -90,10 +92,10 @@ while k < 100
 end
 
 alter @vstep[pulse] = [ 0 10m 9n 1n 1n 10u 20u ]
-tran 50p 0.41u
+tran 50p 0.21u
 let deviation = (v(xload.top) - 0.8)*1e6
 let k = 0
-while k < 100
+while k < 50
   let at = 1n + (k + 2)*4n + 1.98n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
@@ -125,8 +127,8 @@ let deviation = (v(xload.top) - 0.8)*1e6
 meas tran sample find deviation at=5n
 echo "psrr_held 0 5 $&sample"
 let k = 1
-while k <= 590
-  let at = 206.98n + (k - 1)*20n
+while k <= 595
+  let at = 106.98n + (k - 1)*20n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
   echo "psrr_held $&k $&ns $&sample"

@@ -8,8 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-SAMPLES = 100
-HELD_SAMPLES = 591
+SAMPLES = 50
+HELD_SAMPLES = 596
 STEP_V = 10e-3
 FREQUENCIES = {"10k": 1e4, "100k": 1e5, "1m": 1e6}
 SETTLED = 20

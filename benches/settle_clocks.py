@@ -43,7 +43,7 @@ def pattern(name):
         steady_high = [(HIGH, 39, CLOSED), (HIGH, 1, LONG_CLOSED), (LOW, 1, LONG_CLOSED)]
         return warm + alternating + steady_low + steady_high
     if name == "psrr":
-        return [(LOW if n % 2 else HIGH, 1, CLOSED) for n in range(102)]
+        return [(LOW if n % 2 else HIGH, 1, CLOSED) for n in range(52)]
     if name == "sine":
         return [(LOW if n % 2 else HIGH, 1, CLOSED) for n in range(752)]
     raise ValueError(f"unknown pattern {name}")

@@ -11,8 +11,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import psrr_post  # noqa: E402
 
 STEP_NS = 9.5
-SWITCHED_NS = [10.98 + 4 * n for n in range(100)]
-HELD_NS = [206.98 + 20 * n for n in range(590)]
+SWITCHED_NS = [10.98 + 4 * n for n in range(psrr_post.SAMPLES)]
+JOIN_NS = SWITCHED_NS[psrr_post.SAMPLES // 2 - 1]
+END_NS = SWITCHED_NS[-1]
+HELD_NS = [JOIN_NS + 20 * n for n in range(psrr_post.HELD_SAMPLES - 1)]
 
 
 def first_order(gain, tau_ns):
@@ -22,7 +24,7 @@ def first_order(gain, tau_ns):
 def log_text(response, offset=0.80093, ac=None, switched=None):
     """A run log for a response in volts per volt of supply, against time in ns."""
     switched = switched or response
-    base = [offset + 30e-6 * (-1) ** n for n in range(100)]
+    base = [offset + 30e-6 * (-1) ** n for n in range(psrr_post.SAMPLES)]
     stepped = [value + 0.01 * switched(t) for value, t in zip(base, SWITCHED_NS)]
     held = [(5.0, offset)] + [(t, offset + 0.01 * response(t)) for t in HELD_NS]
     if ac is None:
@@ -68,15 +70,15 @@ def test_rising_and_falling_events_count_alike_at_dc():
 
 def test_tail_mismatch_has_sign_and_size():
     slow = first_order(0.01, 1100)
-    held_change = slow(406.98) - slow(206.98)
+    held_change = slow(END_NS) - slow(JOIN_NS)
     # over the overlap the switched record moves 1e-4 further than the held run, and the joined DC is 0.0101
-    switched = lambda t: slow(t) + (0.01 * 0.01 * (t - 206.98) / 200 if t > 206.98 else 0)
+    switched = lambda t: slow(t) + (0.01 * 0.01 * (t - JOIN_NS) / (END_NS - JOIN_NS) if t > JOIN_NS else 0)
     result = psrr_post.figures(log_text(slow, switched=switched))
     assert result["psrr_tail_mismatch_pct"] == pytest.approx(100 * 1e-4 / 0.0101, abs=0.02)
-    result = psrr_post.figures(log_text(slow, switched=lambda t: 2 * slow(t) - slow(206.98) if t > 206.98 else slow(t)))
+    result = psrr_post.figures(log_text(slow, switched=lambda t: 2 * slow(t) - slow(JOIN_NS) if t > JOIN_NS else slow(t)))
     # the join starts from the mean of the last two switched samples, 4 ns apart
-    last = 2 * (slow(402.98) + slow(406.98)) / 2 - slow(206.98)
-    settled = slow(1e9) + last - slow(406.98)
+    last = 2 * (slow(END_NS - 4) + slow(END_NS)) / 2 - slow(JOIN_NS)
+    settled = slow(1e9) + last - slow(END_NS)
     assert result["psrr_tail_mismatch_pct"] == pytest.approx(100 * held_change / settled, abs=0.02)
 
 
@@ -114,10 +116,10 @@ def test_worst_is_the_minimum_in_both_orders():
 
 def test_missing_sample_fails():
     text = log_text(first_order(0.01, 100))
-    with pytest.raises(psrr_post.MeasurementError, match="99 samples"):
-        psrr_post.figures(re.sub(r"(?m)^psrr_sample step 99 .*\n", "", text))
-    with pytest.raises(psrr_post.MeasurementError, match="held run has 590"):
-        psrr_post.figures(re.sub(r"(?m)^psrr_held 590 .*\n", "", text))
+    with pytest.raises(psrr_post.MeasurementError, match="49 samples"):
+        psrr_post.figures(re.sub(r"(?m)^psrr_sample step 49 .*\n", "", text))
+    with pytest.raises(psrr_post.MeasurementError, match="held run has 595"):
+        psrr_post.figures(re.sub(r"(?m)^psrr_held 595 .*\n", "", text))
     with pytest.raises(psrr_post.MeasurementError):
         psrr_post.figures("")
 
@@ -151,15 +153,15 @@ def test_garbled_and_disordered_lines_fail():
     with pytest.raises(psrr_post.MeasurementError, match="out of order"):
         psrr_post.figures(text.replace("psrr_sample base 5 ", "psrr_sample base 6 ", 1))
     with pytest.raises(psrr_post.MeasurementError, match="does not follow"):
-        psrr_post.figures(text.replace("psrr_held 3 246.98 ", "psrr_held 3 226.98 ", 1))
+        psrr_post.figures(text.replace("psrr_held 3 146.98 ", "psrr_held 3 126.98 ", 1))
 
 
 def test_misaligned_runs_fail():
     text = log_text(first_order(0.01, 100))
     with pytest.raises(psrr_post.MeasurementError, match="sampled at"):
         psrr_post.figures(text.replace("psrr_sample step 4 26.98 ", "psrr_sample step 4 27.98 ", 1))
-    with pytest.raises(psrr_post.MeasurementError, match="no sample at 406.98"):
-        psrr_post.figures(text.replace("psrr_held 11 406.98 ", "psrr_held 11 407.98 ", 1))
+    with pytest.raises(psrr_post.MeasurementError, match="no sample at 206.98"):
+        psrr_post.figures(text.replace("psrr_held 6 206.98 ", "psrr_held 6 207.98 ", 1))
 
 
 def test_no_response_fails():

@@ -103,7 +103,7 @@ def test_steady_sequence_has_forty_events_a_side():
 
 
 def test_psrr_patterns_alternate():
-    for name, count in (("psrr", 102), ("sine", 752)):
+    for name, count in (("psrr", 52), ("sine", 752)):
         events = settle_clocks.cycles(settle_clocks.pattern(name))
         assert len(events) == count
         assert all(a != b for (a, _), (b, _) in zip(events, events[1:]))
