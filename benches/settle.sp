@@ -40,7 +40,7 @@ xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 xwire vref 0 cparasitic c=0.5p
 xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
 
-* The breakpoints of vgrid (settle_clocks.inc) hold the step to 21 ps or less through
+* The breakpoints of vgrid (settle_clocks.inc) hold the step to 22 ps or less through
 * each measured window, and elsewhere it may grow to 100 ps where a truncation error of
 * trtol = 20 allows. At slow_hot this reads 3.7 ps (0.2 %) longer than a 20 ps limit over
 * the whole run at the default trtol, with the same steady shifts, on 14289 time points

@@ -95,7 +95,7 @@ def grid(windows):
 
     The deck lets the step grow to 100 ps elsewhere, where only the truncation error needs
     bounding. After each corner ngspice cuts its step to a tenth of the last one and grows it
-    again, so the measured windows are solved at a median step near 7 ps and none over 21 ps
+    again, so the measured windows are solved at a median step near 7 ps and none over 22 ps
     (slow_hot)."""
     points = [(0, "0")]
     for _, _, begin, finish in windows:
