@@ -18,6 +18,11 @@ HOLD = list(itertools.product((1.08, 1.32), (3.0, 3.6), (0, 85)))
 # two runs of the same netlist under the same seed draw the same sample
 SAME_SAMPLE_MV = 0.01
 
+# the search reads VREF at the code before trim, then sweeps the codes within 8 of the one
+# that the design step puts at the target
+DESIGN_STEP_MV = 0.375
+WINDOW = 8
+
 DECK = """* trim: {title}
 .include {header}
 .include {netlist}
@@ -55,14 +60,19 @@ alter vddh dc={vddh}
 .end
 """
 
-SWEEP = """dc vcode 0 {last} 1
+SWEEP = """dc vcode {first} {last} {step}
 let vref_uv = v(vref)*1e6
 let index = 0
 while index < length(vref_uv)
   let value = vref_uv[index]
-  echo "sweep $&index $&value"
+  let swept = {first} + index*{step}
+  echo "sweep $&swept $&value"
   let index = index + 1
 end"""
+
+PRETRIM = """dc vcode {code} {code} 1
+let value = v(vref)*1e6
+echo "pretrim $&value\""""
 
 HOLD_STEP = """option temp={temp}
 alter vdd dc={vdd}
@@ -89,8 +99,13 @@ def deck(header, netlist, code, analysis, title):
                        vdd=vdd, vddh=vddh, temp=temp)
 
 
-def sweep_deck(header, netlist):
-    return deck(header, netlist, 0, SWEEP.format(last=CODES - 1), "code search at typical supplies")
+def pretrim_deck(header, netlist):
+    return deck(header, netlist, PRETRIM_CODE, PRETRIM.format(code=PRETRIM_CODE), "code before trim at typical supplies")
+
+
+def fine_deck(header, netlist, first, last):
+    return deck(header, netlist, first, SWEEP.format(first=first, last=last, step=1),
+                f"codes {first} to {last} at typical supplies")
 
 
 def hold_deck(header, netlist, code):
@@ -98,21 +113,47 @@ def hold_deck(header, netlist, code):
     return deck(header, netlist, code, "\n".join(steps), f"code {code} over supply and temperature")
 
 
-def parse_sweep(text):
-    """VREF in mV for every code, from the 'sweep CODE MICROVOLTS' lines."""
+def parse_sweep(text, codes=range(CODES)):
+    """VREF in mV by code, from the 'sweep CODE MICROVOLTS' lines; every code of codes must be there."""
     vref = {}
     for line in text.splitlines():
         if line.startswith("sweep "):
             fields = line.split()
             if len(fields) != 3:
                 raise ValueError(f"garbled sweep line: {line!r}")
-            code = int(float(fields[1]))
+            code = int(round(float(fields[1])))
             if code in vref:
                 raise ValueError(f"code {code} read twice")
             vref[code] = float(fields[2]) / 1e3
-    if sorted(vref) != list(range(CODES)):
-        raise ValueError(f"sweep has {len(vref)} of {CODES} codes")
-    return [vref[code] for code in range(CODES)]
+    if sorted(vref) != list(codes):
+        raise ValueError(f"sweep has {len(vref)} of {len(codes)} codes")
+    return vref
+
+
+def parse_pretrim(text):
+    """VREF in mV at the code before trim, from the 'pretrim MICROVOLTS' line."""
+    values = [line.split() for line in text.splitlines() if line.startswith("pretrim ")]
+    if len(values) != 1 or len(values[0]) != 2:
+        raise ValueError(f"{len(values)} pretrim lines, expected one 'pretrim MICROVOLTS'")
+    return float(values[0][1]) / 1e3
+
+
+def window(pretrim_mv, target_mv=TARGET_MV):
+    """The codes within WINDOW of the one that the design step puts at the target; VREF
+    falls as the code rises."""
+    guess = PRETRIM_CODE + round((pretrim_mv - target_mv) / DESIGN_STEP_MV)
+    first = min(max(guess - WINDOW, 0), CODES - 1 - 2 * WINDOW)
+    return first, first + 2 * WINDOW
+
+
+def check_straddle(vref_mv, target_mv=TARGET_MV):
+    """A window that neither straddles the target nor ends at a code range end fails, since
+    the nearest code may then lie outside it."""
+    first, last = min(vref_mv), max(vref_mv)
+    if vref_mv[first] < target_mv and first > 0:
+        raise ValueError(f"VREF at code {first}, the window's first, is already under {target_mv} mV")
+    if vref_mv[last] > target_mv and last < CODES - 1:
+        raise ValueError(f"VREF at code {last}, the window's last, is still over {target_mv} mV")
 
 
 def parse_hold(text):
@@ -129,10 +170,13 @@ def parse_hold(text):
 
 
 def nearest_code(vref_mv, target_mv=TARGET_MV):
-    """The code whose VREF lies nearest the target, the lower code on a tie."""
-    if len(vref_mv) != CODES:
-        raise ValueError(f"{len(vref_mv)} values for {CODES} codes")
-    return min(range(CODES), key=lambda code: (abs(vref_mv[code] - target_mv), code))
+    """The code whose VREF lies nearest the target, the lower code on a tie; vref_mv maps
+    codes to VREF, or lists it from code 0."""
+    if not isinstance(vref_mv, dict):
+        vref_mv = dict(enumerate(vref_mv))
+    if not vref_mv:
+        raise ValueError("no codes to choose from")
+    return min(vref_mv, key=lambda code: (abs(vref_mv[code] - target_mv), code))
 
 
 def drift(readings):
@@ -154,17 +198,28 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
 
-    vref = parse_sweep(spice_run.run(sweep_deck(header, netlist), folder, "trim_search"))
+    pretrim = parse_pretrim(spice_run.run(pretrim_deck(header, netlist), folder, "trim_pretrim"))
+    first, last = window(pretrim)
+    vref = parse_sweep(spice_run.run(fine_deck(header, netlist, first, last), folder, "trim_search"),
+                       range(first, last + 1))
+    check_straddle(vref)
     code = nearest_code(vref)
+    if PRETRIM_CODE in vref and abs(vref[PRETRIM_CODE] - pretrim) > SAME_SAMPLE_MV:
+        raise RuntimeError(f"search reads {vref[PRETRIM_CODE]:.4f} mV at code {PRETRIM_CODE}, pretrim run {pretrim:.4f} mV")
+
+    print(f"code = {code}")
+    print(f"vref_error_mv = {vref[code] - TARGET_MV:.4f}")
+    print(f"vref_pretrim_mv = {pretrim - TARGET_MV:.4f}")
+
+    # the drift row is judged at the corners only
+    if os.environ.get("SIGNOFF_SEED"):
+        print("drift over supply and temperature: not run on a mismatch sample, since no row reads it there")
+        return
 
     readings = parse_hold(spice_run.run(hold_deck(header, netlist, code), folder, "trim_hold"))
     reference = dict(readings).get(TYPICAL)
     if reference is None or abs(reference - vref[code]) > SAME_SAMPLE_MV:
         raise RuntimeError(f"hold run reads {reference} mV at code {code}, search read {vref[code]:.4f} mV")
-
-    print(f"code = {code}")
-    print(f"vref_error_mv = {vref[code] - TARGET_MV:.4f}")
-    print(f"vref_pretrim_mv = {vref[PRETRIM_CODE] - TARGET_MV:.4f}")
     print(f"drift_mv = {drift(readings):.4f}")
 
 

@@ -30,7 +30,7 @@ def hold_text(values_mv):
 
 def test_sweep_log_from_ngspice():
     vref = trim.parse_sweep((CASES / "trim_search.log").read_text())
-    assert len(vref) == 256
+    assert sorted(vref) == list(range(256))
     assert vref[128] == pytest.approx(800.617)
     assert vref[130] == pytest.approx(799.868)
 
@@ -99,9 +99,64 @@ def test_nearest_code_non_monotonic():
     assert trim.nearest_code(vref) == 40
 
 
-def test_nearest_code_short_sweep_fails():
+def test_nearest_code_empty_fails():
     with pytest.raises(ValueError):
-        trim.nearest_code(ramp()[:255])
+        trim.nearest_code({})
+
+
+def test_nearest_code_in_a_window():
+    vref = {code: value + 0.25 for code, value in enumerate(ramp(129)) if 119 <= code <= 136}
+    assert trim.nearest_code(vref) == 130
+
+
+# window search
+
+def test_window_holds_the_target_code():
+    for target_code in (0, 3, 40, 128, 130, 200, 250, 255):
+        values = ramp(target_code)
+        first, last = trim.window(values[trim.PRETRIM_CODE])
+        assert last - first == 2 * trim.WINDOW
+        assert first <= target_code <= last
+
+
+def test_window_with_an_off_design_step():
+    # steps 12 % off the design value still leave the target code inside the window
+    for step in (0.33, 0.42):
+        values = ramp(60, step_mv=step)
+        first, last = trim.window(values[trim.PRETRIM_CODE])
+        assert first <= 60 <= last
+
+
+def test_window_search_finds_the_full_search_code():
+    for offset in (0.0, 0.1, 0.1875, 0.3):
+        values = [value + offset for value in ramp(129)]
+        first, last = trim.window(values[trim.PRETRIM_CODE])
+        found = {code: values[code] for code in range(first, last + 1)}
+        trim.check_straddle(found)
+        assert trim.nearest_code(found) == trim.nearest_code(values)
+
+
+def test_window_that_misses_the_target_fails():
+    values = ramp(130)
+    with pytest.raises(ValueError, match="still over"):
+        trim.check_straddle({code: values[code] for code in range(100, 117)})
+    with pytest.raises(ValueError, match="already under"):
+        trim.check_straddle({code: values[code] for code in range(140, 157)})
+
+
+def test_window_at_the_range_ends_passes():
+    high = [value + 200 for value in ramp()]
+    trim.check_straddle({code: high[code] for code in range(239, 256)})
+    low = [value - 200 for value in ramp()]
+    trim.check_straddle({code: low[code] for code in range(0, 17)})
+
+
+def test_pretrim_line():
+    assert trim.parse_pretrim("sweep 0 1\npretrim 800617\n") == pytest.approx(800.617)
+    with pytest.raises(ValueError):
+        trim.parse_pretrim("sweep 0 1\n")
+    with pytest.raises(ValueError):
+        trim.parse_pretrim("pretrim 1\npretrim 2\n")
 
 
 # drift
@@ -148,7 +203,15 @@ def test_hold_deck_covers_every_condition():
         assert f"hold {vdd} {vddh} {temp} " in text
 
 
+def test_pretrim_deck_reads_code_128():
+    assert "dc vcode 128 128 1" in trim.pretrim_deck("header.spice", "cells.spice")
+
+
+def test_fine_deck_sweeps_its_window():
+    assert "dc vcode 119 136 1" in trim.fine_deck("header.spice", "cells.spice", 119, 136)
+
+
 def test_netlist_comes_before_analog():
-    text = trim.sweep_deck("header.spice", "cells.spice")
+    text = trim.fine_deck("header.spice", "cells.spice", 120, 136)
     assert text.index("cells.spice") < text.index("jr_analog.sp")
     assert text.index("header.spice") < text.index(".temp 27")
