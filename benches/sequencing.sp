@@ -40,6 +40,11 @@ rsel1 tsel_in1 0 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
+* time points at least every 5 ns for 1.3 us after the EN pulse, whose recovery is the
+* shortest that a row reads; elsewhere the step may grow to 50 ns
+vgrid grid 0 pulse(0 1 63.2u 1n 1n 4n 10n 130)
+rgrid grid 0 1meg
+
 xdut vdd vddh 0 vbg en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 + tsel_in0 tsel_in1 vref atest jr_top
 
@@ -86,11 +91,31 @@ let rec_powerup_vdd_first = 0
 let rec_sag = 0
 let sag_locked = 0
 let unsettled = 1e6
+let stored_code = 128
+let half_vdd = 0
+let dac_code_op = 0
+let code = 0
+let weight = 0
+let tcode = 0
 
-* the enabled VREF at code 128, the target of every recovery
+* the enabled VREF at the stored code, the target of every recovery; a window that ends
+* with another code on the DAC pins has not recovered
 op
 let target = v(vref)
 let vsupply = v(vdd)
+let half_vdd = vsupply/2
+let dac_code_op = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7
+ if v(xdut.q$bit) > half_vdd
+  let dac_code_op = dac_code_op + weight
+ end
+ let weight = weight*2
+end
+echo "dac_code_op = $&dac_code_op"
+if dac_code_op <> stored_code
+ let target = 0
+end
 set supply = "$&vsupply"
 let vhigh = v(vddh)
 set high = "$&vhigh"
@@ -104,7 +129,7 @@ let half = vhigh/2
 alter @vddh[pwl] = [ 0 0 2u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 10u 0 12u $supply 32u $supply 35u 0 40u 0 43u $supply 68u $supply 69u 1.0 79u 0.85 89u 1.0 90u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 63u 1 63.001u 0 63.2u 0 63.201u 1 1 1 ]
-tran 5n 110u uic
+tran 50n 110u uic
 set run1 = $curplot
 meas tran fall_at find v(vdd) when v(xdut.xanalog.uvok)=$&half fall=1 from=68u to=90u
 meas tran rise_at find v(vdd) when v(xdut.xanalog.uvok)=$&half rise=1 from=79u to=90u
@@ -127,6 +152,20 @@ end
 if eend > 0.59m
  let rec = unsettled
 end
+let code = 0
+let weight = 1
+let tcode = t1 - 10n
+foreach bit 0 1 2 3 4 5 6 7
+ meas tran qlevel find v(xdut.q$bit) at=$&tcode
+ if qlevel > half_vdd
+  let code = code + weight
+ end
+ let weight = weight*2
+end
+if code <> stored_code
+ echo "DAC code $&code at the end of the window from $&t0 s"
+ let rec = unsettled
+end
 let rec_powerup_vddh_first = rec
 let t0 = 43u
 let t1 = 63u
@@ -138,6 +177,20 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
+ let rec = unsettled
+end
+let code = 0
+let weight = 1
+let tcode = t1 - 10n
+foreach bit 0 1 2 3 4 5 6 7
+ meas tran qlevel find v(xdut.q$bit) at=$&tcode
+ if qlevel > half_vdd
+  let code = code + weight
+ end
+ let weight = weight*2
+end
+if code <> stored_code
+ echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_vdd_loss = rec
@@ -153,6 +206,20 @@ end
 if eend > 0.59m
  let rec = unsettled
 end
+let code = 0
+let weight = 1
+let tcode = t1 - 10n
+foreach bit 0 1 2 3 4 5 6 7
+ meas tran qlevel find v(xdut.q$bit) at=$&tcode
+ if qlevel > half_vdd
+  let code = code + weight
+ end
+ let weight = weight*2
+end
+if code <> stored_code
+ echo "DAC code $&code at the end of the window from $&t0 s"
+ let rec = unsettled
+end
 let rec_en_pulse = rec
 let t0 = 90u
 let t1 = 110u
@@ -166,6 +233,20 @@ end
 if eend > 0.59m
  let rec = unsettled
 end
+let code = 0
+let weight = 1
+let tcode = t1 - 10n
+foreach bit 0 1 2 3 4 5 6 7
+ meas tran qlevel find v(xdut.q$bit) at=$&tcode
+ if qlevel > half_vdd
+  let code = code + weight
+ end
+ let weight = weight*2
+end
+if code <> stored_code
+ echo "DAC code $&code at the end of the window from $&t0 s"
+ let rec = unsettled
+end
 let rec_sweep = rec
 
 * Run 2, from discharged nodes: VDD and EN first (0 to 2 us), VDDH at 10 to 12 us.
@@ -176,7 +257,8 @@ set sag = "$&vsag"
 alter @vddh[pwl] = [ 0 0 10u 0 12u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 2u $supply 32u $supply 34u $sag 44u $sag 46u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 1 1 ]
-tran 5n 66u uic
+alter @vgrid[pulse] = [ 0 0 0 1n 1n 4n 10n 1 ]
+tran 50n 66u uic
 set run2 = $curplot
 meas tran ok_sag find v(xdut.xanalog.uvok) at=43.9u
 if ok_sag < half
@@ -195,6 +277,20 @@ end
 if eend > 0.59m
  let rec = unsettled
 end
+let code = 0
+let weight = 1
+let tcode = t1 - 10n
+foreach bit 0 1 2 3 4 5 6 7
+ meas tran qlevel find v(xdut.q$bit) at=$&tcode
+ if qlevel > half_vdd
+  let code = code + weight
+ end
+ let weight = weight*2
+end
+if code <> stored_code
+ echo "DAC code $&code at the end of the window from $&t0 s"
+ let rec = unsettled
+end
 let rec_powerup_vdd_first = rec
 let t0 = 46u
 let t1 = 66u
@@ -206,6 +302,20 @@ if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
+ let rec = unsettled
+end
+let code = 0
+let weight = 1
+let tcode = t1 - 10n
+foreach bit 0 1 2 3 4 5 6 7
+ meas tran qlevel find v(xdut.q$bit) at=$&tcode
+ if qlevel > half_vdd
+  let code = code + weight
+ end
+ let weight = weight*2
+end
+if code <> stored_code
+ echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_sag = rec

@@ -442,6 +442,34 @@ GN-to-VR limiter, re-characterised
    shorted low while GN is high. Its middle node was the node that broke the operating
    point with EN low (below), and is now held low while disabled.
 
+Recovery row that could not fail (fixed)
+   The sequencing bench cut each event's recovery off at the end of its own window (10,
+   4.8, 15, 14 and 20 us), and an event still outside 0.59 mV when its window closed
+   reported the window's length. Every window was at most the row's 20 us, and signoff
+   passes a figure equal to its limit, so a VREF that never came back read at most
+   20000 ns and passed; the lone EN pulse was judged against 20 us as well. Every supply
+   event now has a window of 20 us, an event still outside the band when its window closes
+   reads 1 ms, and the EN pulse, with its 4.8 us window, has a row of its own
+   (sequencing_en_pulse) at the 1 us of the startup row. The bench also reads the code on
+   the DAC pins at the end of each window and counts a window that ends on another code
+   than the stored 128 as not recovered, and the enabled VREF that every recovery aims at
+   comes from an operating point whose code must be 128 too. A scratch copy of the bench
+   with EN held low from the EN pulse on read 1 ms for recovery_en_pulse_ns and
+   recovery_max_ns at typical, so both rows failed (`signoff sim` of that copy at typical,
+   on the circuits of commit a043e00).
+
+Trim code lost with VDD (fixed)
+   The bench drove jr_analog's trim pins from sources that follow VDD, so it could not
+   see the controller lose its register when VDD was lost. It now runs jr_top with the
+   controller outside test mode, TCLK idle and RST_N high, and the TRIM pins carry the
+   stored code 128. With the controller of commit bb09ddd, which loaded its register only
+   on a TCLK edge under reset, the DAC pins read code 0 from the operating point on and at
+   the end of every window, and every recovery read 1 ms at typical. With the controller
+   that passes the TRIM pins through outside test mode, every window ends on code 128.
+   The controller's 85 cells roughly double the bench's cost per time point, so its step
+   limit went from 5 to 50 ns, with a pulse source that puts a time point every 2.5 ns
+   through the 1.3 us after the EN pulse.
+
 Sense copy drain lifted while disabled (fixed)
    With the output off, the sense copy xsn carries no current, and its hv cascode lifts
    its drain to VCAS less a subthreshold V_GS: 1.47 V at fast_hot with GNF at 0 V. On

@@ -26,8 +26,8 @@ Review of the plan
      - PMOS wells on their own sources, gate filter of 15 ns, loop gain near 19 dB at
        1 MHz. A .dc sweep showed that NMOS length alone cannot reach 40 dB (34 dB at
        L = 1 um), so the output stays at L = 0.2 um and the loop carries the rest.
-     - psrr row at every corner and follower_rejection_db of the psrr bench. Open:
-       the 1 MHz rejection is below 40 dB (signoff/pending).
+     - psrr row at every corner and follower_rejection_db of the psrr bench. Met:
+       41.4 dB at slow_hot on the extracted core, after V3.
    * - R2
      - The MDAC switch limits the rising event at the slow corner.
      - Serious
@@ -67,9 +67,10 @@ Review of the plan
    * - R7
      - The trim code had two sources and was lost at reset.
      - Serious
-     - Rule for jr_ctrl: load from the TRIM pins at reset, step only in test mode,
-       saturate at 255.
-     - jr_ctrl is not built yet (signoff/pending).
+     - Rule for jr_ctrl: step only in test mode and saturate at 255. Loading the
+       register at reset left the code to the register after a VDD loss (W2), so outside
+       test mode the code is now the TRIM pins themselves.
+     - logic bench (row logic_bench) and the sequencing bench on jr_top (W2).
    * - R8
      - The sense copy puts a thin-oxide drain on the test pin.
      - Serious
@@ -82,7 +83,7 @@ Review of the plan
      - Each DAC segment is one instance, and PSRR comes from a sampled step response:
        100 switched cycles joined to a 12 us run with the load held (400 cycles at
        first, cut for the CI budget; doc/design_notes.rst).
-     - psrr row, wall time in the CI log.
+     - psrr row; .ci/run prints the CPU time of every bench.
    * - R10
      - The gate kick was budgeted on the wrong capacitance.
      - Minor
@@ -109,8 +110,8 @@ Review of the plan
      - The level shifters are untested at the widest supply split.
      - Minor
      - None needed.
-     - One mux run at VDD 1.08 V and VDDH 3.6 V at ss, 0 C, done on the block outside
-       CI. The whole-circuit run is not built yet (signoff/pending).
+     - One mux run at VDD 1.08 V and VDDH 3.6 V at ss, 0 C, on the whole circuit at the
+       crossings (doc/crossings.rst).
 
 Second reading of the plan
 --------------------------
@@ -216,7 +217,7 @@ Review of the first circuit
    * - V9
      - The quiescent-current spread is set by the small GP-branch devices.
      - Minor
-     - The GP branch is four tenths of a unit (40 uA), which gives 2.8 % sigma over 20 samples at typical.
+     - The GP branch was four tenths of a unit (40 uA), which gave 2.8 % sigma over 20 samples at typical; it is now half a unit at 42 uA (W4).
      - row iq_spread (loop bench, 20 samples).
    * - V10
      - With EN low at ss, 0 C the operating point needed a 1 Tohm shunt.
@@ -233,3 +234,76 @@ Review of the first circuit
      - Serious
      - The gate filter capacitors are 4.5 pF, since the shift is the gate kick C_gs/C_F times VREF's average dip.
      - settle bench, rows steady_shift_rise and steady_shift_fall.
+
+Review of the signed-off buffer
+-------------------------------
+
+The signed-off buffer was read again as a whole: every circuit, the benches, the
+controller and the model. Each finding below has its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The sequencing recovery row could not fail. An event still outside 0.59 mV at the
+       end of its window reported the window's length, every window was at most the
+       row's 20 us, and the lone EN pulse was judged against 20 us.
+     - Serious
+     - Every supply event has a 20 us window, an event not recovered when its window
+       closes reads 1 ms, a window that ends with another code on the DAC pins than the
+       stored one counts as not recovered, and the EN pulse has its own row at 1 us.
+     - rows sequencing_recovery and sequencing_en_pulse. A scratch copy with EN held low
+       after the pulse read 1 ms on both at typical (doc/design_notes.rst, Recovery row
+       that could not fail).
+   * - W2
+     - The trim code was lost when VDD was lost: jr_ctrl loaded TRIM_Q only on a TCLK
+       edge under reset, so after VDD came back the DAC took whatever its flip-flops held.
+     - Serious
+     - Outside test mode TRIM_Q is the TRIM pins themselves; entering test mode loads the
+       test register from TRIM.
+     - logic bench (row logic_bench), and the sequencing bench, which now runs jr_top with
+       TCLK idle and RST_N high; with the old controller it read code 0 at every window's
+       end and failed.
+   * - W3
+     - The model's load-side fits were taken with the switch open, and its turn-on charge
+       was clipped at zero, so the model read 8 to 9 % short.
+     - Serious
+     - The load is fitted in the event's state (doc/design_notes.rst, Error-and-noise
+       model).
+     - row model_agreement at every corner, and the model's tests.
+   * - W4
+     - The output units carried 72 to 89 uA, not 100 uA, because the GP branch's ratio was
+       set by the PMOS drain voltages, not by body effect.
+     - Moderate
+     - The GP branch is half a unit, finger for finger, at 42 uA, sized for the measured
+       ratio of the two drain voltages.
+     - unit_ua of the loop bench at every corner; settle at slow_hot reads 80 ps shorter
+       on the same deck.
+   * - W5
+     - jr_vti's mirror devices sat 22 mV above V_dsat at slow_cold.
+     - Moderate
+     - The cascode bias diode is 0.5/8 um, which leaves every mirror device at least
+       116 mV above V_dsat at every corner.
+     - rows vti_mirror_margin at every corner and vti_mirror_margin_mismatch (mean less
+       3 sigma of 20 samples at slow_cold).
+   * - W6
+     - Output noise read 151 to 158 uV against its 150 uV stretch limit.
+     - Minor
+     - C_SET is 10 pF, which halves the bandwidth of V_SET's noise; the split by source is
+       in doc/design_notes.rst (Output noise).
+     - noise row at every corner.
+   * - W7
+     - CI took 152 to 220 CPU-minutes of 180, with no room for the N-side.
+     - Moderate
+     - Settle solves its measured windows on a 40 ps breakpoint grid with steps of up to
+       100 ps elsewhere, psrr keeps 50 switched samples, the trim search sweeps 17 codes,
+       and the sequencing, startup and power benches take longer steps, each shown against
+       the old deck at slow_hot (doc/design_notes.rst, CI cut for the N-side).
+     - .ci/run prints its CPU time and that of each bench.
+

@@ -31,7 +31,7 @@ current to the analog test pin.
 | jr_vti | circuits/jr_vti.sp | hv OTA forces VBG across R_VTI (120 kOhm rppd); cascoded hv mirrors give I_SET into R_SET (8 kOhm, 10 pF across it) and three 10 uA biases; start-up branch; runs whenever VDDH is up |
 | jr_trim_dac | circuits/jr_trim_dac.sp | 0.5 uA hv unit cells, seven 32-unit segments from a 3-to-7 standard-cell decoder and five binary bits, summed into a 32:3 hv mirror and sunk from V_SET by a cascoded 1:1 sink |
 | jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair (240/1 um) at 60 uA a side, 20 uA cascode branches; EN buffer on VDD and level shifter to VDDH, gated by jr_uvlo; small pulls that hold every node of the disabled amplifier |
-| jr_replica | circuits/jr_replica.sp | replica pair (one unit) on the filtered gates GNF and GPF, GP branch at four tenths of a unit, GN-to-VR limiter, GN-to-VDD clamp, 2.5 kOhm and 4.5 pF gate filters (the loop's dominant pole), sense-cascode bias gated on TSEL = 11, default-on pull-downs |
+| jr_replica | circuits/jr_replica.sp | replica pair (one unit) on the filtered gates GNF and GPF, GP branch at half a unit and 42 uA, GN-to-VR limiter, GN-to-VDD clamp, 2.5 kOhm and 4.5 pF gate filters (the loop's dominant pole), sense-cascode bias gated on TSEL = 11, default-on pull-downs |
 | jr_output | circuits/jr_output.sp | ten units (NMOS 24/0.2 um, PMOS 30/0.13 um with its well on VREF), sense copy with hv cascode and hv mirror |
 | jr_core | circuits/jr_core.sp | jr_replica and jr_output, drawn by layout/jr_core.py and simulated from its extraction |
 | jr_uvlo | circuits/jr_uvlo.sp | under-voltage lockout on VDD: hv comparator on VDDH finds whether VDD plus a copy of one DAC reference unit across an rppd string (a copy of VBG) is above VBG; disables the buffer below 0.88 V, enables above 0.98 V (15 mV/us ramps); 3 uA |
@@ -277,20 +277,20 @@ in signoff/pending with its reason.
 
 | Bench | Figures | What it does |
 |---|---|---|
-| settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, start_min_mv, start_max_mv, steady_shift_rise_mv, steady_shift_fall_mv, gate_kick_mv, trim_code | switched MDAC load (benches/mdac_load.sp) at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side |
-| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code | 10 mV, 1 ns VDD step, 100 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
-| loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, phase_margin_pin_deg | replica loop broken at the amplifier's inverting input, again with VR on ATEST and 20 pF |
-| vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db | V-to-I loop broken between RV and FB (two-injection method) |
+| settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, start_min_mv, start_max_mv, steady_shift_rise_mv, steady_shift_fall_mv, gate_kick_mv, trim_code | switched MDAC load (benches/mdac_load.sp) at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side; a breakpoint every 40 ps through each measured window, steps of up to 100 ps elsewhere |
+| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code | 10 mV, 1 ns VDD step, 50 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
+| loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, iq_ua, unit_ua, phase_margin_pin_deg | replica loop broken at the amplifier's inverting input, again with VR on ATEST and 20 pF; quiescent current from VDD and the current of one output unit from the VDDO strap |
+| vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db, mirror_margin_mv | V-to-I loop broken between RV and FB (two-injection method); smallest V_DS - V_dsat of jr_vti's mirrors, cascodes and amplifier tail |
 | startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid) |
 | dac | step_min_mv, step_max_mv | all 256 codes by a dc sweep, steps at VREF |
-| trim | code, vref_error_mv, vref_pretrim_mv, drift_mv | command bench (benches/trim.py): code search at 1.2 V, 3.3 V and 27 C, then the code held over 1.08 to 1.32 V, 3.0 to 3.6 V and 0 to 85 C |
+| trim | code, vref_error_mv, vref_pretrim_mv, drift_mv | command bench (benches/trim.py): VREF at code 128, then a sweep of the 17 codes around the one that the design step puts at 800 mV, at 1.2 V, 3.3 V and 27 C; at the corners, not on mismatch samples, the code held over 1.08 to 1.32 V, 3.0 to 3.6 V and 0 to 85 C |
 | power | power_mw | average of both rails over 16 cycles at 250 MS/s |
 | noise | noise_uvrms | .noise at VREF with the switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
 | mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each TSEL state |
 | model | settle_model_ns, settle_bench_ns, settle_error_pct, start_min_model_mv, start_max_model_mv, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp, the model over the settle bench's events, and the settle deck on the same netlist |
 | logic | failures and the checks of each simulator | command bench (benches/logic.py): jr_ctrl's testbench in Icarus and Verilator, reset test in Icarus |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | command bench (benches/flow.py): jr_ctrl through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
-| sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns and one recovery a event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V |
+| sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, dac_code_op, recovery_max_ns over the supply events and one recovery an event | jr_top with TCLK idle, RST_N high and stored code 128; from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V; 20 us recovery windows for the supply events and 4.8 us for the EN pulse, an event not back within 0.59 mV or ending on another DAC code reading 1 ms |
 
 Design failures met on the way are in doc/design_notes.rst, and the review of the plan
 with the run that covers each case in doc/design_review.rst.
