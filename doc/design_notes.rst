@@ -467,8 +467,12 @@ Trim code lost with VDD (fixed)
    the end of every window, and every recovery read 1 ms at typical. With the controller
    that passes the TRIM pins through outside test mode, every window ends on code 128.
    The controller's 85 cells roughly double the bench's cost per time point, so its step
-   limit went from 5 to 50 ns, with a pulse source that puts a time point every 2.5 ns
-   through the 1.3 us after the EN pulse.
+   limit went from 5 to 50 ns, with a pulse source that puts a time point at least every
+   5 ns through the 1.3 us after the EN pulse. At slow_hot, against 5 ns steps on the same
+   circuit, oxide_max_v reads 1.0864 V against 1.0861 V, recovery_max_ns 15723 against
+   15736 ns, recovery_en_pulse_ns 539.3 against 538.9 ns and the lockout thresholds agree
+   within 0.05 mV, in 245 s of CPU against 760 s. Without the pulse source the EN pulse
+   read 519.8 ns.
 
 Sense copy drain lifted while disabled (fixed)
    With the output off, the sense copy xsn carries no current, and its hv cascode lifts
