@@ -624,6 +624,47 @@ CI over its CPU budget
    decides a sixth of the total. The settle deck, run 24 times over both configurations,
    is still the cost to cut first if the budget is missed.
 
+CI cut for the N-side
+   The N-side needs room in the 180-minute budget, so CI was brought toward 120 minutes
+   of CPU without dropping a corner, a mismatch sample or a measured event. A profile of
+   the settle deck at slow_hot (`rusage all` in a scratch copy) put 177 of its 203 s in
+   loading the devices over 29675 time points; loading the models, the netlist and the
+   operating point take about 2 s. The extracted jr_core holds one device a finger (142
+   thin-oxide devices against 28 in its schematic), so the transient's time points are
+   the cost. Each change below was run against the old deck on the same circuit at
+   slow_hot, extracted core (CPU seconds of one run):
+
+   * settle: a breakpoint every 40 ps through each measured window and steps of up to
+     100 ps elsewhere with trtol = 20, 106 s against 181 s, 14289 time points against
+     27323. The worst event reads 1.5236 ns against 1.5199 ns, the steady shifts agree to
+     0.2 uV. A 100 ps limit with no breakpoints read 91 ps short, so the windows keep
+     their grid; a 20 ps grid read 0.3 ps from the 40 ps one.
+   * psrr: 50 switched samples joined to the held run from 106.98 ns, 177 s against
+     325 s. The 1 MHz figure reads 41.445 dB against 41.446 dB, 100 kHz 59.006 against
+     59.043 dB, 10 kHz 64.611 against 64.761 dB and DC 64.742 against 64.897 dB; the tail
+     mismatch, which compares the switched and held runs over the second half of the
+     switched record, reads -107 % against 2 % of the DC response (6 uV), since the
+     switched response is still moving at 107 to 207 ns. The 1 MHz figure binds, and the
+     others stand 18 dB or more above it. Steps of up to 200 ps in the switched runs with
+     a breakpoint at each sample read 0.06 dB lower at 1 MHz but 4 dB higher at DC, with
+     a tail mismatch of -90 %, because the two runs no longer share their time points,
+     and were not taken.
+   * startup: steps of up to 5 ns after EN and 20 ns over the power-up, 35 s against
+     109 s; t_start_ns 360.3 against 361.2 ns and t_power_up_ns 16952.6 against 16952 ns.
+   * power: steps of up to 100 ps, 41 s against 82 s; 2.3167 mW against 2.3158 mW.
+   * trim: VREF at code 128, then the 17 codes around the code that the 0.375 mV design
+     step puts at 800 mV, in place of all 256 codes, and the drift run only at the
+     corners, 31 s against 53 s at a corner and about 10 s on a mismatch sample, with the
+     same code and figures. A first try swept every 17th code and took 48 s, since each
+     jump of 17 codes needs gmin stepping. The window search needs a monotonic DAC, which
+     the dac rows check at every corner and sample; a window that does not straddle
+     800 mV fails the bench.
+   * sequencing: see Trim code lost with VDD, 245 s against 760 s on jr_top.
+
+   The dac bench's sweep takes about 47 Newton iterations a code; a larger itl2 or
+   abstol did not shorten it, and a sweep in quarter codes with the bits ramped between
+   codes took more iterations in all, so it stands.
+
 Recorded runs
 -------------
 
