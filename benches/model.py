@@ -64,7 +64,10 @@ def main():
 
     # block runs and fit
     started = time.time()
-    params = fit.fit(fit.parse(spice_run.run(fit.block_deck(header, netlist), folder, "blocks")))
+    rows = fit.parse(spice_run.run(fit.block_deck(header, netlist), folder, "blocks"))
+    vref = float(dict(rows["op"])["vref"])
+    load_rows = fit.parse(spice_run.run(fit.load_deck(header, vref), folder, "load"), fit.LOAD_FIELDS)
+    params = fit.fit(rows, load_rows)
     blocks_s = time.time() - started
 
     # model
@@ -82,6 +85,7 @@ def main():
     settle_s = time.time() - started
     bench_ns = reference["t_settle_ns"]
 
+    kick_top, kick_vref = params.kick_charges()
     figures = {
         "settle_model_ns": model_ns,
         "settle_bench_ns": bench_ns,
@@ -99,8 +103,11 @@ def main():
         "r_out_ohm": params.r_out(),
         "c_node_pf": params.c_node * 1e12,
         "c_top_pf": params.c_top * 1e12,
-        "gate_kick_n_pct": params.kappa_n * 100,
-        "gate_filter_n_ns": params.tau_n * 1e9,
+        "gate_kick_n_pct": params.gate_direct[0] * 100,
+        "gate_kick_p_pct": params.gate_direct[1] * 100,
+        "gate_n_at_1ns_pct": params.gate_step(1e-9)[0, 0] * 100,
+        "kick_top_fc": kick_top * 1e15,
+        "kick_vref_fc": kick_vref * 1e15,
         "psrr_model_db": jewref_model.psrr_db(params),
         "follower_feedthrough_db": jewref_model.follower_feedthrough_db(params),
         "noise_model_uvrms": jewref_model.noise_rms(params) * 1e6,

@@ -68,7 +68,8 @@ rlow low0 low 50
 vhigh high0 0 1.1
 rhigh high0 high 50
 xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
-itop 0 xload.top dc 0 ac 0
+vtopf topf 0 dc 0.8
+rtopf xload.top topf 1e12
 
 * holds, open until altered: GN, VREF, and the filtered output gates
 vholdg holdg 0 dc 0
@@ -79,17 +80,6 @@ rholdn xcore.gnf holdn 1e12
 choldn holdn 0 1
 rholdp xcore.gpf holdp 1e12
 choldp holdp 0 1
-
-* a second switch between forced nodes, for its conductance and its turn-on
-vck2 ck20 0 dc 0 pulse(0 {{vdd}} 0.2n 30p 30p 10n 20n)
-rck2 ck20 ck2 50
-voff off 0 0
-voffb offb 0 1.5
-voffp offp 0 {{vdd}}
-xload2 ref2 ck2 off offb offp off low high vdd 0 mdac_load
-vref2 ref2 0 dc 0.8
-vtop2 top2 0 dc 0.78
-rtop2 xload2.top top2 1m
 
 .control
 save all
@@ -110,8 +100,6 @@ echo "op vr $&vr0"
 echo "op vdd $&supply"
 set supply_level = "$&supply"
 set vref_level = "$&vref0"
-let below0 = vref0 - 0.02
-set below_level = "$&below0"
 
 * output array current against VREF, gates held
 alter vholdg dc = $&gn0
@@ -130,9 +118,18 @@ while k < length(v(vref))
   let k = k + 1
 end
 
-* VREF admittance and gate coupling, GN held
+* VREF admittance and its transfer to GNF and GPF as in a load event: loop closed, GN
+* free, switch closed onto a top plate held at VREF
+alter rholdg = 1e12
+alter lbreak = 1p
+alter cinject = 1e-18
+alter vck dc = $supply_level
+alter vckn dc = 0
+alter vcknb dc = 1.5
+alter vtopf dc = $vref_level
+alter rtopf = 1m
 alter vforce ac = 1
-ac dec 10 10k 3g
+ac dec 20 1k 3g
 let k = 0
 while k < length(frequency)
   let f = real(frequency[k])
@@ -146,17 +143,13 @@ while k < length(frequency)
   let k = k + 1
 end
 alter vforce ac = 0
-
-* sampling capacitor node
-alter itop ac = 1
-ac lin 1 500meg 500meg
-let ztop = v(xload.top)
-let zr = real(ztop)
-let zi = imag(ztop)
-echo "top 500e6 $&zr $&zi"
-alter itop ac = 0
+alter rtopf = 1e12
+alter vck dc = 0
+alter vckn dc = 1.5
+alter vcknb dc = 0
+alter lbreak = 1g
+alter cinject = 1g
 alter rforce = 1e12
-alter rholdg = 1e12
 
 * supply paths at 1 MHz, loop open
 alter vdd ac = 1
@@ -213,33 +206,6 @@ alter vckn dc = 1.5
 alter vcknb dc = 0
 alter lbreak = 1g
 alter cinject = 1g
-
-* switch conductance between forced nodes
-alter vck2 dc = $supply_level
-dc vtop2 0.35 1.25 10m vref2 0.70 0.90 0.05
-let k = 0
-while k < length(v(top2))
-  let vt = v(top2)[k]
-  let vs = v(ref2)[k]
-  let current = i(vtop2)[k]
-  echo "switch $&vs $&vt $&current"
-  let k = k + 1
-end
-
-* switch turn-on, 20 mV across it
-alter vck2 dc = 0
-alter vref2 dc = $vref_level
-alter vtop2 dc = $below_level
-tran 2p 1.6n
-linearize v(xload2.gate) i(vtop2)
-let k = 0
-while k < length(time)
-  let t = time[k]
-  let gate = v(xload2.gate)[k]
-  let current = i(vtop2)[k]
-  echo "turnon $&t $&gate $&current"
-  let k = k + 1
-end
 
 * trim DAC ends
 alter vq7 dc = 0

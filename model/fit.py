@@ -1,4 +1,4 @@
-"""Fits the model's parameters from the block runs of model/blocks.sp."""
+"""Fits the model's parameters from the block runs of model/blocks.sp and model/load.sp."""
 
 import math
 import os
@@ -11,10 +11,21 @@ from .jewref_model import Parameters
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-FIELDS = {
-    "op": 2, "iv": 3, "ac": 7, "top": 3, "supply open": 4, "supply held": 2,
-    "loop": 5, "noise": 2, "noise total": 1, "switch": 3, "turnon": 3, "dac": 2,
+BLOCK_FIELDS = {
+    "op": 2, "iv": 3, "ac": 7, "supply open": 4, "supply held": 2,
+    "loop": 5, "noise": 2, "noise total": 1, "dac": 2,
 }
+LOAD_FIELDS = {"top": 3, "switch": 4, "edge": 4}
+TEXT_FIELDS = {"op", "dac"}
+
+# the recorded switch edge: clock rise from EDGE_START_S, fall EDGE_CLOSED_S later, 30 ps ramps
+EDGE_START_S = 0.2e-9
+EDGE_CLOSED_S = 1.0e-9
+EDGE_RAMP_S = 30e-12
+EDGE_STOP_S = 2.6e-9
+
+# gate transfer: fixed poles from a few times the 3 GHz end of the run to 10 us
+GATE_TAUS = np.logspace(math.log10(50e-12), -5, 16)
 
 
 def block_deck(header, netlist):
@@ -22,23 +33,28 @@ def block_deck(header, netlist):
     return template.format(header=header, netlist=netlist, root=ROOT, stdcells=STDCELLS)
 
 
-def parse(text):
+def load_deck(header, vref):
+    template = (ROOT / "model" / "load.sp").read_text()
+    return template.format(header=header, root=ROOT, stdcells=STDCELLS, vref=f"{vref:.6f}",
+                           edge_start=EDGE_START_S, edge_high=EDGE_CLOSED_S - EDGE_RAMP_S,
+                           edge_stop=EDGE_STOP_S)
+
+
+def parse(text, fields=BLOCK_FIELDS):
     """Rows of each tag, as lists of floats; a row with the wrong count or a word that is
     not a number fails."""
-    rows = {tag: [] for tag in FIELDS}
+    rows = {tag: [] for tag in fields}
     for line in text.splitlines():
-        for tag in sorted(FIELDS, key=len, reverse=True):
+        for tag in sorted(fields, key=len, reverse=True):
             if line.startswith(tag + " "):
-                fields = line[len(tag) + 1:].split()
-                if tag == "op" or tag == "dac":
-                    if len(fields) != 2:
-                        raise ValueError(f"garbled line: {line!r}")
-                    rows[tag].append(fields)
-                    break
-                if len(fields) != FIELDS[tag]:
+                words = line[len(tag) + 1:].split()
+                if len(words) != fields[tag]:
                     raise ValueError(f"garbled line: {line!r}")
+                if tag in TEXT_FIELDS:
+                    rows[tag].append(words)
+                    break
                 try:
-                    rows[tag].append([float(field) for field in fields])
+                    rows[tag].append([float(word) for word in words])
                 except ValueError:
                     raise ValueError(f"garbled line: {line!r}") from None
                 break
@@ -57,7 +73,32 @@ def _crossing(x, y, level):
     raise ValueError(f"never crosses {level}")
 
 
-def fit(rows):
+def gate_transfer(frequency, response, taus=GATE_TAUS):
+    """D + sum r_k / (1 + jw tau_k) fitted to a measured transfer, D being its value at the
+    highest frequency; least squares on the real and imaginary parts."""
+    direct = float(response[np.argmax(frequency)].real)
+    omega = 2 * math.pi * frequency
+    basis = 1 / (1 + 1j * np.outer(omega, taus))
+    rest = response - direct
+    matrix = np.vstack([basis.real, basis.imag])
+    scale = np.linalg.norm(matrix, axis=0)
+    residues, *_ = np.linalg.lstsq(matrix / scale, np.concatenate([rest.real, rest.imag]), rcond=1e-10)
+    return direct, residues / scale
+
+
+def grid(points, *axes):
+    """A full grid of values from rows of (coordinates..., value)."""
+    levels = [np.unique(np.round(points[:, k], 6)) for k in range(len(axes))]
+    if math.prod(len(level) for level in levels) != len(points):
+        raise ValueError(f"{' and '.join(axes)} sweep is not a full grid")
+    values = np.zeros([len(level) for level in levels])
+    for row in points:
+        index = tuple(int(np.argmin(np.abs(level - row[k]))) for k, level in enumerate(levels))
+        values[index] = row[-1]
+    return levels, values
+
+
+def fit(rows, load_rows):
     op = {name: float(value) for name, value in rows["op"]}
     for name in ("vref", "gn", "gnf", "gpf", "vr", "vdd"):
         if name not in op:
@@ -70,37 +111,32 @@ def fit(rows):
     volts, i_n, net = iv[order, 0], iv[order, 1], iv[order, 2]
     i_p = i_n - net
 
-    # node capacitance and gate coupling, from the forced-VREF run
+    # VREF node and the output gates, loop closed, switch closed onto a held top plate
     ac = np.array(rows["ac"])
     f = ac[:, 0]
     admittance = -(ac[:, 1] + 1j * ac[:, 2])
-    gate_n = ac[:, 3] + 1j * ac[:, 4]
-    gate_p = ac[:, 5] + 1j * ac[:, 6]
     fast = (f >= 2e8) & (f <= 1.1e9)
-    if fast.sum() < 2:
-        raise ValueError("forced-VREF run does not reach 1 GHz")
+    if fast.sum() < 2 or f.min() > 2e3:
+        raise ValueError("forced-VREF run does not span 1 kHz to 1 GHz")
     c_node = float(np.median(admittance.imag[fast] / (2 * math.pi * f[fast])))
+    fits = [gate_transfer(f, ac[:, column] + 1j * ac[:, column + 1]) for column in (3, 5)]
 
-    def coupling(gate):
-        kappa = float(abs(gate[np.argmax(f)]))
-        corner = _crossing(np.log10(f), np.abs(gate), kappa / math.sqrt(2))
-        return kappa, 1 / (2 * math.pi * 10 ** corner)
+    # top plate with the switch closed and the precharge off
+    frequency, z_real, z_imag = load_rows["top"][0]
+    c_top = (1 / complex(z_real, z_imag)).imag / (2 * math.pi * frequency)
 
-    kappa_n, tau_n = coupling(gate_n)
-    kappa_p, tau_p = coupling(gate_p)
+    # switch current from VREF into the top plate against gate, VREF and the voltage across
+    (gates, sources, across), current = grid(np.array(load_rows["switch"]), "gate", "VREF", "across")
 
-    frequency, z_real, z_imag = rows["top"][0]
-    y_top = 1 / complex(z_real, z_imag)
-    c_top = y_top.imag / (2 * math.pi * frequency)
+    # switch edge from the gate's half-supply crossing, with the charge it pushes into both sides
+    edge = np.array(load_rows["edge"])
+    t, gate, top, source = edge.T
+    t_half = _crossing(t, -gate, -supply / 2)
+    if t[-1] - t_half < EDGE_CLOSED_S + 0.5e-9:
+        raise ValueError("switch edge run ends before the opening has settled")
 
-    # loop: integrator rate from the crossover, with the gate filter as the second pole
     loop = np.array(rows["loop"])
     lf = loop[:, 0]
-    gain = np.abs(loop[:, 1] + 1j * loop[:, 2])
-    crossover = 10 ** _crossing(np.log10(lf), gain, 1.0)
-    omega = 2 * math.pi * crossover
-    tau_filter = 0.5 * (tau_n + tau_p)
-    loop_rate = omega * math.sqrt(1 + (omega * tau_filter) ** 2)
     at_1mhz = int(np.argmin(np.abs(lf - 1e6)))
     if abs(lf[at_1mhz] - 1e6) > 1e3:
         raise ValueError("loop run has no point at 1 MHz")
@@ -113,37 +149,18 @@ def fit(rows):
 
     noise = np.array(rows["noise"])
 
-    # switch: current from VREF into the top plate on a grid of both voltages
-    switch = np.array(rows["switch"])
-    sources = np.unique(np.round(switch[:, 0], 6))
-    tops = np.unique(np.round(switch[:, 1], 6))
-    if len(sources) * len(tops) != len(switch):
-        raise ValueError("switch sweep is not a full grid")
-    current = np.zeros((len(sources), len(tops)))
-    for source, top, value in switch:
-        current[np.argmin(np.abs(sources - source)), np.argmin(np.abs(tops - top))] = value
-
-    # turn-on: share of the final current, from the gate's half-supply crossing
-    turnon = np.array(rows["turnon"])
-    t, gate, through = turnon[:, 0], turnon[:, 1], turnon[:, 2]
-    t_half = _crossing(t, -gate, -supply / 2)
-    final = through[-1]
-    if final == 0:
-        raise ValueError("switch carries no current when on")
-    share = np.clip(through / final, 0, None)
-    keep = t >= t_half - 0.2e-9
-    edge_to_gate = t_half - 0.2e-9
-
     dac = {int(float(code)): float(value) for code, value in rows["dac"]}
     if set(dac) != {0, 255}:
         raise ValueError("dac lines must give codes 0 and 255")
     dac_step = abs(dac[255] - dac[0]) / 255
 
     return Parameters(
-        vref=vref, supply=supply, iv_volts=volts, i_n=i_n, i_p=i_p,
-        c_node=c_node, c_top=c_top, kappa_n=kappa_n, tau_n=tau_n, kappa_p=kappa_p, tau_p=tau_p,
-        loop_rate=loop_rate, switch_source=sources, switch_top=tops, switch_current=current,
-        turnon_time=t[keep] - t_half, turnon_share=share[keep], edge_to_gate=edge_to_gate,
+        vref=vref, supply=supply, iv_volts=volts, i_n=i_n, i_p=i_p, c_node=c_node, c_top=c_top,
+        gate_taus=GATE_TAUS.copy(), gate_direct=np.array([fits[0][0], fits[1][0]]),
+        gate_residues=np.array([fits[0][1], fits[1][1]]),
+        switch_gate=gates, switch_source=sources, switch_across=across, switch_current=current,
+        edge_time=t - t_half, edge_gate=gate, edge_top=top, edge_source=source,
+        edge_closed=EDGE_CLOSED_S, edge_to_gate=t_half - EDGE_START_S,
         supply_open=supply_open, supply_vr_open=supply_vr_open, supply_held=supply_held,
         loop_1mhz=loop_1mhz, vref_per_input_1mhz=vref_per_input,
         noise_frequency=noise[:, 0], noise_density=noise[:, 1], dac_step=dac_step,

@@ -2,21 +2,23 @@
 
 The VREF node (capacitance C_node) is fed by the output followers, whose currents are
 read from a sweep with their gates held, and loses charge through the sampling switch
-into the 2 pF top plate:
+into the top plate:
 
-    C_node dV/dt  = I_n(V - d_n) - I_p(V - d_p) - s(t) I_sw(V, V_top)
-    C_top dV_top/dt = s(t) I_sw(V, V_top)
+    C_node dV/dt  = I_n(V - d_n) - I_p(V - d_p) - I_sw(g(t), V, V_top) + q_v'(t)
+    C_top dV_top/dt = I_sw(g(t), V, V_top) + q_top'(t)
 
-d_n and d_p are the filtered gates' offsets. Each is kicked through the gate-source
-capacitance by a fraction kappa of the VREF step and decays with the filter toward the
-replica loop's own correction g of GN:
+I_sw is the switch's static current at its gate voltage g(t), which follows the recorded
+closing and opening of the switch, and q_v and q_top are the charges that those gate edges
+push into VREF and the top plate. C_node and C_top are taken with the switch closed and
+the precharge off, as during an event.
 
-    dd/dt = kappa dV/dt - (d - g) / tau_f
-    dg/dt = -omega_loop (w_n d_n + w_p d_p)
+d_n and d_p are the filtered gates' offsets, the response of the output gates to VREF with
+the replica loop closed. Each is a fit of that transfer with fixed real poles,
 
-s(t) is the switch's turn-on, 0 to 1, from a transient of the switch and its driver. Small
-signal, the top plate settles with tau = (R_SW + R_OUT) C_top once the followers are out of
-their large-signal phase.
+    d(s) = (D + sum_k r_k / (1 + s tau_k)) (V(s) - V_REF),
+
+so the kick through the gate-source capacitance, the gate filters, the movement of GN and
+the loop's correction all come from the one block run.
 """
 
 import math
@@ -39,16 +41,18 @@ class Parameters:
     i_p: np.ndarray
     c_node: float
     c_top: float
-    kappa_n: float
-    tau_n: float
-    kappa_p: float
-    tau_p: float
-    loop_rate: float
+    gate_taus: np.ndarray
+    gate_direct: np.ndarray
+    gate_residues: np.ndarray
+    switch_gate: np.ndarray
     switch_source: np.ndarray
-    switch_top: np.ndarray
+    switch_across: np.ndarray
     switch_current: np.ndarray
-    turnon_time: np.ndarray
-    turnon_share: np.ndarray
+    edge_time: np.ndarray
+    edge_gate: np.ndarray
+    edge_top: np.ndarray
+    edge_source: np.ndarray
+    edge_closed: float
     edge_to_gate: float
     supply_open: complex = 0j
     supply_vr_open: complex = 0j
@@ -65,25 +69,40 @@ class Parameters:
         gm_p = np.interp(self.vref, self.iv_volts, np.gradient(self.i_p, self.iv_volts))
         return gm_n, gm_p
 
-    def weights(self):
-        gm_n, gm_p = self.slopes()
-        return gm_n / (gm_n + gm_p), gm_p / (gm_n + gm_p)
-
     def r_out(self):
         return 1 / sum(self.slopes())
 
     def r_switch(self):
-        """Small-signal on-resistance at VREF."""
-        step = self.switch_at(self.vref, self.vref + 1e-3) - self.switch_at(self.vref, self.vref - 1e-3)
+        """Small-signal on-resistance at VREF with the gate where the closed switch holds it."""
+        gate = np.interp(self.edge_closed / 2, self.edge_time, self.edge_gate)
+        step = self.switch_at(gate, self.vref, self.vref + 1e-3) - self.switch_at(gate, self.vref, self.vref - 1e-3)
         return -2e-3 / step
 
     def tau(self):
         return (self.r_switch() + self.r_out()) * self.c_top
 
-    def switch_at(self, source, top):
-        """Switch current from VREF into the top plate, interpolated in both voltages."""
-        column = [np.interp(top, self.switch_top, row) for row in self.switch_current]
-        return np.interp(source, self.switch_source, column)
+    def switch_at(self, gate, source, top):
+        """Switch current from VREF into the top plate, interpolated in the gate voltage, VREF
+        and the voltage across the switch."""
+        rows = [[np.interp(top - source, self.switch_across, row) for row in plane] for plane in self.switch_current]
+        column = [np.interp(source, self.switch_source, row) for row in rows]
+        return float(np.interp(gate, self.switch_gate, column))
+
+    def kick_charges(self):
+        """Charge pushed into the top plate and into VREF by the closing edge alone."""
+        closing = self.edge_time < self.edge_closed / 2
+        t = self.edge_time[closing]
+
+        def charge(current):
+            return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t)))
+
+        return charge(self.edge_top[closing]), charge(self.edge_source[closing])
+
+    def gate_step(self, t):
+        """Offsets of GNF and GPF a time t after a unit step of VREF."""
+        t = np.atleast_1d(t)[:, None]
+        rise = 1 - np.exp(-t / self.gate_taus)
+        return self.gate_direct + rise @ self.gate_residues.T
 
 
 @dataclass
@@ -122,50 +141,81 @@ def settle_time(time, error, start, stop, band=BAND_V):
 
 
 class Load:
-    """The switch and top plate of the MDAC load, stepped together with the VREF node."""
+    """The switch and top plate of the MDAC load, stepped together with the VREF node and the
+    output gates."""
+
+    ACROSS_POINTS = 1801
 
     def __init__(self, params):
-        self.params = params
-        self.grid = np.linspace(params.switch_top[0], params.switch_top[-1], 2001)
-        self.grid_step = self.grid[1] - self.grid[0]
-        self.rows = np.array([np.interp(self.grid, params.switch_top, row) for row in params.switch_current])
-        self.weights = params.weights()
+        self.params = p = params
+        self.across = np.linspace(p.switch_across[0], p.switch_across[-1], self.ACROSS_POINTS)
+        self.across_step = self.across[1] - self.across[0]
+        self.rows = np.array([[np.interp(self.across, p.switch_across, row) for row in plane]
+                              for plane in p.switch_current])
+        self.gate_index = np.arange(len(p.switch_gate), dtype=float)
+        self.edges = {}
 
-    def switch_current(self, v, top):
-        position = min(max((top - self.grid[0]) / self.grid_step, 0.0), len(self.grid) - 1.001)
+    def start(self):
+        """The state at rest: VREF at its operating point and the gate filters settled."""
+        return self.params.vref, np.zeros((2, len(self.params.gate_taus)))
+
+    def switch_current(self, gate, v, top):
+        position = min(max((top - v - self.across[0]) / self.across_step, 0.0), len(self.across) - 1.001)
         k = int(position)
         fraction = position - k
-        return np.interp(v, self.params.switch_source, self.rows[:, k] * (1 - fraction) + self.rows[:, k + 1] * fraction)
+        level = np.interp(gate, self.params.switch_gate, self.gate_index)
+        j = min(int(level), len(self.gate_index) - 2)
+        share = level - j
+        near = self.rows[j:j + 2, :, k] * (1 - fraction) + self.rows[j:j + 2, :, k + 1] * fraction
+        column = near[0] * (1 - share) + near[1] * share
+        return np.interp(v, self.params.switch_source, column)
+
+    def edge(self, closed, step):
+        """Gate voltage and edge currents at each step of a period with the switch closed for
+        closed, from the clock edge. The recorded closing is followed by the recorded opening,
+        moved to this period's own length; a period with closed zero keeps the switch open."""
+        key = (round(closed / step), step)
+        if key not in self.edges:
+            p = self.params
+            count = int(round((closed + OPEN_S) / step))
+            t = np.arange(count) * step - p.edge_to_gate
+            if closed > 0:
+                split = p.edge_closed / 2
+                u = np.where(t < split, t, np.maximum(split, t - (closed - p.edge_closed)))
+                gate = np.interp(u, p.edge_time, p.edge_gate)
+                top = np.interp(u, p.edge_time, p.edge_top, left=0.0, right=0.0)
+                source = np.interp(u, p.edge_time, p.edge_source, left=0.0, right=0.0)
+            else:
+                gate = np.full(count, p.edge_gate[0])
+                top = source = np.zeros(count)
+            self.edges[key] = (t, gate, top, source)
+        return self.edges[key]
 
     def event(self, state, level, closed, step=STEP_S):
-        """One load period: the switch closes at time zero with the top plate at level and
-        opens after closed; the switch stays open if closed is zero. Returns the state
-        (V, d_n, d_p, g) at the period's end and the top plate's error against VREF while
-        the switch is closed."""
+        """One load period from its clock edge: the switch's gate crosses half the supply at
+        time zero with the top plate at level, and the clock falls closed after its rise; the
+        switch stays open if closed is zero. Returns the state (V, gate filter states) at the
+        period's end, and the top plate's error against VREF from time zero while the clock
+        is high."""
         p = self.params
-        w_n, w_p = self.weights
-        v, d_n, d_p, g = state
-        ramp, ramp_share = p.turnon_time, p.turnon_share
+        v, filters = state
+        filters = filters.copy()
+        alpha = 1 - np.exp(-step / p.gate_taus)
+        d_n, d_p = p.gate_direct * (v - p.vref) + np.sum(p.gate_residues * filters, axis=1)
         top = level
         times, errors = [], []
-        for n in range(int(round((closed + OPEN_S) / step))):
-            t = n * step
-            share = 0.0
-            if closed > 0:
-                share = (np.interp(t, ramp, ramp_share, left=0.0, right=1.0)
-                         - np.interp(t - closed, ramp, ramp_share, left=0.0, right=1.0))
-            current = share * self.switch_current(v, top) if share > 0 else 0.0
+        for t, gate, q_top, q_source in zip(*self.edge(closed, step)):
+            current = self.switch_current(gate, v, top) if closed > 0 else 0.0
             i_out = np.interp(v - d_n, p.iv_volts, p.i_n) - np.interp(v - d_p, p.iv_volts, p.i_p)
-            dv = (i_out - current) / p.c_node
-            d_n += (p.kappa_n * dv - (d_n - g) / p.tau_n) * step
-            d_p += (p.kappa_p * dv - (d_p - g) / p.tau_p) * step
-            g -= p.loop_rate * (w_n * d_n + w_p * d_p) * step
-            v += dv * step
-            top += current / p.c_top * step
-            if t < closed:
+            v += (i_out - current + q_source) / p.c_node * step
+            top += (current + q_top) / p.c_top * step
+            offset = v - p.vref
+            filters += (offset - filters) * alpha
+            d_n, d_p = p.gate_direct * offset + np.sum(p.gate_residues * filters, axis=1)
+            if 0 <= t < closed - p.edge_to_gate:
                 times.append(t + step)
                 errors.append(top - p.vref)
-        return (v, d_n, d_p, g), np.array(times), np.array(errors)
+        return (v, filters), np.array(times), np.array(errors)
 
 
 def simulate(params, events, step=STEP_S):
@@ -173,7 +223,7 @@ def simulate(params, events, step=STEP_S):
     Time zero of an event is its switch gate's half-supply crossing, as in the settle
     bench, whose window closes 20 ps before the next clock edge."""
     load = Load(params)
-    state = (params.vref, 0.0, 0.0, 0.0)
+    state = load.start()
     results = []
     for index, event in enumerate(events):
         state, times, errors = load.event(state, event.level, event.closed, step)
@@ -271,34 +321,41 @@ def sndr_db(codes, cycles):
     return 10 * math.log10(signal / rest)
 
 
+def flat(state, vref):
+    v, filters = state
+    return np.concatenate([[v - vref], filters.ravel()])
+
+
 def event_map(params, step=STEP_S):
-    """A load event as a map of the gate state x = (d_n, d_p, g): the reference error at the
-    residue instant is E(s) + G x, and the next state is q(s) + M x, for a step s up to
-    VREF. M and G come from small offsets of each state alone, with a zero step; without
-    an event, the state decays by M_idle."""
+    """A load event as a map of the state x (VREF's offset and the gate filter states): the
+    reference error at the residue instant is E(s) + G x, and the next state is q(s) + M x,
+    for a step s up to VREF. M and G come from a small offset of each state alone, with a
+    zero step; without an event, the state moves by M_idle."""
     load = Load(params)
-    rest = (params.vref, 0.0, 0.0, 0.0)
+    rest = load.start()
+    shape = rest[1].shape
+    # the residue is read when the clock falls, before the opening edge reaches the plate
+    instant = RESIDUE_S - params.edge_to_gate
     errors, kicks = [], []
     for size in STEPS_V:
         state, times, error = load.event(rest, params.vref - size, PERIOD_CLOSED_S, step)
-        errors.append(np.interp(RESIDUE_S, times, error))
-        kicks.append(state[1:])
+        errors.append(np.interp(instant, times, error))
+        kicks.append(flat(state, params.vref))
     base, base_times, base_error = load.event(rest, params.vref, PERIOD_CLOSED_S, step)
-    base_state = base[1:]
-    idle_base = load.event(rest, params.vref, 0.0, step)[0][1:]
-    w_n, w_p = params.weights()
-    gain = np.zeros(3)
-    transfer = np.zeros((3, 3))
-    idle = np.zeros((3, 3))
-    for k in range(3):
-        offset = [0.0, 0.0, 0.0]
+    base_residue = np.interp(instant, base_times, base_error)
+    idle_base = flat(load.event(rest, params.vref, 0.0, step)[0], params.vref)
+    count = 1 + rest[1].size
+    gain = np.zeros(count)
+    transfer = np.zeros((count, count))
+    idle = np.zeros((count, count))
+    for k in range(count):
+        offset = np.zeros(count)
         offset[k] = UNIT_OFFSET_V
-        v0 = params.vref + w_n * offset[0] + w_p * offset[1]
-        state, times, error = load.event((v0, *offset), params.vref, PERIOD_CLOSED_S, step)
-        gain[k] = (np.interp(RESIDUE_S, times, error) - np.interp(RESIDUE_S, base_times, base_error)) / UNIT_OFFSET_V
-        transfer[:, k] = (np.array(state[1:]) - np.array(base_state)) / UNIT_OFFSET_V
-        state = load.event((v0, *offset), params.vref, 0.0, step)[0]
-        idle[:, k] = (np.array(state[1:]) - np.array(idle_base)) / UNIT_OFFSET_V
+        start = (params.vref + offset[0], offset[1:].reshape(shape))
+        state, times, error = load.event(start, params.vref, PERIOD_CLOSED_S, step)
+        gain[k] = (np.interp(instant, times, error) - base_residue) / UNIT_OFFSET_V
+        transfer[:, k] = (flat(state, params.vref) - flat(base, params.vref)) / UNIT_OFFSET_V
+        idle[:, k] = (flat(load.event(start, params.vref, 0.0, step)[0], params.vref) - idle_base) / UNIT_OFFSET_V
     return np.array(errors), np.array(kicks), gain, transfer, idle
 
 
@@ -313,7 +370,7 @@ def sndr_loss(params, seed=1, step=STEP_S):
     noise = sampled_noise(params, RECORD, ADC_RATE, seed)
     reference = ADC_SPAN / 2
     decision = np.where(vin > reference / 4, 1, np.where(vin < -reference / 4, -1, 0))
-    state = np.zeros(3)
+    state = np.zeros(len(gain))
     error = np.zeros(RECORD)
     for k in range(RECORD):
         if decision[k] == 0:
@@ -324,7 +381,10 @@ def sndr_loss(params, seed=1, step=STEP_S):
         size = (ADC_COMMON + reference / 2) - held
         residue = np.interp(size, STEPS_V, errors) + gain @ state + noise[k]
         error[k] = -decision[k] * residue / 2
-        state = np.array([np.interp(size, STEPS_V, kicks[:, j]) for j in range(3)]) + transfer @ state
+        position = np.interp(size, STEPS_V, np.arange(len(STEPS_V)))
+        j = min(int(position), len(STEPS_V) - 2)
+        kick = kicks[j] + (position - j) * (kicks[j + 1] - kicks[j])
+        state = kick + transfer @ state
     lsb = ADC_SPAN / 2 ** ADC_BITS
     ideal = np.clip(np.round(vin / lsb), -2 ** (ADC_BITS - 1), 2 ** (ADC_BITS - 1) - 1)
     real = np.clip(np.round((vin + error) / lsb), -2 ** (ADC_BITS - 1), 2 ** (ADC_BITS - 1) - 1)

@@ -16,21 +16,37 @@ TAU = 150e-12
 BAND = jm.BAND_V
 
 
-def linear_parameters(r_switch=40.0, r_out=35.0, c_top=2e-12, c_node=0.1e-12, kappa=0.0):
+def edge_record(kick_top=0.0, kick_source=0.0, hold_s=0.0, closed=1e-9, supply=1.2):
+    """A switch gate that falls at time zero, rests for hold_s at half the supply on the way
+    down, and rises closed later; each edge pushes a charge into both plates over 10 ps
+    before it, the opening the reverse of the closing."""
+    t = np.arange(-300, 2500) * 1e-12
+    gate = np.where((t >= 0) & (t < closed), 0.0, supply)
+    gate[(t >= 0) & (t < hold_s)] = supply / 2
+    pulse = ((t >= -10e-12) & (t < 0)).astype(float) - ((t >= closed - 10e-12) & (t < closed)).astype(float)
+    return t, gate, pulse * kick_top / 10e-12, pulse * kick_source / 10e-12
+
+
+def linear_parameters(r_switch=40.0, r_out=35.0, c_top=2e-12, c_node=0.1e-12, kappa=0.0, **edge):
     """A buffer with straight-line followers and a switch that closes at once: the top
     plate settles with tau = (R_SW + R_OUT) C_top."""
     volts = np.linspace(0.3, 1.3, 201)
     vref = 0.8
     i_n = 1e-3 - (volts - vref) / (2 * r_out)
     i_p = 1e-3 + (volts - vref) / (2 * r_out)
+    gates = np.array([0.0, 0.6, 1.2])
     sources = np.array([0.6, 0.8, 1.0])
-    tops = np.linspace(0.3, 1.3, 101)
-    current = np.array([(source - tops) / r_switch for source in sources])
+    across = np.linspace(-0.5, 0.5, 101)
+    on = np.array([-across / r_switch for _ in sources])
+    current = np.array([on, 0 * on, 0 * on])
+    t, gate, top, source = edge_record(**edge)
     return jm.Parameters(
         vref=vref, supply=1.2, iv_volts=volts, i_n=i_n, i_p=i_p, c_node=c_node, c_top=c_top,
-        kappa_n=kappa, tau_n=10e-9, kappa_p=kappa, tau_p=10e-9, loop_rate=1e8,
-        switch_source=sources, switch_top=tops, switch_current=current,
-        turnon_time=np.array([-1e-12, 0.0]), turnon_share=np.array([0.0, 1.0]), edge_to_gate=0.0)
+        gate_taus=np.array([1e-6]), gate_direct=np.array([kappa, kappa]),
+        gate_residues=np.array([[-kappa], [-kappa]]),
+        switch_gate=gates, switch_source=sources, switch_across=across, switch_current=current,
+        edge_time=t, edge_gate=gate, edge_top=top, edge_source=source,
+        edge_closed=1e-9, edge_to_gate=20e-12)
 
 
 def test_settle_time_of_a_first_order_step():
@@ -77,10 +93,55 @@ def test_slower_switch_settles_later():
     assert slow.settle_time == pytest.approx(2 * fast.settle_time, rel=0.05)
 
 
-def test_gate_kick_slows_the_rising_event():
-    plain = jm.simulate(linear_parameters(), [jm.Event(0.5, 4e-9, True)])[0]
+def test_gate_kick_raises_the_output_resistance():
     kicked = jm.simulate(linear_parameters(kappa=0.2), [jm.Event(0.5, 4e-9, True)])[0]
-    assert kicked.settle_time > plain.settle_time * 1.02
+    expected = (40.0 + 35.0 / (1 - 0.2)) * 2e-12 * math.log(0.3 / BAND)
+    assert kicked.settle_time == pytest.approx(expected, rel=0.03)
+
+
+def settling(params, level=0.5, **options):
+    return jm.simulate(params, [jm.Event(level, 4e-9, True)], **options)[0].settle_time
+
+
+def test_turn_on_charge_keeps_its_sign():
+    params = linear_parameters(kick_top=-80e-15, kick_source=-80e-15)
+    params.switch_current[:] = 0
+    assert params.kick_charges() == pytest.approx((-80e-15, -80e-15), rel=1e-3)
+    result = jm.simulate(params, [jm.Event(0.8, 4e-9, True)])[0]
+    assert result.end_error == pytest.approx(-80e-15 / 2e-12, rel=1e-3)
+
+
+def test_turn_on_charge_adds_to_a_rising_step():
+    params = linear_parameters()
+    extra = settling(linear_parameters(kick_top=-80e-15)) - settling(params)
+    assert extra == pytest.approx(params.tau() * math.log(0.34 / 0.3), rel=0.05)
+
+
+def test_switch_conducts_only_once_its_gate_is_down():
+    delay = settling(linear_parameters(hold_s=50e-12)) - settling(linear_parameters())
+    assert delay == pytest.approx(50e-12, abs=1.5e-12)
+
+
+def test_switch_is_interpolated_along_the_voltage_across_it():
+    params = linear_parameters()
+    conductance = 25e-3 + 0.1 * (params.switch_source - 0.8)
+    params.switch_current[0] = -np.outer(conductance, params.switch_across)
+    expected = (25e-3 + 0.1 * (0.75 - 0.8)) * 0.05
+    assert params.switch_at(0.0, 0.75, 0.70) == pytest.approx(expected, rel=1e-9)
+    assert jm.Load(params).switch_current(0.0, 0.75, 0.70) == pytest.approx(expected, rel=1e-9)
+
+
+def test_integration_step_is_fine_enough():
+    params = linear_parameters()
+    for level in (0.5, 1.1):
+        assert settling(params, level) == pytest.approx(settling(params, level, step=0.25e-12), rel=0.005)
+
+
+def test_residue_is_read_before_the_switch_opens():
+    params = linear_parameters(kick_top=-80e-15)
+    params.switch_current[:] = 0
+    errors = jm.event_map(params)[0]
+    assert errors[0] == pytest.approx(-80e-15 / 2e-12, rel=1e-3)
 
 
 def result(index, offset, time):
@@ -123,16 +184,48 @@ def test_sampled_noise_has_the_spectrum_power():
 
 
 BLOCK_LOG = (ROOT / "tests" / "cases" / "model_blocks.log").read_text()
+LOAD_LOG = (ROOT / "tests" / "cases" / "model_load.log").read_text()
+
+
+def fitted(block=BLOCK_LOG, load=LOAD_LOG):
+    return fit.fit(fit.parse(block), fit.parse(load, fit.LOAD_FIELDS))
 
 
 def test_block_log_fits():
-    params = fit.fit(fit.parse(BLOCK_LOG))
+    params = fitted()
     assert 0.79 < params.vref < 0.81
     assert 20 < params.r_switch() < 60
     assert 15 < params.r_out() < 60
     assert 1.8e-12 < params.c_top < 2.6e-12
-    assert 0 < params.kappa_n < 0.2
+    assert 1.0e-12 < params.c_node < 1.6e-12
+    assert 0 < params.gate_direct[0] < 0.2
+    assert params.kick_charges()[0] < -10e-15
     assert 40 < jm.psrr_db(params) < 60
+
+
+def test_top_plate_capacitance_from_its_admittance():
+    frequency, r_switch, c_top = 500e6, 35.0, 2.25e-12
+    z = 1 / (1 / r_switch + 2j * math.pi * frequency * c_top)
+    lines = [line for line in LOAD_LOG.splitlines() if not line.startswith("top ")]
+    params = fitted(load="\n".join([f"top {frequency:g} {z.real:.9g} {z.imag:.9g}", *lines]))
+    assert params.c_top == pytest.approx(c_top, rel=1e-6)
+
+
+def test_node_capacitance_and_gate_transfer_from_the_event_run():
+    f = np.logspace(3, math.log10(3e9), 128)
+    s = 2j * math.pi * f
+    admittance = 30e-3 + s * 2e-12
+    gate_n = 0.05 * s * 10e-9 / (1 + s * 10e-9)
+    gate_p = 0.04 / (1 + s * 2e-9)
+    lines = [line for line in BLOCK_LOG.splitlines() if not line.startswith("ac ")]
+    lines += [f"ac {a:.9g} {-y.real:.9g} {-y.imag:.9g} {n.real:.9g} {n.imag:.9g} {q.real:.9g} {q.imag:.9g}"
+              for a, y, n, q in zip(f, admittance, gate_n, gate_p)]
+    params = fitted(block="\n".join(lines))
+    assert params.c_node == pytest.approx(2e-12, rel=1e-6)
+    t = np.array([0.1, 0.5, 1, 2, 5, 10, 20, 50]) * 1e-9
+    step = params.gate_step(t)
+    assert step[:, 0] == pytest.approx(0.05 * np.exp(-t / 10e-9), abs=5e-4)
+    assert step[:, 1] == pytest.approx(0.04 * (1 - np.exp(-t / 2e-9)), abs=5e-4)
 
 
 def test_garbled_block_line_fails():
@@ -146,11 +239,25 @@ def test_garbled_block_line_fails():
         fit.parse("\n".join(lines))
 
 
-@pytest.mark.parametrize("tag", ["iv", "switch", "turnon", "noise", "dac", "loop"])
+@pytest.mark.parametrize("tag", ["iv", "ac", "noise", "dac", "loop"])
 def test_missing_block_result_fails(tag):
     text = "\n".join(line for line in BLOCK_LOG.splitlines() if not line.startswith(tag + " "))
     with pytest.raises(ValueError):
-        fit.fit(fit.parse(text))
+        fitted(block=text)
+
+
+@pytest.mark.parametrize("tag", ["top", "switch", "edge"])
+def test_missing_load_result_fails(tag):
+    text = "\n".join(line for line in LOAD_LOG.splitlines() if not line.startswith(tag + " "))
+    with pytest.raises(ValueError):
+        fitted(load=text)
+
+
+def test_incomplete_switch_grid_fails():
+    lines = LOAD_LOG.splitlines()
+    k = next(i for i, line in enumerate(lines) if line.startswith("switch "))
+    with pytest.raises(ValueError):
+        fitted(load="\n".join(lines[:k] + lines[k + 1:]))
 
 
 def test_failed_simulation_fails(tmp_path):
