@@ -318,34 +318,126 @@ Error-and-noise model
 model/jewref_model.py integrates the VREF node, the switch and the top plate of the MDAC
 load, and the two filtered output gates, over the settle bench's own sequence of load
 events (taken from benches/settle_clocks.py), with a 1 ps step. Its parameters come from
-one block run, model/blocks.sp, on the same netlist and corner:
+two block runs on the same netlist and corner. model/blocks.sp wires jr_analog by hand and
+measures:
 
 * the output array's current against a forced VREF with GN held, read as NMOS current
   from the VDDO path and PMOS current as the rest, for the large-signal phase;
-* the admittance of the VREF node and the transfer from VREF to GNF and GPF with GN held,
-  for the node capacitance, the share kappa of a VREF step that reaches each gate, and
-  each gate's filter time constant;
-* the top plate's capacitance, the switch current on a grid of both its terminals, and
-  the switch's turn-on after its driver's edge, as a share of its final current from the
-  gate's half-supply crossing;
-* the replica loop's gain, whose crossover sets the rate at which GN takes back a gate
-  offset, and the supply paths at 1 MHz with the loop open and with the gates held;
+* the admittance of the VREF node and its transfer to GNF and GPF, with the replica loop
+  closed and the switch closed onto a top plate held at VREF, for the node capacitance and
+  the response of the output gates, which is fitted with 16 fixed real poles from 50 ps
+  to 10 us;
+* the replica loop's gain, and the supply paths at 1 MHz with the loop open and with the
+  gates held;
 * the output noise spectrum, with the loop closed and the switch closed as in the noise
   bench, and VREF at trim codes 0 and 255.
 
-The bench runs benches/settle.sp on the same netlist as its reference, so that no figure
-passes between benches.
+model/load.sp runs the MDAC load alone, with VREF forced to the operating point found by
+the first run, and measures:
 
-Model settling reads 8 to 9 % short
-   At all four corners the model's worst event is 7.6 to 9.4 % shorter than the settle
-   deck's on the extracted core (clean-clone CI run on commit 25969fa:
-   1.110 / 1.215 ns at typical, 1.445 / 1.568 at slow_cold, 1.479 / 1.600 at slow_hot,
-   0.895 / 0.988 at fast_hot), inside the 15 % of model_agreement. The steady shifts agree
-   within 0.03 mV (0.294 / 0.279 mV rising at slow_hot). The switch's turn-on is taken
-   from a transient with 20 mV across it, where the channel charge that the falling gate
-   pushes into both plates shows as a negative current; the share is clipped at zero
-   there, so that charge is left out. Whether it accounts for the shortfall has not been
-   checked.
+* the top plate's capacitance with the switch closed and both precharge switches off;
+* the switch current against its gate voltage (0 to 1.35 V in 50 mV steps), VREF (0.65 to
+  0.95 V in 50 mV steps) and the voltage across the switch (within 0.45 V in 10 mV steps);
+* one closing and opening of the switch with no voltage across it, which gives the gate
+  waveform from its driver and the charge that each gate edge pushes into the top plate
+  and into VREF.
+
+In an event the switch carries its static current at the recorded gate voltage, and the
+edge charges enter both nodes with their sign. The model bench runs benches/settle.sp on
+the same netlist as its reference, so that no figure passes between benches.
+
+Model settling read 8 to 9 % short (fixed)
+   Up to commit bb09ddd the model's worst event was 7.6 to 9.4 % shorter than the settle
+   deck's on the extracted core (clean-clone CI run on commit 25969fa: 1.110 / 1.215 ns at
+   typical, 1.445 / 1.568 at slow_cold, 1.479 / 1.600 at slow_hot, 0.895 / 0.988 at
+   fast_hot). The model's trajectory was compared with the settle deck's waveforms at
+   typical and slow_hot, and each difference was measured by a block run. These runs were
+   made with `signoff sim ... --samples 0` on scratch copies of commit bb09ddd, whose
+   block runs had the added measurements and whose settle deck wrote VREF, the top plate,
+   the switch gate, GNF, GPF, GN and VR. The model was then changed one term at a time.
+   The table gives the worst event's time (event 87, the rising event after 40 falling
+   ones) and the change that each term made, in the order in which they were made.
+
+   ==========================================================  ============  ============
+   Term                                                         slow_hot      typical
+   ==========================================================  ============  ============
+   Model of commit bb09ddd (ns)                                 1.4785        1.1101
+   Switch current from its gate voltage, not a clipped share     -25.0 ps      -20.0 ps
+   Closing charge into the top plate, kept with its sign         +26.8 ps      +26.8 ps
+   Closing charge into VREF, kept with its sign                  +8.9 ps       +8.7 ps
+   Top plate capacitance with the switch closed                  +27.2 ps      +22.5 ps
+   VREF node capacitance with the switch closed                  +4.6 ps       +4.3 ps
+   Switch grid along the voltage across, not the top plate       +46.3 ps      +35.3 ps
+   Output gates from their loop-closed transfer                  +47.5 ps      +31.0 ps
+   Final form of the fits and the recorded opening edge          -3.1 ps       +4.9 ps
+   Model of commit c79d46c (ns)                                 1.6118        1.2236
+   Settle deck (ns)                                             1.6002        1.2148
+   ==========================================================  ============  ============
+
+   The terms are as follows.
+
+   * The old turn-on was the switch current of a transient with 20 mV across the switch,
+     as a share of its final value and clipped at zero. The share hid the charge of the
+     closing edge and started the conduction about 30 ps late. The closing edge pushes
+     -78 fC (slow_hot) and -89 fC (typical) into each side of the switch, about 32 and
+     40 mV on the top plate. The switch's static current, swept against its gate and read
+     at the gate voltage of the turn-on transient, matches that transient's current less
+     the edge charge within 0.15 mA with 300 mV across. With 300 mV across and the gate
+     low, the switch passes 3.7 mA into a rising event's top plate and 12.3 mA out of a
+     falling one's at slow_hot, so a share taken at 20 mV also turned the falling events on
+     too late.
+   * The top plate read 2.404 pF at slow_hot and 2.201 pF at typical with the switch open
+     and the precharge on, and 2.454 and 2.253 pF with the switch closed and the precharge
+     off. The VREF node reads 41 fF more with the switch closed (1.366 against 1.325 pF at
+     slow_hot).
+   * The switch's conductance grows with VREF, from 15.3 mS at 0.70 V to 37.3 mS at 0.90 V
+     (slow_hot, 10 mV across). Interpolated linearly in VREF at a fixed top plate voltage,
+     a grid with 100 mV steps reads 0.14 mA too high halfway between its points (the
+     0.80 V row left out and compared), so the old grid with 50 mV steps read up to about
+     35 uA too high in the tail, where the switch carries under 0.5 mA. At a fixed voltage
+     across, the current is almost linear in VREF, so the switch is now swept and
+     interpolated that way. With VREF forced to the deck's own waveform, the model's top
+     plate then settles within 2 ps of the deck's.
+   * GN is not held during an event. In event 87 at slow_hot it falls by 5.3 mV while VREF
+     dips by 65 mV, and GNF falls by 3.2 mV. With the loop closed, the transfer from VREF
+     to GNF peaks at 5.3 % near 40 MHz and is 4.6 % at 1 GHz. The old kick fraction and
+     filter pole, fitted with GN held, and the old loop rate do not reproduce this.
+   * The last row covers the differences between the analysis copy and the committed model:
+     16 poles instead of 20, the opening edge recorded instead of mirrored, and the node
+     capacitance read with the loop closed.
+
+   Other terms were measured and are small. The 1 ps step reads 1.8 ps short of the same
+   model at 0.25 ps, at both corners. The deck's switch gate rises up to 5 mV above the
+   recorded edge while the plates move, and forcing the model's gate to the deck's adds
+   1.8 and 1.4 ps. The model and the deck time each event from the switch gate's
+   half-supply crossing to the last crossing of 0.59 mV, both interpolated, and reading
+   the error against the deck's VREF at 0.9 ns instead of the block run's operating point
+   moves event 87 by 0.3 ps.
+
+   The model of commit c79d46c reads 0.7 % long at slow_hot (11.6 ps) and typical
+   (8.8 ps). Replaying event 87 from the deck's own state at its clock edge, with parts of
+   the model forced to the deck's waveforms, splits that into the state left by the 40
+   events before it (-7.8 and -4.0 ps), the output gates (+8.9 and +8.0 ps), the VREF node
+   (+8.4 and +3.1 ps) and the load with the deck's VREF (+2.0 and +1.6 ps). The state term
+   shows in the steady shift, which the model reads 0.03 to 0.04 mV above the deck at
+   every corner.
+
+   Model bench, `make model CORNER=...` (run as `signoff sim signoff/jewref.toml model
+   --corner ... --samples 0`) on commit c79d46c, extracted core:
+
+   =======================================  ===============  ===============  ===============  ===============
+   Figure                                   typical          slow_cold        slow_hot         fast_hot
+   =======================================  ===============  ===============  ===============  ===============
+   Worst event, model / deck (ns)           1.2236 / 1.2148  1.5810 / 1.5678  1.6118 / 1.6002  0.9953 / 0.9881
+   settle_error_pct (%)                     0.73             0.84             0.73             0.72
+   First rise, model / deck (ns)            1.1549 / 1.1554  1.4886 / 1.4887  1.5035 / 1.5082  0.9389 / 0.9391
+   First fall, model / deck (ns)            1.0033 / 1.0034  1.2323 / 1.2388  1.3005 / 1.3060  0.8329 / 0.8312
+   Steady shift, rise, model / deck (mV)    0.282 / 0.250    0.296 / 0.263    0.321 / 0.279    0.280 / 0.249
+   Closing charge into each side (fC)       -89.2            -77.3            -78.1            -101.7
+   SNDR loss (dB)                           0.178            0.171            0.174            0.188
+   =======================================  ===============  ===============  ===============  ===============
+
+   The two block runs take 30 to 37 s a corner, and the settle deck 195 to 212 s.
 
 Model noise in the wrong load state
    The first block run took its noise spectrum with the switch closed and the precharge
@@ -354,10 +446,14 @@ Model noise in the wrong load state
    noise bench holds it, the block run's own total is 153.696 uV, equal to the bench's.
 
 The planted fault for the model draws the NMOS gate filter capacitor at a tenth of its
-area. At typical the model then reads 3.60 ns against the settle deck's 3.95 ns, both far
-over 2.0 ns, with kappa_n at 25.5 % against 5.1 % (design run on a patched copy of the
-tree of commit 25969fa); the project row model_settle fails on it, and the CI run of that
-commit caught it there at 3.597 ns.
+area. At typical the model then read 3.60 ns against the settle deck's 3.95 ns, both far
+over 2.0 ns, with 25.5 % of a VREF step on the NMOS gate against 5.1 % (design run on a
+patched copy of the tree of commit 25969fa); the project row model_settle fails on it, and
+the CI run of that commit caught it there at 3.597 ns. The model of commit c79d46c, on a
+patched copy of that commit after `make layout`, reads 3.929 ns at typical, the whole
+window since no event settles, against the deck's 3.950 ns, and the NMOS gate takes 25.3 %
+of a VREF step at 3 GHz against 5.1 %. model_settle fails on it (`signoff sim
+signoff/jewref.toml model --corner typical --samples 0`).
 
 Benches
 -------

@@ -133,15 +133,19 @@ The crossings of the specification's ranges are in doc/crossings.rst.
 
 The error-and-noise model (model/, `make model`) is fitted at each corner from block runs
 on the same netlist and compared with the settle deck run in the same bench. Its figures
-come from the clean-clone run of .ci/run on commit 25969fa, on the extracted core only.
+come from `make model CORNER=...` at each corner on commit c79d46c (design runs with no
+mismatch samples), on the extracted core only.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Model settling / settle deck (ns) | | 1.110 / 1.215 | 1.445 / 1.568 | 1.479 / 1.600 | 0.895 / 0.988 |
-| Model against transistors (%) | at most 15 | 8.6 | 7.8 | 7.6 | 9.4 |
-| Model settling (ns), own row | at most 2.0, typical | 1.110 | | | |
-| SNDR loss, 4096 samples (dB, stretch) | at most 0.5 | 0.177 | 0.168 | 0.189 | 0.184 |
+| Model settling / settle deck (ns) | | 1.224 / 1.215 | 1.581 / 1.568 | 1.612 / 1.600 | 0.995 / 0.988 |
+| Model against transistors (%) | at most 15 | 0.73 | 0.84 | 0.73 | 0.72 |
+| Model settling (ns), own row | at most 2.0, typical | 1.224 | | | |
+| SNDR loss, 4096 samples (dB, stretch) | at most 0.5 | 0.178 | 0.171 | 0.174 | 0.188 |
 | Model PSRR at 1 MHz, noise (dB, uV) | | 45.8, 154.0 | 44.7, 151.6 | 41.7, 156.7 | 46.4, 157.7 |
+
+Before commit c79d46c the model read 8 to 9 % short of the settle deck. The causes and
+their sizes are given in the design notes, section Error-and-noise model.
 
 The controller rows are judged once, outside the analog corners, in the same run:
 
@@ -161,7 +165,9 @@ The four planted faults were caught in the CI runs of 25969fa and d1b0341: the l
 fault (PMOS well ties on the drains) by LVS in signoff/core.toml, the GP-bias mirror
 drawn ten times too wide by settle_typical, the NMOS gate filter capacitor at a tenth of
 its area by model_settle (3.597 ns from the model at typical), and the STROBE
-synchroniser cleared low at reset by the logic bench (903 failures).
+synchroniser cleared low at reset by the logic bench (903 failures). With the model of
+commit c79d46c, the filter capacitor fault reads 3.929 ns at typical in a design run on a
+patched copy, and model_settle still fails on it.
 
 ## Drawn core
 
@@ -280,7 +286,7 @@ in signoff/pending with its reason.
 | power | power_mw | average of both rails over 16 cycles at 250 MS/s |
 | noise | noise_uvrms | .noise at VREF with the switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
 | mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each TSEL state |
-| model | settle_model_ns, settle_bench_ns, settle_error_pct, start_min_model_mv, start_max_model_mv, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp, the model over the settle bench's events, and the settle deck on the same netlist |
+| model | settle_model_ns, settle_bench_ns, settle_error_pct, start_min_model_mv, start_max_model_mv, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp and of the MDAC load alone (model/load.sp), the model over the settle bench's events, and the settle deck on the same netlist |
 | logic | failures and the checks of each simulator | command bench (benches/logic.py): jr_ctrl's testbench in Icarus and Verilator, reset test in Icarus |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | command bench (benches/flow.py): jr_ctrl through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
 | sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns and one recovery a event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V |
