@@ -1,5 +1,5 @@
 * sequencing: supply orders, VDD loss, a sag at the lockout threshold and an EN pulse
-.include ../circuits/jr_top.sp
+.include ../circuits/jr_analog.sp
 .param vdd=1.2 vddh=3.3
 
 * Prints the peak |V_GS| and |V_GD| over both runs of each class of thin-oxide devices
@@ -9,11 +9,9 @@
 * the buffer enabled (recovery_*_ns, and recovery_max_ns over the supply events).
 * Terminal voltages come from node voltages.
 
-* Loads and source impedances as in the startup bench. The buffer runs as jr_top with
-* the controller outside test mode, TCLK idle and RST_N high, so the DAC takes its code
-* from the TRIM pins (stored code 128) through the controller as built. EN, RST_N and
-* TRIM7 come from VDD logic, so they follow VDD; enc switches EN off. The rails and enc
-* are rewritten by alter for each run below.
+* Loads and source impedances as in the startup bench, trim code 128. The logic inputs
+* (EN, TRIM_Q7) come from VDD logic, so they follow VDD; enc switches EN off. The rails
+* and enc are rewritten by alter for each run below.
 vdd vdd 0 pwl(0 {vdd} 1 {vdd})
 vddh vddh 0 pwl(0 {vddh} 1 {vddh})
 vbg vbg0 0 1.2
@@ -21,42 +19,31 @@ rbg vbg0 vbg 1k
 venc enc 0 pwl(0 1 1 1)
 ben en0 0 v=v(vdd)*v(enc)
 ren en0 en 1k
-brst rst0 0 v=v(vdd)
-rrst rst0 rst_n 1k
-btrim7 trim70 0 v=v(vdd)
-rtrim7 trim70 trim7 1k
-rtrim6 trim6 0 1k
-rtrim5 trim5 0 1k
-rtrim4 trim4 0 1k
-rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
-rtclk tclk 0 1k
-rstrobe strobe 0 1k
-rtest test 0 1k
-rsel0 tsel_in0 0 1k
-rsel1 tsel_in1 0 1k
+bq7 q70 0 v=v(vdd)
+rq7 q70 q7 1k
+rq6 q6 0 1k
+rq5 q5 0 1k
+rq4 q4 0 1k
+rq3 q3 0 1k
+rq2 q2 0 1k
+rq1 q1 0 1k
+rq0 q0 0 1k
+rs0 0 ts0 1k
+rs1 0 ts1 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
-* time points at least every 5 ns for 1.3 us after the EN pulse, whose recovery is the
-* shortest that a row reads; elsewhere the step may grow to 50 ns
-vgrid grid 0 pulse(0 1 63.2u 1n 1n 4n 10n 130)
-rgrid grid 0 1meg
-
-xdut vdd vddh 0 vbg en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
-+ tsel_in0 tsel_in1 vref atest jr_top
+xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
 
 * MDAC switch closed on the 2 pF
 xwire vref 0 cparasitic c=0.5p
 xsw top 0 vref vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xcs top 0 cap_cmim w=36.5u l=36.5u
 
-* inner nets of jr_core go by their extracted names (xcore.xrep_qx for xrep.qx), because
-* every bench simulates the drawn core; a --schematic run of this deck cannot find them
+* inner nets of jr_core go by their extracted names (xrep_qx for xrep.qx), because every
+* bench simulates the drawn core; a --schematic run of this deck cannot find them
 .control
-save en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 tsel_in0 tsel_in1 xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5 xdut.q6 xdut.q7 xdut.tsel0 xdut.tsel1 vdd vddh vref xdut.xanalog.enbh xdut.xanalog.gn xdut.xanalog.irep xdut.xanalog.uvok xdut.xanalog.vr xdut.xanalog.xamp.enb xdut.xanalog.xamp.enl xdut.xanalog.xcore.gnf xdut.xanalog.xcore.gp xdut.xanalog.xcore.gpf xdut.xanalog.xcore.xout_sd xdut.xanalog.xcore.xrep_qx xdut.xanalog.xcore.xrep_vs xdut.xanalog.xdac.low xdut.xanalog.xdac.out xdut.xanalog.xdac.p0 xdut.xanalog.xdac.p1 xdut.xanalog.xdac.p2 xdut.xanalog.xdac.p3 xdut.xanalog.xdac.p4 xdut.xanalog.xdac.q1 xdut.xanalog.xdac.q2 xdut.xanalog.xdac.q3 xdut.xanalog.xdac.q4 xdut.xanalog.xdac.q5 xdut.xanalog.xdac.q5n xdut.xanalog.xdac.q6 xdut.xanalog.xdac.q7 xdut.xanalog.xmux.eref xdut.xanalog.xmux.esns xdut.xanalog.xmux.evr xdut.xanalog.xmux.t0b xdut.xanalog.xmux.t1b
+save en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vdd vddh vref xdut.enbh xdut.gn xdut.irep xdut.uvok xdut.vr xdut.xamp.enb xdut.xamp.enl xdut.xcore.gnf xdut.xcore.gp xdut.xcore.gpf xdut.xcore.xout_sd xdut.xcore.xrep_qx xdut.xcore.xrep_vs xdut.xdac.low xdut.xdac.out xdut.xdac.p0 xdut.xdac.p1 xdut.xdac.p2 xdut.xdac.p3 xdut.xdac.p4 xdut.xdac.q1 xdut.xdac.q2 xdut.xdac.q3 xdut.xdac.q4 xdut.xdac.q5 xdut.xdac.q5n xdut.xdac.q6 xdut.xdac.q7 xdut.xmux.eref xdut.xmux.esns xdut.xmux.evr xdut.xmux.t0b xdut.xmux.t1b
 
 * results, in the const plot so that they outlive each analysis
 let vgs_out_n = 0
@@ -91,31 +78,13 @@ let rec_powerup_vdd_first = 0
 let rec_sag = 0
 let sag_locked = 0
 let unsettled = 1e6
-let stored_code = 128
-let half_vdd = 0
-let dac_code_op = 0
-let code = 0
-let weight = 0
-let tcode = 0
+let tend = 0
+let eend = 0
 
-* the enabled VREF at the stored code, the target of every recovery; a window that ends
-* with another code on the DAC pins has not recovered
+* the enabled VREF at code 128, the target of every recovery
 op
 let target = v(vref)
 let vsupply = v(vdd)
-let half_vdd = vsupply/2
-let dac_code_op = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7
- if v(xdut.q$bit) > half_vdd
-  let dac_code_op = dac_code_op + weight
- end
- let weight = weight*2
-end
-echo "dac_code_op = $&dac_code_op"
-if dac_code_op <> stored_code
- let target = 0
-end
 set supply = "$&vsupply"
 let vhigh = v(vddh)
 set high = "$&vhigh"
@@ -129,10 +98,10 @@ let half = vhigh/2
 alter @vddh[pwl] = [ 0 0 2u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 10u 0 12u $supply 32u $supply 35u 0 40u 0 43u $supply 68u $supply 69u 1.0 79u 0.85 89u 1.0 90u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 63u 1 63.001u 0 63.2u 0 63.201u 1 1 1 ]
-tran 50n 110u uic
+tran 5n 110u uic
 set run1 = $curplot
-meas tran fall_at find v(vdd) when v(xdut.xanalog.uvok)=$&half fall=1 from=68u to=90u
-meas tran rise_at find v(vdd) when v(xdut.xanalog.uvok)=$&half rise=1 from=79u to=90u
+meas tran fall_at find v(vdd) when v(xdut.uvok)=$&half fall=1 from=68u to=90u
+meas tran rise_at find v(vdd) when v(xdut.uvok)=$&half rise=1 from=79u to=90u
 let uvlo_fall_v = fall_at
 let uvlo_rise_v = rise_at
 
@@ -144,26 +113,13 @@ let t0 = 12u
 let t1 = 32u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
-let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
+let tend = t1 - 10n
+meas tran eend find err at=$&tend
 let rec = 0
 if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = unsettled
-end
-let code = 0
-let weight = 1
-let tcode = t1 - 10n
-foreach bit 0 1 2 3 4 5 6 7
- meas tran qlevel find v(xdut.q$bit) at=$&tcode
- if qlevel > half_vdd
-  let code = code + weight
- end
- let weight = weight*2
-end
-if code <> stored_code
- echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_powerup_vddh_first = rec
@@ -171,26 +127,13 @@ let t0 = 43u
 let t1 = 63u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
-let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
+let tend = t1 - 10n
+meas tran eend find err at=$&tend
 let rec = 0
 if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = unsettled
-end
-let code = 0
-let weight = 1
-let tcode = t1 - 10n
-foreach bit 0 1 2 3 4 5 6 7
- meas tran qlevel find v(xdut.q$bit) at=$&tcode
- if qlevel > half_vdd
-  let code = code + weight
- end
- let weight = weight*2
-end
-if code <> stored_code
- echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_vdd_loss = rec
@@ -198,26 +141,13 @@ let t0 = 63.201u
 let t1 = 68u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
-let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
+let tend = t1 - 10n
+meas tran eend find err at=$&tend
 let rec = 0
 if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = unsettled
-end
-let code = 0
-let weight = 1
-let tcode = t1 - 10n
-foreach bit 0 1 2 3 4 5 6 7
- meas tran qlevel find v(xdut.q$bit) at=$&tcode
- if qlevel > half_vdd
-  let code = code + weight
- end
- let weight = weight*2
-end
-if code <> stored_code
- echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_en_pulse = rec
@@ -225,26 +155,13 @@ let t0 = 90u
 let t1 = 110u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
-let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
+let tend = t1 - 10n
+meas tran eend find err at=$&tend
 let rec = 0
 if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = unsettled
-end
-let code = 0
-let weight = 1
-let tcode = t1 - 10n
-foreach bit 0 1 2 3 4 5 6 7
- meas tran qlevel find v(xdut.q$bit) at=$&tcode
- if qlevel > half_vdd
-  let code = code + weight
- end
- let weight = weight*2
-end
-if code <> stored_code
- echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_sweep = rec
@@ -257,10 +174,9 @@ set sag = "$&vsag"
 alter @vddh[pwl] = [ 0 0 10u 0 12u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 2u $supply 32u $supply 34u $sag 44u $sag 46u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 1 1 ]
-alter @vgrid[pulse] = [ 0 0 0 1n 1n 4n 10n 1 ]
-tran 50n 66u uic
+tran 5n 66u uic
 set run2 = $curplot
-meas tran ok_sag find v(xdut.xanalog.uvok) at=43.9u
+meas tran ok_sag find v(xdut.uvok) at=43.9u
 if ok_sag < half
   let sag_locked = 1
 end
@@ -269,26 +185,13 @@ let t0 = 12u
 let t1 = 32u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
-let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
+let tend = t1 - 10n
+meas tran eend find err at=$&tend
 let rec = 0
 if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = unsettled
-end
-let code = 0
-let weight = 1
-let tcode = t1 - 10n
-foreach bit 0 1 2 3 4 5 6 7
- meas tran qlevel find v(xdut.q$bit) at=$&tcode
- if qlevel > half_vdd
-  let code = code + weight
- end
- let weight = weight*2
-end
-if code <> stored_code
- echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_powerup_vdd_first = rec
@@ -296,26 +199,13 @@ let t0 = 46u
 let t1 = 66u
 let outside = (err gt 0.59m) * (time ge t0) * (time le t1)
 let tlast = vecmax(outside*time)
-let eend = vecmax(err * (time ge t1 - 20n) * (time le t1))
+let tend = t1 - 10n
+meas tran eend find err at=$&tend
 let rec = 0
 if tlast > t0
  let rec = (tlast - t0)*1e9
 end
 if eend > 0.59m
- let rec = unsettled
-end
-let code = 0
-let weight = 1
-let tcode = t1 - 10n
-foreach bit 0 1 2 3 4 5 6 7
- meas tran qlevel find v(xdut.q$bit) at=$&tcode
- if qlevel > half_vdd
-  let code = code + weight
- end
- let weight = weight*2
-end
-if code <> stored_code
- echo "DAC code $&code at the end of the window from $&t0 s"
  let rec = unsettled
 end
 let rec_sag = rec
@@ -325,100 +215,90 @@ let rec_sag = rec
 foreach run $run1 $run2
  setplot $run
  * output NMOS, ten units (D VDD, G GNF, S VREF)
- let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(vref)))
+ let x = vecmax(abs(v(xdut.xcore.gnf) - v(vref)))
  if x > vgs_out_n
   let vgs_out_n = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xcore.gnf) - v(vdd)))
  if x > vgd_out_n
   let vgd_out_n = x
  end
  * output PMOS, ten units (D VSS, G GPF, S VREF)
- let x = vecmax(abs(v(xdut.xanalog.xcore.gpf) - v(vref)))
+ let x = vecmax(abs(v(xdut.xcore.gpf) - v(vref)))
  if x > vgs_out_p
   let vgs_out_p = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xcore.gpf)))
+ let x = vecmax(abs(v(xdut.xcore.gpf)))
  if x > vgd_out_p
   let vgd_out_p = x
  end
  * sense copy xsn (D sd, G GNF, S VREF)
- let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(vref)))
+ let x = vecmax(abs(v(xdut.xcore.gnf) - v(vref)))
  if x > vgs_sense
   let vgs_sense = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xcore.gnf) - v(xdut.xanalog.xcore.xout_sd)))
+ let x = vecmax(abs(v(xdut.xcore.gnf) - v(xdut.xcore.xout_sd)))
  if x > vgd_sense
   let vgd_sense = x
  end
  * replica NMOS xrn (D VDD, G GN, S VR)
- let x = vecmax(abs(v(xdut.xanalog.gn) - v(xdut.xanalog.vr)))
+ let x = vecmax(abs(v(xdut.gn) - v(xdut.vr)))
  if x > vgs_rep_n
   let vgs_rep_n = x
  end
- let x = vecmax(abs(v(xdut.xanalog.gn) - v(vdd)))
+ let x = vecmax(abs(v(xdut.gn) - v(vdd)))
  if x > vgd_rep_n
   let vgd_rep_n = x
  end
  * replica PMOS xrp (D VSS, G GP, S VR)
- let x = vecmax(abs(v(xdut.xanalog.xcore.gp) - v(xdut.xanalog.vr)))
+ let x = vecmax(abs(v(xdut.xcore.gp) - v(xdut.vr)))
  if x > vgs_rep_p
   let vgs_rep_p = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xcore.gp)))
+ let x = vecmax(abs(v(xdut.xcore.gp)))
  if x > vgd_rep_p
   let vgd_rep_p = x
  end
  * GP branch xqn (D VDD, G GN, S qx), xqp (diode GP, S qx), xqs (D GP, G IREP), xqd (diode IREP)
- let x = vecmax(abs(v(xdut.xanalog.gn) - v(xdut.xanalog.xcore.xrep_qx)))
+ let x = vecmax(abs(v(xdut.gn) - v(xdut.xcore.xrep_qx)))
  if x > vgs_gp
   let vgs_gp = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xcore.gp) - v(xdut.xanalog.xcore.xrep_qx)))
+ let x = vecmax(abs(v(xdut.xcore.gp) - v(xdut.xcore.xrep_qx)))
  if x > vgs_gp
   let vgs_gp = x
  end
- let x = vecmax(abs(v(xdut.xanalog.irep)))
+ let x = vecmax(abs(v(xdut.irep)))
  if x > vgs_gp
   let vgs_gp = x
  end
- let x = vecmax(abs(v(xdut.xanalog.gn) - v(vdd)))
+ let x = vecmax(abs(v(xdut.gn) - v(vdd)))
  if x > vgd_gp
   let vgd_gp = x
  end
- let x = vecmax(abs(v(xdut.xanalog.irep) - v(xdut.xanalog.xcore.gp)))
+ let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.gp)))
  if x > vgd_gp
   let vgd_gp = x
  end
  * sense cascode bias xvs (D vs, G IREP, S VSS)
- let x = vecmax(abs(v(xdut.xanalog.irep)))
+ let x = vecmax(abs(v(xdut.irep)))
  if x > vgs_vcas
   let vgs_vcas = x
  end
- let x = vecmax(abs(v(xdut.xanalog.irep) - v(xdut.xanalog.xcore.xrep_vs)))
+ let x = vecmax(abs(v(xdut.irep) - v(xdut.xcore.xrep_vs)))
  if x > vgd_vcas
   let vgd_vcas = x
  end
  * DAC sink xnd (diode low), xno (D out, G low)
- let x = vecmax(abs(v(xdut.xanalog.xdac.low)))
+ let x = vecmax(abs(v(xdut.xdac.low)))
  if x > vgs_dac
   let vgs_dac = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xdac.low) - v(xdut.xanalog.xdac.out)))
+ let x = vecmax(abs(v(xdut.xdac.low) - v(xdut.xdac.out)))
  if x > vgd_dac
   let vgd_dac = x
  end
- * standard cells on VDD (controller, EN buffer, DAC decoder, mux decoder): inputs against both rails and against the output
- foreach pin tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 tsel_in0 tsel_in1
-  let x = vecmax(abs(v($pin)))
-  if x > vgs_logic
-   let vgs_logic = x
-  end
-  let x = vecmax(abs(v($pin) - v(vdd)))
-  if x > vgs_logic
-   let vgs_logic = x
-  end
- end
+ * standard cells on VDD (EN buffer, DAC decoder, mux decoder): inputs against both rails and against the output
  let x = vecmax(abs(v(en)))
  if x > vgs_logic
   let vgs_logic = x
@@ -427,247 +307,247 @@ foreach run $run1 $run2
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xamp.enb)))
+ let x = vecmax(abs(v(xdut.xamp.enb)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xamp.enb) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xamp.enb) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q7)))
+ let x = vecmax(abs(v(q7)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(vdd)))
+ let x = vecmax(abs(v(q7) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q6)))
+ let x = vecmax(abs(v(q6)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q6) - v(vdd)))
+ let x = vecmax(abs(v(q6) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q5)))
+ let x = vecmax(abs(v(q5)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q5) - v(vdd)))
+ let x = vecmax(abs(v(q5) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xdac.q5n)))
+ let x = vecmax(abs(v(xdut.xdac.q5n)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xdac.q5n) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xdac.q5n) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q4)))
+ let x = vecmax(abs(v(q4)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q4) - v(vdd)))
+ let x = vecmax(abs(v(q4) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q3)))
+ let x = vecmax(abs(v(q3)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q3) - v(vdd)))
+ let x = vecmax(abs(v(q3) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q2)))
+ let x = vecmax(abs(v(q2)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q2) - v(vdd)))
+ let x = vecmax(abs(v(q2) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q1)))
+ let x = vecmax(abs(v(q1)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q1) - v(vdd)))
+ let x = vecmax(abs(v(q1) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q0)))
+ let x = vecmax(abs(v(q0)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.q0) - v(vdd)))
+ let x = vecmax(abs(v(q0) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel0)))
+ let x = vecmax(abs(v(ts0)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel0) - v(vdd)))
+ let x = vecmax(abs(v(ts0) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel1)))
+ let x = vecmax(abs(v(ts1)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel1) - v(vdd)))
+ let x = vecmax(abs(v(ts1) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xmux.t0b)))
+ let x = vecmax(abs(v(xdut.xmux.t0b)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xmux.t0b) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xmux.t0b) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xmux.t1b)))
+ let x = vecmax(abs(v(xdut.xmux.t1b)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xmux.t1b) - v(vdd)))
+ let x = vecmax(abs(v(xdut.xmux.t1b) - v(vdd)))
  if x > vgs_logic
   let vgs_logic = x
  end
- let x = vecmax(abs(v(en) - v(xdut.xanalog.xamp.enb)))
+ let x = vecmax(abs(v(en) - v(xdut.xamp.enb)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xamp.enb) - v(xdut.xanalog.xamp.enl)))
+ let x = vecmax(abs(v(xdut.xamp.enb) - v(xdut.xamp.enl)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q1)))
+ let x = vecmax(abs(v(q7) - v(xdut.xdac.q1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q1)))
+ let x = vecmax(abs(v(q6) - v(xdut.xdac.q1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q1)))
+ let x = vecmax(abs(v(q5) - v(xdut.xdac.q1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q2)))
+ let x = vecmax(abs(v(q7) - v(xdut.xdac.q2)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q2)))
+ let x = vecmax(abs(v(q6) - v(xdut.xdac.q2)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q3)))
+ let x = vecmax(abs(v(q6) - v(xdut.xdac.q3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q3)))
+ let x = vecmax(abs(v(q5) - v(xdut.xdac.q3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q3)))
+ let x = vecmax(abs(v(q7) - v(xdut.xdac.q3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q4)))
+ let x = vecmax(abs(v(q7) - v(xdut.xdac.q4)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q5n)))
+ let x = vecmax(abs(v(q6) - v(xdut.xdac.q5n)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q5n)))
+ let x = vecmax(abs(v(q5) - v(xdut.xdac.q5n)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q5n)))
+ let x = vecmax(abs(v(q7) - v(xdut.xdac.q5n)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xdac.q5n) - v(xdut.xanalog.xdac.q5)))
+ let x = vecmax(abs(v(xdut.xdac.q5n) - v(xdut.xdac.q5)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q6)))
+ let x = vecmax(abs(v(q7) - v(xdut.xdac.q6)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q6)))
+ let x = vecmax(abs(v(q6) - v(xdut.xdac.q6)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q7) - v(xdut.xanalog.xdac.q7)))
+ let x = vecmax(abs(v(q7) - v(xdut.xdac.q7)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q6) - v(xdut.xanalog.xdac.q7)))
+ let x = vecmax(abs(v(q6) - v(xdut.xdac.q7)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q5) - v(xdut.xanalog.xdac.q7)))
+ let x = vecmax(abs(v(q5) - v(xdut.xdac.q7)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q4) - v(xdut.xanalog.xdac.p4)))
+ let x = vecmax(abs(v(q4) - v(xdut.xdac.p4)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q3) - v(xdut.xanalog.xdac.p3)))
+ let x = vecmax(abs(v(q3) - v(xdut.xdac.p3)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q2) - v(xdut.xanalog.xdac.p2)))
+ let x = vecmax(abs(v(q2) - v(xdut.xdac.p2)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q1) - v(xdut.xanalog.xdac.p1)))
+ let x = vecmax(abs(v(q1) - v(xdut.xdac.p1)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.q0) - v(xdut.xanalog.xdac.p0)))
+ let x = vecmax(abs(v(q0) - v(xdut.xdac.p0)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel0) - v(xdut.xanalog.xmux.t0b)))
+ let x = vecmax(abs(v(ts0) - v(xdut.xmux.t0b)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel1) - v(xdut.xanalog.xmux.t1b)))
+ let x = vecmax(abs(v(ts1) - v(xdut.xmux.t1b)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xmux.t0b) - v(xdut.xanalog.xmux.eref)))
+ let x = vecmax(abs(v(xdut.xmux.t0b) - v(xdut.xmux.eref)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel1) - v(xdut.xanalog.xmux.eref)))
+ let x = vecmax(abs(v(ts1) - v(xdut.xmux.eref)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel0) - v(xdut.xanalog.xmux.evr)))
+ let x = vecmax(abs(v(ts0) - v(xdut.xmux.evr)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.xanalog.xmux.t1b) - v(xdut.xanalog.xmux.evr)))
+ let x = vecmax(abs(v(xdut.xmux.t1b) - v(xdut.xmux.evr)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel0) - v(xdut.xanalog.xmux.esns)))
+ let x = vecmax(abs(v(ts0) - v(xdut.xmux.esns)))
  if x > vgd_logic
   let vgd_logic = x
  end
- let x = vecmax(abs(v(xdut.tsel1) - v(xdut.xanalog.xmux.esns)))
+ let x = vecmax(abs(v(ts1) - v(xdut.xmux.esns)))
  if x > vgd_logic
   let vgd_logic = x
  end

@@ -448,31 +448,32 @@ Recovery row that could not fail (fixed)
    reported the window's length. Every window was at most the row's 20 us, and signoff
    passes a figure equal to its limit, so a VREF that never came back read at most
    20000 ns and passed; the lone EN pulse was judged against 20 us as well. Every supply
-   event now has a window of 20 us, an event still outside the band when its window closes
-   reads 1 ms, and the EN pulse, with its 4.8 us window, has a row of its own
-   (sequencing_en_pulse) at the 1 us of the startup row. The bench also reads the code on
-   the DAC pins at the end of each window and counts a window that ends on another code
-   than the stored 128 as not recovered, and the enabled VREF that every recovery aims at
-   comes from an operating point whose code must be 128 too. A scratch copy of the bench
-   with EN held low from the EN pulse on read 1 ms for recovery_en_pulse_ns and
-   recovery_max_ns at typical, so both rows failed (`signoff sim` of that copy at typical,
-   on the circuits of commit a043e00).
+   event now has a window of 20 us, an event still outside the band when its window
+   closes reads 1 ms, and the EN pulse, with its 4.8 us window, has a row of its own
+   (sequencing_en_pulse) at the 1 us of the startup row. A scratch copy of the bench with
+   EN held low from the EN pulse on read 1 ms for recovery_en_pulse_ns and
+   recovery_max_ns at typical, so both rows failed (`signoff sim` of that copy at
+   typical).
 
 Trim code lost with VDD (fixed)
-   The bench drove jr_analog's trim pins from sources that follow VDD, so it could not
-   see the controller lose its register when VDD was lost. It now runs jr_top with the
-   controller outside test mode, TCLK idle and RST_N high, and the TRIM pins carry the
-   stored code 128. With the controller of commit bb09ddd, which loaded its register only
-   on a TCLK edge under reset, the DAC pins read code 0 from the operating point on and at
-   the end of every window, and every recovery read 1 ms at typical. With the controller
-   that passes the TRIM pins through outside test mode, every window ends on code 128.
-   The controller's 85 cells roughly double the bench's cost per time point, so its step
-   limit went from 5 to 50 ns, with a pulse source that puts a time point at least every
-   5 ns through the 1.3 us after the EN pulse. At slow_hot, against 5 ns steps on the same
-   circuit, oxide_max_v reads 1.0864 V against 1.0861 V, recovery_max_ns 15723 against
-   15736 ns, recovery_en_pulse_ns 539.3 against 538.9 ns and the lockout thresholds agree
-   within 0.05 mV, in 245 s of CPU against 760 s. Without the pulse source the EN pulse
-   read 519.8 ns.
+   The sequencing bench drives jr_analog's trim pins from sources that follow VDD, so it
+   could not see the controller lose its register when VDD was lost. The vdd_loss bench
+   runs jr_top from its operating point with the controller outside test mode, TCLK idle,
+   RST_N high and the stored code 128 on the TRIM pins, takes VDD to 0 V for 5 us and
+   reads VREF's recovery over 20 us (row vdd_loss_recovery). A window that ends with
+   another code on the DAC pins, or an operating point on another code, reads 1 ms. With
+   the controller of commit bb09ddd, which loaded its register only on a TCLK edge under
+   reset, the DAC pins read code 0 from the operating point on, and the bench read 1 ms
+   at typical; with the controller that passes the TRIM pins through outside test mode,
+   the window ends on code 128.
+
+   The whole sequencing bench was first moved onto jr_top. The controller's 85 cells make
+   each time point about 2.6 times as costly (760 s of CPU at slow_hot against about
+   290 s), and with steps of up to 20 or 50 ns, tried to win that back, ngspice stopped
+   with a time step too small at the lockout's trip in the slow VDD sweep and the sag
+   (typical) and at the controller's reset input on the VDD ramp (slow_cold, fast_hot).
+   The supply events therefore stay on jr_analog at 5 ns steps, and the one event that
+   the controller can fail runs on jr_top in its own 32 us bench.
 
 Sense copy drain lifted while disabled (fixed)
    With the output off, the sense copy xsn carries no current, and its hv cascode lifts
@@ -755,7 +756,9 @@ CI cut for the N-side
      jump of 17 codes needs gmin stepping. The window search needs a monotonic DAC, which
      the dac rows check at every corner and sample; a window that does not straddle
      800 mV fails the bench.
-   * sequencing: see Trim code lost with VDD, 245 s against 760 s on jr_top.
+   * sequencing: the supply events stay on jr_analog at 5 ns steps (234 s at typical), and
+     the VDD loss on jr_top has a bench of its own (about 200 s); see Trim code lost with
+     VDD.
 
    The dac bench's sweep takes about 47 Newton iterations a code; a larger itl2 or
    abstol did not shorten it, and a sweep in quarter codes with the bits ramped between
