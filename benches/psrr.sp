@@ -65,7 +65,9 @@ alter vdd ac = 0
 * from 0.8 V. The samples are taken from a microvolt vector because meas rounds its result
 * to seven digits, which is 0.1 uV on the volt scale. psrr_post.py does the rest. Against
 * 100 samples at slow_hot the 1 MHz figure moves by -0.001 dB and DC by -0.16 dB, in a
-* bench that takes about half the time (doc/design_notes.rst).
+* bench that takes about half the time, and a truncation error of trtol = 20 moves them
+* by -0.008 and -0.015 dB more (doc/design_notes.rst).
+option trtol=20
 alter @vstep[pulse] = [ 0 0 9n 1n 1n 10u 20u ]
 tran 50p 0.21u
 

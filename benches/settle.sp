@@ -42,10 +42,10 @@ xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
 
 * The breakpoints of vgrid (settle_clocks.inc) hold the step to 22 ps or less through
 * each measured window, and elsewhere it may grow to 100 ps where a truncation error of
-* trtol = 20 allows. At slow_hot this reads 3.7 ps (0.2 %) longer than a 20 ps limit over
-* the whole run at the default trtol, with the same steady shifts, on 14289 time points
+* trtol = 50 allows. At slow_hot this reads 3.4 ps (0.2 %) longer than a 20 ps limit over
+* the whole run at the default trtol, with the same steady shifts, on 12128 time points
 * against 27323 (doc/design_notes.rst).
-.options trtol=20
+.options trtol=50
 .tran 20p 365n 0 100p
 
 .control

@@ -48,6 +48,7 @@ let dac_code_end = 0
 let weight = 0
 let target = 0
 let recovery_ns = 0
+let vdd_min_v = 0
 
 * the enabled VREF at the stored code, the target of the recovery
 op
@@ -71,6 +72,8 @@ tran 5n 32u
 * recovery: from the end of the event to the last time VREF is outside 0.59 mV of the
 * target. VREF still outside, or another code on the DAC pins, at the end of the window
 * reads 1 ms, as does an operating point on another code.
+meas tran vdd_min_v min v(vdd) from=1u to=12u
+echo "vdd_min_v = $&vdd_min_v"
 let err = abs(v(vref) - target)
 let t0 = 12u
 let t1 = 32u

@@ -453,7 +453,8 @@ Recovery row that could not fail (fixed)
    (sequencing_en_pulse) at the 1 us of the startup row. A scratch copy of the bench with
    EN held low from the EN pulse on read 1 ms for recovery_en_pulse_ns and
    recovery_max_ns at typical, so both rows failed (`signoff sim` of that copy at
-   typical).
+   typical). The vti_loop bench's new rows failed the same way on a copy with the old
+   cascode diode: vti_mirror_margin read 21.5 mV at slow_cold.
 
 Trim code lost with VDD (fixed)
    The sequencing bench drives jr_analog's trim pins from sources that follow VDD, so it
@@ -465,7 +466,10 @@ Trim code lost with VDD (fixed)
    the controller of commit bb09ddd, which loaded its register only on a TCLK edge under
    reset, the DAC pins read code 0 from the operating point on, and the bench read 1 ms
    at typical; with the controller that passes the TRIM pins through outside test mode,
-   the window ends on code 128.
+   the window ends on code 128. Read as a waveform at slow_hot, VDD falls to 0 V from 1 to
+   4 us and is back at 12 us, VREF falls to 40 mV, overshoots to 832 mV and is within
+   0.59 mV of 800.161 mV 4.78 us after the ramp, with the code on the DAC pins again 128;
+   the bench prints VDD's lowest value (vdd_min_v).
 
    The whole sequencing bench was first moved onto jr_top. The controller's 85 cells make
    each time point about 2.6 times as costly (760 s of CPU at slow_hot against about
