@@ -94,11 +94,12 @@ let half = vhigh/2
 * 32 us: VDD to 0 V in 3 us, held 5 us, back in 3 us, VDDH held. 63 us: EN low for
 * 200 ns. 68 us: VDD to 1.0 V, down to 0.85 V and back to 1.0 V at 15 mV/us for the
 * lockout's two thresholds, then back to its corner value at 90 us. Each supply event
-* has 20 us to recover and the EN pulse 4.8 us.
+* has 20 us to recover and the EN pulse 4.8 us. Steps of up to 10 ns read within 6 ns of
+* 5 ns steps (doc/design_notes.rst); 20 ns steps stop at the lockout's trip.
 alter @vddh[pwl] = [ 0 0 2u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 10u 0 12u $supply 32u $supply 35u 0 40u 0 43u $supply 68u $supply 69u 1.0 79u 0.85 89u 1.0 90u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 63u 1 63.001u 0 63.2u 0 63.201u 1 1 1 ]
-tran 5n 110u uic
+tran 10n 110u uic
 set run1 = $curplot
 meas tran fall_at find v(vdd) when v(xdut.uvok)=$&half fall=1 from=68u to=90u
 meas tran rise_at find v(vdd) when v(xdut.uvok)=$&half rise=1 from=79u to=90u
@@ -174,7 +175,7 @@ set sag = "$&vsag"
 alter @vddh[pwl] = [ 0 0 10u 0 12u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 2u $supply 32u $supply 34u $sag 44u $sag 46u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 1 1 ]
-tran 5n 66u uic
+tran 10n 66u uic
 set run2 = $curplot
 meas tran ok_sag find v(xdut.uvok) at=43.9u
 if ok_sag < half

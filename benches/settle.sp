@@ -90,14 +90,15 @@ while k < length(starts)
   echo "start_offset_mv_$&number = $&offset"
   meas tran ton when v(xload.gate)=$&half fall=1 from=$&t0 to=$&t1
   let onsets[k] = ton
-  meas tran tlast when err=0.59m cross=last from=$&ton to=$&t1
   meas tran eend find err at=$&t9
   meas tran vend find v(xload.top) at=$&t9
   let ends[k] = (vend - vref0)*1e3
+  * the last crossing is searched only where there is one, since a failed meas voids the run
   if eend > 0.59m
     echo "event $&k not settled when the window closed, error $&eend V"
     let times[k] = t1 - ton
   else
+    meas tran tlast when err=0.59m cross=last from=$&ton to=$&t1
     let times[k] = tlast - ton
   end
   let k = k + 1

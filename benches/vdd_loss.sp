@@ -65,9 +65,11 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 echo "dac_code_op = $&dac_code_op"
 
-* VDD to 0 V in 3 us from 1 us, held 5 us and back in 3 us, VDDH held; 20 us to recover
+* VDD to 0 V in 3 us from 1 us, held 5 us and back in 3 us, VDDH held; 20 us to recover.
+* Steps of up to 10 ns read within 9 ns of 5 ns steps; 20 ns steps stop on the
+* controller's reset input while VDD ramps.
 alter @vdd[pwl] = [ 0 $supply 1u $supply 4u 0 9u 0 12u $supply 1 $supply ]
-tran 5n 32u
+tran 10n 32u
 
 * recovery: from the end of the event to the last time VREF is outside 0.59 mV of the
 * target. VREF still outside, or another code on the DAC pins, at the end of the window

@@ -476,8 +476,13 @@ Trim code lost with VDD (fixed)
    290 s), and with steps of up to 20 or 50 ns, tried to win that back, ngspice stopped
    with a time step too small at the lockout's trip in the slow VDD sweep and the sag
    (typical) and at the controller's reset input on the VDD ramp (slow_cold, fast_hot).
-   The supply events therefore stay on jr_analog at 5 ns steps, and the one event that
-   the controller can fail runs on jr_top in its own 32 us bench.
+   The supply events therefore stay on jr_analog, and the one event that the controller
+   can fail runs on jr_top in its own 32 us bench. Both take steps of up to 10 ns: against
+   5 ns steps (the clean-clone CI run of commit 8c2395b) the sequencing bench reads the
+   EN pulse's recovery 5.7 ns shorter at typical and within 1.3 ns at slow_cold and
+   fast_hot, the other recoveries within 3 ns and the oxide and lockout figures within
+   1 mV, in 135 s against 235 s; the vdd_loss bench reads within 9 ns at every corner,
+   in 100 s against 200 s.
 
 Sense copy drain lifted while disabled (fixed)
    With the output off, the sense copy xsn carries no current, and its hv cascode lifts
@@ -642,6 +647,15 @@ Settling window clipped by the switch phase
    measured events now keep the switch closed for 4 ns, and an event still outside the
    band when its window closes reports the whole window (3.95 ns), which fails the row.
 
+An event that never settles voided the settle run (fixed)
+   The settle bench searched each event's last crossing of 0.59 mV before it checked the
+   error at the end of the window. An event that never came within the band has no
+   crossing, the failed measure voided the run, and signoff took the planted GP-bias
+   mirror fault as caught on a run that gave no value. The bench now reads the error at
+   the end of the window first and searches the crossing only where the event settled.
+   On the fault the six events now read 3.951 ns (settle_typical fails by its figure), and
+   the steady shifts -8.32 and 9.48 mV (design run on a patched copy at typical).
+
 PSRR transform inside ngspice
    The first psrr bench formed the step response and its transform in the ngspice
    control language. At typical and slow_cold it stopped with a DC gain of exactly zero,
@@ -760,9 +774,9 @@ CI cut for the N-side
      jump of 17 codes needs gmin stepping. The window search needs a monotonic DAC, which
      the dac rows check at every corner and sample; a window that does not straddle
      800 mV fails the bench.
-   * sequencing: the supply events stay on jr_analog at 5 ns steps (234 s at typical), and
-     the VDD loss on jr_top has a bench of its own (about 200 s); see Trim code lost with
-     VDD.
+   * sequencing: the supply events stay on jr_analog and the VDD loss on jr_top has a
+     bench of its own, both at steps of up to 10 ns (about 135 and 100 s); see Trim code
+     lost with VDD.
 
    The dac bench's sweep takes about 47 Newton iterations a code; a larger itl2 or
    abstol did not shorten it, and a sweep in quarter codes with the bits ramped between
