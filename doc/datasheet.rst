@@ -170,337 +170,211 @@ Crossings, where every row of the shortest benches is met.
 Electrical characteristics
 --------------------------
 
-Each corner has a schematic (sch.) and an extracted (ext.) column. In the extracted
-column jr_core is simulated from the extraction of its layout, with the resistance of its
-drawn straps at the VDDO, VREF and VSS ports, and the other blocks from their
-schematics. Both columns come from design runs with no mismatch samples on commit
-5f8cfb9::
+Every figure of this section comes from the clean-clone CI run of commit 1a24593
+(``.ci/run``, 8 cores), in which both sign-off configurations ended SIGNOFF PASS. jr_core
+is simulated from the extraction of its layout, with the resistance of its drawn straps
+at the VDDO, VREF and VSS ports, and the other blocks from their schematics.
 
     signoff sim signoff/jewref.toml settle psrr loop vti_loop startup dac trim power noise mux sequencing \
         --corner typical,slow_cold,slow_hot,fast_hot --samples 0 [--schematic]
 
-The trim code is 128 unless a row says otherwise. The psrr bench was shortened from 200
-to 100 switched cycles after those runs. Its extracted figures are from the clean-clone
-CI run on commit 0455709, and its schematic ones from the 200-cycle bench, which the
-shorter record moves by at most 0.03 dB.
+The trim code is 128 unless a row says otherwise.
 
 .. list-table:: Output
-   :header-rows: 2
-   :widths: 30 14 7 7 7 7 7 7 7 7
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10
 
-   * -
-     -
-     - typical
-     -
-     - slow_cold
-     -
-     - slow_hot
-     -
-     - fast_hot
-     -
    * - Parameter
      - Limit
-     - sch.
-     - ext.
-     - sch.
-     - ext.
-     - sch.
-     - ext.
-     - sch.
-     - ext.
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
    * - Settling to 0.59 mV, worst of six events (ns)
      - at most 2.0
-     - 1.194
-     - 1.215
-     - 1.549
-     - 1.568
-     - 1.576
-     - 1.600
-     - 0.964
-     - 0.988
+     - 1.159
+     - 1.498
+     - 1.523
+     - 0.941
    * - Smallest start offset from VREF (mV)
      - at least 297
-     - 299.74
-     - 299.74
-     - 299.48
-     - 299.49
-     - 299.48
-     - 299.48
-     - 300.06
-     - 300.06
+     - 299.72
+     - 299.50
+     - 299.52
+     - 300.02
    * - Largest start offset from VREF (mV)
      - at most 303
-     - 300.05
-     - 300.05
-     - 299.59
-     - 299.60
-     - 299.55
-     - 299.55
-     - 300.55
-     - 300.55
+     - 300.01
+     - 299.65
+     - 299.63
+     - 300.48
    * - Shift after 40 rising events (mV)
      - within ±0.3
-     - 0.269
-     - 0.250
-     - 0.283
-     - 0.263
-     - 0.297
-     - 0.279
-     - 0.269
-     - 0.249
+     - 0.234
+     - 0.247
+     - 0.262
+     - 0.234
    * - Shift after 40 falling events (mV)
      - within ±0.3
-     - -0.207
-     - -0.192
-     - -0.234
+     - -0.180
+     - -0.205
      - -0.218
-     - -0.248
-     - -0.233
-     - -0.186
-     - -0.173
+     - -0.163
    * - PSRR from VDD, worst of DC to 1 MHz (dB)
      - at least 40
-     - 45.91
-     - 45.47
-     - 44.80
-     - 44.36
-     - 41.81
-     - 41.40
-     - 46.50
-     - 46.00
+     - 45.49
+     - 44.46
+     - 41.48
+     - 45.97
    * - PSRR at 1 MHz, .ac of the held load (dB)
      -
-     - 46.26
-     - 45.79
-     - 45.09
-     - 44.66
-     - 42.05
-     - 41.64
-     - 46.87
-     - 46.35
+     - 45.82
+     - 44.75
+     - 41.71
+     - 46.32
    * - Output noise, 1 kHz to 1 GHz, .noise estimate (uVrms)
      - at most 150 (stretch)
-     - 153.8
-     - 153.7
-     - 151.4
-     - 151.3
-     - 156.5
-     - 156.4
-     - 157.7
-     - 157.5
+     - 132.2
+     - 127.5
+     - 135.4
+     - 139.0
 
 A settling event starts at the 50 % point of the switch gate's fall and ends at the last
 time the capacitor is more than 0.59 mV from VREF as it stood before the first event. The
 six measured events are a rising and a falling event in alternation, and the last two of
 40 events from each side in a row. The shift rows give the capacitor's error at the end of
 the window after 40 events from one side. The noise figure is an estimate, since ngspice
-has no periodic noise analysis. It gates nothing, and in the table it misses its stretch
-limit at every corner. C_SET went from 5 pF to 10 pF after those runs (commit b91f03d),
-and the noise bench then read 135.3, 131.0, 139.0 and 141.8 uV on the schematic and 135.2,
-130.9, 138.8 and 141.6 uV on the extracted core, at typical, slow_cold, slow_hot and
-fast_hot (design notes, Output noise). The direct 1 MHz sine on VDD (``make psrr_sine``)
-gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of commit 38ddfab,
-before the strap resistances.
+has no periodic noise analysis, and gates nothing. The direct 1 MHz sine on VDD (``make
+psrr_sine``) gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of commit
+38ddfab, before the strap resistances, and was not rerun since.
 
 .. list-table:: Loops, start-up, trim and power
-   :header-rows: 2
-   :widths: 30 14 7 7 7 7 7 7 7 7
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10
 
-   * -
-     -
-     - typical
-     -
-     - slow_cold
-     -
-     - slow_hot
-     -
-     - fast_hot
-     -
    * - Parameter
      - Limit
-     - sch.
-     - ext.
-     - sch.
-     - ext.
-     - sch.
-     - ext.
-     - sch.
-     - ext.
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
    * - Replica-loop phase margin (deg)
      - at least 60
-     - 74.3
-     - 73.6
-     - 75.6
-     - 74.9
-     - 75.3
-     - 74.7
+     - 74.2
+     - 75.4
+     - 75.4
      - 72.5
-     - 71.8
    * - Replica-loop gain at 1 MHz (dB)
      -
-     - 25.8
-     - 25.7
-     - 24.7
+     - 25.6
      - 24.6
-     - 22.9
      - 22.7
-     - 26.4
-     - 26.3
+     - 26.2
+   * - Current of one output unit (uA)
+     -
+     - 102.3
+     - 83.4
+     - 88.4
+     - 125.1
    * - V-to-I loop phase margin (deg)
      - at least 60
-     - 76.0
-     - 76.0
-     - 74.8
-     - 74.8
-     - 77.1
-     - 77.1
-     - 77.9
-     - 77.9
+     - 78.7
+     - 77.8
+     - 79.9
+     - 80.3
+   * - Smallest V_DS - V_dsat of the V-to-I mirrors (mV)
+     - at least 100
+     - 148.5
+     - 115.9
+     - 127.3
+     - 184.1
    * - Start-up from EN to 0.59 mV (ns)
      - at most 1000
-     - 323
-     - 324
-     - 377
-     - 378
-     - 387
-     - 388
-     - 273
-     - 274
+     - 463
+     - 542
+     - 555
+     - 394
    * - Power-up, both rails from 0 V, to 0.59 mV (us)
      - at most 20
      - 13.3
-     - 13.3
-     - 15.0
      - 15.0
      - 17.0
-     - 17.0
-     - 12.7
      - 12.7
    * - Smallest trim step (mV)
      - at least 0.30
      - 0.374
-     - 0.374
      - 0.373
      - 0.373
-     - 0.373
-     - 0.373
-     - 0.375
      - 0.375
    * - Largest trim step (mV)
      - at most 0.45
      - 0.376
-     - 0.376
      - 0.375
      - 0.375
-     - 0.375
-     - 0.375
-     - 0.378
      - 0.378
    * - VREF after trim, from 800 mV (mV)
      - within ±0.6, typical
-     - 0.132
-     - 0.132
-     -
-     -
-     -
+     - 0.079
      -
      -
      -
    * - Drift of trimmed VREF over supply and temperature (mV)
      - at most 3
-     - 0.066
-     - 0.066
-     -
-     -
-     -
-     -
-     -
-     -
+     - 0.073
+     - 0.086
+     - 0.086
+     - 0.064
    * - Power from both rails at code 168 (mW)
      - at most 3.0, typical
-     - 2.72
-     - 2.72
-     - 2.13
-     - 2.13
-     - 2.19
-     - 2.19
-     - 3.47
-     - 3.47
+     - 2.89
+     -
+     -
+     -
 
-The replica loop is broken at the error amplifier's inverting input. Start-up from EN is
-the worse of codes 128 and 255, with the bias already up. With C_SET at 10 pF (commit
-b91f03d), V_SET recovers more slowly from the kick of the amplifier's input pair at
-enable, and start-up from EN reads 475, 552, 572 and 409 ns on the schematic at typical,
-slow_cold, slow_hot and fast_hot, within its 1000 ns. Power-up ramps both rails from 0 V
-in 1 us with every node discharged and EN following VDD. The trim bench searches the code
-at typical supplies and 27 C, then holds it over VDD 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and
-0 to 85 C at the typical process. Power is the average of both rails over 16 cycles at
-250 MS/s, at code 168 because the DAC draws more with code and a die at the +3 sigma end
-of the spread below trims to about code 163. The power row is judged at typical only.
+The replica loop is broken at the error amplifier's inverting input. The unit current is
+read from the VDDO strap, which feeds only the ten output units, and follows I_REP, which
+falls with wcs resistors. Start-up from EN is the worse of codes 128 and 255, with the bias
+already up. Power-up ramps both rails from 0 V in 1 us with every node discharged and EN
+following VDD. The trim bench reads VREF at code 128, sweeps the 17 codes around the one
+that the design step puts at 800 mV at typical supplies and 27 C, then holds the code over
+VDD 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and 0 to 85 C at the corner's process. Power is the
+average of both rails over 16 cycles at 250 MS/s, at code 168 because the DAC draws more
+with code and a die at the +3 sigma end of the spread below trims to about code 156. The
+power row is judged at typical only.
 
 .. list-table:: Test pin
-   :header-rows: 2
-   :widths: 30 14 7 7 7 7 7 7 7 7
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10
 
-   * -
-     -
-     - typical
-     -
-     - slow_cold
-     -
-     - slow_hot
-     -
-     - fast_hot
-     -
    * - Parameter
      - Limit
-     - sch.
-     - ext.
-     - sch.
-     - ext.
-     - sch.
-     - ext.
-     - sch.
-     - ext.
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
    * - Sense current against 1/64 of the output NMOS current, ATEST at 0 V (%)
      - within ±5
-     - 1.34
-     - 1.33
-     - -0.69
-     - -0.70
-     - 0.45
-     - 0.44
-     - 3.13
-     - 3.12
+     - -0.13
+     - -2.18
+     - -1.36
+     - 1.66
    * - Change of the sense current from 0 V to VDDH - 0.5 V (%)
      - at most 5
-     - 2.96
-     - 2.96
-     - 2.66
-     - 2.66
-     - 2.85
-     - 2.85
-     - 3.65
-     - 3.64
+     - 3.05
+     - 2.70
+     - 3.00
+     - 3.88
    * - VREF read on ATEST by a 10 MOhm meter, error (mV)
      - within ±0.1
      - -0.036
-     - -0.036
-     - -0.040
      - -0.040
      - -0.056
-     - -0.056
-     - -0.038
      - -0.038
    * - ATEST leakage, TSEL 00, forced to 0 V and VDDH (nA)
      - at most 1
      - 0.004
-     - 0.004
-     - 0.003
      - 0.003
      - 0.019
-     - 0.019
-     - 0.219
      - 0.219
 
 Mismatch
@@ -513,29 +387,31 @@ Mismatch
    * - Figure
      - Result
      - Run
+   * - Settling, 10 samples at typical
+     - 1.149 to 1.192 ns (limit 2.0)
+     - clean-clone CI run, commit 1a24593
+   * - Quiescent current from VDD, 20 samples at typical
+     - sigma 3.22 % of the mean (limit 3.33 %)
+     - same
+   * - VREF before trim, 20 samples at typical
+     - -11.68 to 10.48 mV as mean and 3 sigma
+     - same
+   * - VREF after trim, same samples
+     - -0.185 to 0.185 mV (limit ±0.6)
+     - same
+   * - Trim step, 20 samples at typical
+     - 0.3458 to 0.4007 mV (limits 0.30 and 0.45)
+     - same
+   * - V-to-I mirror margin, 20 samples at slow_cold
+     - mean less 3 sigma 104.08670872729695 mV (limit 100)
+     - same
    * - Settling, 30 samples at slow_hot, schematic
      - 1.518 to 1.659 ns, mean 1.577 ns, sigma 0.031 ns, mean + 3 sigma 1.670 ns (limit 2.0)
-     - settle part of ``make mc_long SEED=7``, commit 5f8cfb9
-   * - Quiescent current from VDD, 20 samples at typical, extracted
-     - sigma 1.96 % of the mean (limit 3.33 %)
-     - clean-clone CI run, commit eb470e9
-   * - VREF before trim, 50 samples at typical, schematic
-     - -13.9 to +12.9 mV as mean and 3 sigma, sigma 4.47 mV, codes 104 to 156 after trim
-     - ``signoff sim signoff/jewref.toml trim dac --corner typical --schematic
-       --samples 50 --seed 7``, commit f1ecee9
-   * - VREF after trim, same samples
-     - -0.181 to +0.187 mV (limit ±0.6)
-     - same
-   * - Drift after trim, same samples
-     - 0.03 to 0.55 mV (limit 3)
-     - same
-   * - Trim step, same samples
-     - 0.348 to 0.402 mV (limits 0.30 and 0.45)
-     - same
+     - settle part of ``make mc_long SEED=7``, commit 5f8cfb9, before the unit-current, V-to-I bias and C_SET changes
 
-The trim and DAC samples were run before the gate filters went to 4.5 pF and before the
-strap resistances were added. The capacitors carry no DC, and the straps drop under 1 mV
-at the quiescent current.
+The 30-sample settling run at slow_hot was made before the unit-current, V-to-I bias and
+C_SET changes and was not repeated; the CI run's 10 samples at typical cover the settling
+row over mismatch.
 
 Start-up and supply sequencing
 ------------------------------
@@ -549,15 +425,17 @@ end of the VDDH ramp.
 
 The sequencing bench starts from discharged nodes with VDDH first, then drops VDD and
 brings it back, gives a 200 ns EN pulse and sweeps VDD slowly through the lockout. It
-then starts again with VDD first and holds a sag at the lockout threshold. Its figures
-come from the extracted core only, since it probes inner nets of jr_core by their
-extracted names.
+then starts again with VDD first and holds a sag at the lockout threshold. Each supply
+event has 20 us to recover and the EN pulse 4.8 us, and an event that has not recovered
+when its window closes reads 1 ms. The vdd_loss bench drops VDD for 5 us on jr_top, with
+the controller outside test mode, TCLK idle and RST_N high, so that the code on the DAC
+pins must come back from the TRIM pins alone.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 10 10 10 10
 
-   * - Parameter (extracted)
+   * - Parameter
      - Limit
      - typical
      - slow_cold
@@ -567,7 +445,7 @@ extracted names.
      - at most 1.65
      - 1.21
      - 1.09
-     - 1.08
+     - 1.09
      - 1.33
    * - Lockout threshold, VDD falling (V)
      - at least 0.85
@@ -581,28 +459,40 @@ extracted names.
      - 0.975
      - 0.975
      - 0.975
-   * - Recovery to 0.59 mV after a sequencing event (us)
+   * - Recovery to 0.59 mV after a supply event (us)
      - at most 20
      - 12.0
      - 13.7
      - 15.7
      - 11.4
+   * - Recovery to 0.59 mV after a 200 ns EN pulse (ns)
+     - at most 1000
+     - 448
+     - 528
+     - 536
+     - 386
+   * - Recovery after VDD is lost, jr_top with TCLK idle (us)
+     - at most 20
+     - 3.72
+     - 4.16
+     - 4.77
+     - 3.56
 
 The thresholds were measured on 15 mV/us ramps of VDD. A sag held at the falling threshold
-for 10 us locks the buffer out at every corner without chatter. The recovery row assumes
-that the ADC's sequencer waits the 20 us of the power-up row after a power-up and after
-any supply event that trips the lockout. A lone EN pulse is held to the 1 us of the
+for 10 us locks the buffer out at every corner without chatter. The supply-event row
+assumes that the ADC's sequencer waits the 20 us of the power-up row after a power-up and
+after any supply event that trips the lockout. A lone EN pulse is held to the 1 us of the
 start-up row.
 
 Trim
 ----
 
 The code on TRIM_Q sets I_TRIM, which is sunk from V_SET. VREF falls by 0.375 mV (nominal)
-for each step of the code. On the extracted core at slow_hot it is 848.1 mV at code 0,
+for each step of the code. On the extracted core at slow_hot it is 848.0 mV at code 0,
 800.2 mV at code 128 and 752.8 mV at code 255. Settling and PSRR are met over the whole
 range, although settling is slowest at the high end.
 
-.. list-table:: Trim range ends (extracted, commit 5f8cfb9, ``--at code=0,255``)
+.. list-table:: Trim range ends (extracted, code 128 from the CI run of commit 1a24593, codes 0 and 255 from ``--at code=0,255`` on the same commit)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -611,25 +501,25 @@ range, although settling is slowest at the high end.
      - code 128
      - code 255
    * - VREF at slow_hot (mV)
-     - 848.1
+     - 848.0
      - 800.2
      - 752.8
    * - Worst settling event at slow_hot (ns)
-     - 1.457
-     - 1.600
-     - 1.792
+     - 1.386
+     - 1.523
+     - 1.709
    * - Worst settling event at slow_cold (ns)
-     - 1.388
-     - 1.568
-     - 1.835
+     - 1.324
+     - 1.498
+     - 1.760
    * - PSRR, worst of DC to 1 MHz, slow_hot (dB)
-     - 41.11
-     - 41.42
-     - 41.69
+     - 41.12
+     - 41.48
+     - 41.77
    * - PSRR, worst of DC to 1 MHz, slow_cold (dB)
-     - 44.36
-     -
-     - 44.51
+     - 44.40
+     - 44.46
+     - 44.61
 
 At the range ends the events start 252 and 347 mV from VREF, since the precharge levels
 stay at 0.5 and 1.1 V, so the start-offset and shift rows do not apply there.
@@ -706,7 +596,7 @@ Trim is done at typical supplies (1.2 V and 3.3 V) and 27 C, with the buffer ena
 settled. Because the controller only counts up and VREF falls as the code rises, the
 search must start at or below the code that the die needs. Starting from code 128, the
 code of an untrimmed part, reaches only dies whose VREF at code 128 is above 800 mV. The
-50 samples above needed codes 104 to 156.
+20 samples of the mismatch table needed codes 104 to 147.
 
 #. Hold RST_N low for at least one rising edge of TCLK with the start code on TRIM, then
    release it.
@@ -748,7 +638,7 @@ branch and the clamp.
 
 .. figure:: jr_core_layout.png
 
-   jr_core as drawn, written by ``make plot`` from the drawing of commit b32a94c.
+   jr_core as drawn, written by ``make plot`` from the drawing of commit 1a24593.
 
 .. list-table::
    :header-rows: 1
@@ -757,13 +647,13 @@ branch and the clamp.
    * - Figure
      - Value
    * - Area
-     - 23,432 um2 (250.1 um by 93.7 um)
+     - 23,557 um2 (250.1 um by 94.2 um)
    * - DRC, kit's KLayout deck
      - no violation
    * - LVS
      - 53 devices and 13 ports match
    * - Wiring capacitance
-     - 735.6 fF
+     - 736.9 fF
    * - C(GNF, VDD), C(GNF, VDDO)
      - 0.57 fF, 4.34 fF
    * - C(GPF, VDD), C(GPF, VDDO)
@@ -771,9 +661,8 @@ branch and the clamp.
    * - Series resistance of the VREF, VDDO and VSS straps
      - 0.387, 0.533 and 0.348 Ohm
 
-DRC and LVS are from ``signoff run signoff/core.toml`` in the clean-clone CI run on commit
-0455709. The capacitances are from the extraction of commit b32a94c, whose drawing is the
-same. The extraction holds capacitance only, so jr_analog places the strap resistances,
+DRC, LVS and the capacitances are from ``signoff run signoff/core.toml`` in the clean-clone
+CI run on commit 1a24593. The extraction holds capacitance only, so jr_analog places the strap resistances,
 written by ``make layout`` to circuits/jr_core_r.inc, at the core's ports.
 
 Plots
@@ -810,7 +699,7 @@ switch's current and turn-on, the node and plate capacitances, the gate coupling
 filter, the replica loop's gain, the supply paths at 1 MHz and the output noise spectrum.
 It integrates the settle bench's own sequence of load events and is compared with the
 settle deck run on the same netlist. The table is from the model bench in the clean-clone
-CI run on commit 25969fa, on the extracted core.
+CI run on commit 1a24593, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -822,57 +711,57 @@ CI run on commit 25969fa, on the extracted core.
      - slow_hot
      - fast_hot
    * - Settling, model / transistors (ns)
-     - 1.110 / 1.215
-     - 1.445 / 1.568
-     - 1.479 / 1.600
-     - 0.895 / 0.988
+     - 1.164 / 1.159
+     - 1.507 / 1.498
+     - 1.531 / 1.523
+     - 0.944 / 0.941
    * - Model against transistors, limit 15 % (%)
-     - 8.6
-     - 7.8
-     - 7.6
-     - 9.4
+     - 0.49
+     - 0.62
+     - 0.49
+     - 0.26
    * - Shift after 40 rising events, model (mV)
-     - 0.246
-     - 0.283
-     - 0.294
-     - 0.226
+     - 0.265
+     - 0.278
+     - 0.302
+     - 0.267
    * - tau = (R_SW + R_OUT) C (ns)
-     - 0.136
-     - 0.174
-     - 0.179
-     - 0.109
+     - 0.134
+     - 0.171
+     - 0.175
+     - 0.106
    * - R_SW, R_OUT (Ohm)
-     - 30.7, 31.2
-     - 39.0, 33.4
-     - 37.2, 37.4
-     - 24.1, 30.0
+     - 30.7, 28.5
+     - 39.2, 30.4
+     - 37.4, 34.0
+     - 24.2, 27.6
    * - Share of a VREF step on the NMOS gate (%)
-     - 5.1
-     - 4.9
-     - 4.6
-     - 5.5
+     - 5.3
+     - 5.0
+     - 4.7
+     - 5.7
    * - PSRR at 1 MHz, model (dB)
      - 45.8
-     - 44.7
+     - 44.8
      - 41.7
-     - 46.4
+     - 46.3
    * - Output noise, 1 kHz to 1 GHz, model (uV)
-     - 154.0
-     - 151.6
-     - 156.7
-     - 157.7
+     - 132.4
+     - 127.7
+     - 135.6
+     - 139.2
    * - Trim step, model (mV)
      - 0.375
      - 0.374
      - 0.374
      - 0.375
    * - SNDR loss, 4096 samples, stretch limit 0.5 dB (dB)
-     - 0.177
-     - 0.168
-     - 0.189
-     - 0.184
+     - 0.133
+     - 0.105
+     - 0.126
+     - 0.154
 
-The model reads 8 to 9 % short of the transistors at every corner. The SNDR loss is taken
+The model reads within 1 % of the transistors at every corner. The SNDR loss is taken
 on a coherent -1 dBFS sine at 62.3 MHz, with the 1.5-bit first stage connecting a 2 pF
 capacitor to VREFP whenever its decision is not zero. Each sample's reference error is the
 model's residue 2.0 ns after the switch closes for that sample's step, with the gate state
@@ -884,7 +773,7 @@ Controller timing
 
 jr_ctrl is synthesised, placed and routed by the kit's stock OpenROAD flow with a 10 MHz
 TCLK, and timed at the slow and fast Liberty corners with a 5 % derate. From the flow bench
-in the clean-clone CI run on commit 25969fa:
+in the clean-clone CI run on commit 1a24593:
 
 .. list-table::
    :header-rows: 1
@@ -894,12 +783,12 @@ in the clean-clone CI run on commit 25969fa:
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 49.02
-     - 49.30
+     - 47.58
+     - 48.72
    * - Worst hold slack (ns)
-     - 1.369
-     - 0.286
+     - 1.236
+     - 0.211
 
 The routed controller has no violation in the stock router's own check. The controller's
-self-checking testbench (4292 checks in Icarus and in Verilator) and its
-Icarus reset test (59 checks) report no failure in the same run.
+self-checking testbench (4506 checks in Icarus and in Verilator) and its
+Icarus reset test (118 checks) report no failure in the same run.

@@ -47,7 +47,12 @@ Unit current off its design point
    I_REP, which falls with wcs resistors. At slow_hot on the extracted core the settle
    bench reads 1.524 ns against 1.604 ns before, on the same deck (its steady shifts
    0.261 and -0.218 mV against 0.278 and -0.233 mV), and the power bench at slow_hot reads
-   2.317 mW.
+   2.317 mW; at typical the power row reads 2.89 mW against 2.72 mW. The quiescent-current
+   spread over 20 samples at typical reads 3.22 % of the mean on the extracted core
+   against 1.96 % before, 0.11 % inside its row. On the schematic, with the same seeds,
+   the old and the new branch read 2.86 % and 2.84 %, so the sizes do not widen it; the
+   extraction draws each finger's mismatch on its own, and the draws moved with the
+   drawing (`signoff sim signoff/jewref.toml loop --corner typical --samples 20`).
 
 Sense copy 18 % low
    The 1/64 sense NMOS was one narrow finger (3.75 um against the output's 6 um), and its
@@ -781,6 +786,14 @@ CI cut for the N-side
    The dac bench's sweep takes about 47 Newton iterations a code; a larger itl2 or
    abstol did not shorten it, and a sweep in quarter codes with the bits ramped between
    codes took more iterations in all, so it stands.
+
+   The clean-clone run of .ci/run on commit 8c2395b, with sequencing and vdd_loss still
+   at 5 ns steps, took 121.7 min of CPU in 19.1 min of wall time, just over the 120-minute
+   target; sequencing (15.7 min) and vdd_loss (13.2 min) then went to 10 ns steps. The
+   clean-clone run on commit 1a24593 took 96.5 min of CPU in 15.4 min of wall time on
+   8 cores, both configurations SIGNOFF PASS. Its CPU time by bench, from .ci/run's own
+   sampling of /proc, is in the README; settle, 19 runs over both configurations and the
+   GP-bias fault, is still the largest part at 32 min.
 
 Recorded runs
 -------------

@@ -260,16 +260,17 @@ controller and the model. Each finding below has its fix and the run that covers
        stored one counts as not recovered, and the EN pulse has its own row at 1 us.
      - rows sequencing_recovery and sequencing_en_pulse. A scratch copy with EN held low
        after the pulse read 1 ms on both at typical (doc/design_notes.rst, Recovery row
-       that could not fail).
+       that could not fail). The settle bench had the same kind of hole: an event that
+       never settled voided the run instead of reading its window; it now reads 3.95 ns.
    * - W2
      - The trim code was lost when VDD was lost: jr_ctrl loaded TRIM_Q only on a TCLK
        edge under reset, so after VDD came back the DAC took whatever its flip-flops held.
      - Serious
      - Outside test mode TRIM_Q is the TRIM pins themselves; entering test mode loads the
        test register from TRIM.
-     - logic bench (row logic_bench), and the sequencing bench, which now runs jr_top with
-       TCLK idle and RST_N high; with the old controller it read code 0 at every window's
-       end and failed.
+     - logic bench (row logic_bench), and the vdd_loss bench (row vdd_loss_recovery), which
+       drops VDD on jr_top with TCLK idle and RST_N high; with the old controller it read
+       code 0 and 1 ms, and failed.
    * - W3
      - The model's load-side fits were taken with the switch open, and its turn-on charge
        was clipped at zero, so the model read 8 to 9 % short.
@@ -288,8 +289,8 @@ controller and the model. Each finding below has its fix and the run that covers
    * - W5
      - jr_vti's mirror devices sat 22 mV above V_dsat at slow_cold.
      - Moderate
-     - The cascode bias diode is 0.5/8 um, which leaves every mirror device at least
-       116 mV above V_dsat at every corner.
+     - The cascode bias diode is 0.5/8 um, which leaves every mirror device, and the
+       amplifier's tail, at least 115 mV above V_dsat at every corner.
      - rows vti_mirror_margin at every corner and vti_mirror_margin_mismatch (mean less
        3 sigma of 20 samples at slow_cold).
    * - W6
@@ -305,5 +306,6 @@ controller and the model. Each finding below has its fix and the run that covers
        100 ps elsewhere, psrr keeps 50 switched samples, the trim search sweeps 17 codes,
        and the sequencing, startup and power benches take longer steps, each shown against
        the old deck at slow_hot (doc/design_notes.rst, CI cut for the N-side).
-     - .ci/run prints its CPU time and that of each bench.
+     - .ci/run prints its CPU time and that of each bench: 96.5 min on a clean clone of
+       commit 1a24593.
 
