@@ -619,10 +619,10 @@ from one reading at the stored code, dividing VREF's distance from 800 mV by 0.4
 largest step of the specification) when VREF is high and by 0.30 mV when it is low, and
 repeats each reading every microsecond until two agree within 10 uV, since a one-code step
 of the DAC settles in about 5 us and the 127 to 128 carry in about 9 us. On the nominal
-die with 128, 124 and 120 stored, it chose code 128 after 1, 2 and 3 steps, with VREF
-0.085 mV above 800 mV on ATEST and 0.122 mV at the VREF pin, VR 798.42 mV and a sense
-current of 13.962 uA into ATEST at 0 V (runs on the tree of commit d589709 with the
-tester deck of the next commit).
+die with 128 stored, on commit 1a24593, it chose code 128 after one step, with VREF
+0.033 mV above 800 mV on ATEST and 0.070 mV at the VREF pin, VR 798.37 mV and a sense
+current of 15.75 uA into ATEST at 0 V. With the controller of commit d589709 and 128, 124
+and 120 stored, it chose code 128 after 1, 2 and 3 steps.
 
 Layout
 ------

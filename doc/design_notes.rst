@@ -951,9 +951,12 @@ Registers at random after the operating point
    operating point on, and the register has loaded the pins before the first TCLK edge
    in test mode. The .ic has been removed. A 1.2 us run of the start of the deck, on the
    schematic of jr_core with 128 and with 85 stored, kept every bit of the code at the
-   DAC unchanged from the operating point through the entry to test mode. The whole
-   sequence has not been run again on the new controller, so the table above is from the
-   previous one.
+   DAC unchanged from the operating point through the entry to test mode. The table
+   above is from the previous controller. `make tester MODE=trim` on commit 1a24593, with
+   the new controller, the unit current at 100 uA and no .ic, chose code 128 from stored
+   128 in one step, with VREF 0.033 mV from 800 mV on ATEST and 0.070 mV at the pin, VR
+   798.37 mV and 15.75 uA of sense current, and no reading left unsettled, in 14.8 min
+   for 22.6 us.
 
 Latches flipped between clock edges
    A register's latch changed state with no clock edge where RST_N rose, once with time

@@ -55,126 +55,106 @@ current to the analog test pin.
 
 ## Results
 
-Each cell gives the schematic figure, then the extracted one: jr_core simulated from the
-extraction of its layout, with the strap resistances at its ports, and the other blocks
-on their schematics. Both columns come from design runs with no mismatch samples on
-commit 5f8cfb9, whose circuits and benches are those of the commit that carries this
-table:
-
-```
-signoff sim signoff/jewref.toml settle psrr loop vti_loop startup dac trim power noise mux sequencing \
-    --corner typical,slow_cold,slow_hot,fast_hot --samples 0 [--schematic]
-```
+Every figure in this section comes from the clean-clone run of .ci/run on commit 1a24593
+(8 cores, empty HOME), in which both configurations ended SIGNOFF PASS. jr_core is
+simulated from the extraction of its layout, with the strap resistances at its ports,
+and the other blocks from their schematics; signoff's own table calls these rows "met on
+the schematic", since its configuration is of kind models. No mismatch samples are in
+the corner figures.
 
 Corners are typical (tt, 27 C, 1.2 V, 3.3 V), slow_cold (ss, 0 C, 1.08 V, 3.0 V, wcs),
-slow_hot (ss, 85 C, 1.08 V, 3.0 V, wcs) and fast_hot (ff, 85 C, 1.32 V, 3.6 V, bcs). The
-sequencing bench probes inner nets of jr_core by their extracted names, so it has an
-extracted figure only.
+slow_hot (ss, 85 C, 1.08 V, 3.0 V, wcs) and fast_hot (ff, 85 C, 1.32 V, 3.6 V, bcs).
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Settling into 2 pF to 0.59 mV (ns) | at most 2.0 | 1.194 / 1.215 | 1.549 / 1.568 | 1.576 / 1.600 | 0.964 / 0.988 |
-| Smallest and largest start offset (mV) | 297 to 303 | 299.74, 300.05 / same | 299.48, 299.59 / 299.49, 299.60 | 299.48, 299.55 / same | 300.06, 300.55 / same |
-| Shift after 40 one-sided events, rise (mV) | within 0.3 | 0.269 / 0.250 | 0.283 / 0.263 | 0.297 / 0.279 | 0.269 / 0.249 |
-| Shift after 40 one-sided events, fall (mV) | within 0.3 | -0.207 / -0.192 | -0.234 / -0.218 | -0.248 / -0.233 | -0.186 / -0.173 |
-| PSRR, worst of DC to 1 MHz (dB) | at least 40 | 45.91 / 45.47 | 44.80 / 44.36 | 41.81 / 41.40 | 46.50 / 46.00 |
-| PSRR at 1 MHz by .ac, held load (dB) | | 46.26 / 45.79 | 45.09 / 44.66 | 42.05 / 41.64 | 46.87 / 46.35 |
-| Replica-loop phase margin (deg) | at least 60 | 74.3 / 73.6 | 75.6 / 74.9 | 75.3 / 74.7 | 72.5 / 71.8 |
-| Replica-loop gain at 1 MHz (dB) | | 25.8 / 25.7 | 24.7 / 24.6 | 22.9 / 22.7 | 26.4 / 26.3 |
-| V-to-I phase margin (deg) | at least 60 | 76.0 / 76.0 | 74.8 / 74.8 | 77.1 / 77.1 | 77.9 / 77.9 |
-| Start-up from EN (ns) | at most 1000 | 323 / 324 | 377 / 378 | 387 / 388 | 273 / 274 |
-| Power-up from 0 V (us) | at most 20 | 13.3 / 13.3 | 15.0 / 15.0 | 17.0 / 17.0 | 12.7 / 12.7 |
-| Smallest and largest trim step (mV) | 0.30 to 0.45 | 0.374, 0.376 / same | 0.373, 0.375 / same | 0.373, 0.375 / same | 0.375, 0.378 / same |
-| VREF after trim, drift over the ranges (mV) | within 0.6, at most 3 | 0.132, 0.066 / same | | | |
-| Power at code 168 (mW) | at most 3.0, typical | 2.72 / 2.72 | 2.13 / 2.13 | 2.19 / 2.19 | 3.47 / 3.47 |
-| Output noise (uV, stretch, .noise estimate) | at most 150 | 153.8 / 153.7 | 151.4 / 151.3 | 156.5 / 156.4 | 157.7 / 157.5 |
-| Peak thin-oxide voltage in sequencing (V) | at most 1.65 | 1.21 | 1.09 | 1.08 | 1.33 |
+| Settling into 2 pF to 0.59 mV (ns) | at most 2.0 | 1.159 | 1.498 | 1.523 | 0.941 |
+| Smallest and largest start offset (mV) | 297 to 303 | 299.72, 300.01 | 299.50, 299.65 | 299.52, 299.63 | 300.02, 300.48 |
+| Shift after 40 one-sided events, rise (mV) | within 0.3 | 0.234 | 0.247 | 0.262 | 0.234 |
+| Shift after 40 one-sided events, fall (mV) | within 0.3 | -0.180 | -0.205 | -0.218 | -0.163 |
+| PSRR, worst of DC to 1 MHz (dB) | at least 40 | 45.49 | 44.46 | 41.48 | 45.97 |
+| PSRR at 1 MHz by .ac, held load (dB) |  | 45.82 | 44.75 | 41.71 | 46.32 |
+| Replica-loop phase margin (deg) | at least 60 | 74.2 | 75.4 | 75.4 | 72.5 |
+| Replica-loop gain at 1 MHz (dB) |  | 25.6 | 24.6 | 22.7 | 26.2 |
+| Current of one output unit (uA) |  | 102.3 | 83.4 | 88.4 | 125.1 |
+| V-to-I phase margin (deg) | at least 60 | 78.7 | 77.8 | 79.9 | 80.3 |
+| V-to-I mirror margin above V_dsat (mV) | at least 100 | 148.5 | 115.9 | 127.3 | 184.1 |
+| Start-up from EN (ns) | at most 1000 | 463 | 542 | 555 | 394 |
+| Power-up from 0 V (us) | at most 20 | 13.3 | 15.0 | 17.0 | 12.7 |
+| Smallest and largest trim step (mV) | 0.30 to 0.45 | 0.374, 0.376 | 0.373, 0.375 | 0.373, 0.375 | 0.375, 0.378 |
+| VREF after trim, drift over the ranges (mV) | within 0.6, at most 3 | 0.079, 0.073 | 0.102, 0.086 | 0.102, 0.086 | 0.062, 0.064 |
+| Output noise (uV, stretch, .noise estimate) | at most 150 | 132.2 | 127.5 | 135.4 | 139.0 |
+| Peak thin-oxide voltage in sequencing (V) | at most 1.65 | 1.21 | 1.09 | 1.09 | 1.33 |
 | Lockout thresholds, falling and rising (V) | at least 0.85, at most 1.03 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 |
-| Recovery after sequencing events (us) | at most 20 | 12.0 | 13.7 | 15.7 | 11.4 |
-| ATEST sense error and span (%) | within 5, at most 5 | 1.34, 2.96 / 1.33, 2.96 | -0.69, 2.66 / -0.70, 2.66 | 0.45, 2.85 / 0.44, 2.85 | 3.13, 3.65 / 3.12, 3.64 |
-| VREF read on ATEST (mV), ATEST leakage (nA) | within 0.1, at most 1 | -0.036, 0.004 / same | -0.040, 0.003 / same | -0.056, 0.019 / same | -0.038, 0.219 / same |
+| Recovery after supply events (us) | at most 20 | 12.0 | 13.7 | 15.7 | 11.4 |
+| Recovery after a 200 ns EN pulse (ns) | at most 1000 | 448 | 528 | 536 | 386 |
+| Recovery after VDD lost on jr_top (us) | at most 20 | 3.72 | 4.16 | 4.77 | 3.56 |
+| ATEST sense error and span (%) | within 5, at most 5 | -0.13, 3.05 | -2.18, 2.70 | -1.36, 3.00 | 1.66, 3.88 |
+| VREF read on ATEST (mV), ATEST leakage (nA) | within 0.1, at most 1 | -0.036, 0.004 | -0.040, 0.003 | -0.056, 0.019 | -0.038, 0.219 |
 
-The psrr bench was cut from 200 to 100 switched cycles after those runs (commit 0455709).
-Its extracted figures in the table are from the clean-clone run of .ci/run on that commit
-below; the schematic ones are from the 200-cycle bench, and cutting those runs' own logs
-to 100 cycles moves them by at most 0.03 dB (doc/design_notes.rst, CI over its CPU
-budget).
+The power row is judged at typical only: 2.89 mW at code 168 (the power bench runs no
+other corner). The noise row is a stretch row and gates nothing. The unit current follows
+I_REP, which falls with wcs resistors, and is printed with no row of its own.
 
-The power row is judged at typical only; fast_hot reads 3.47 mW. The noise estimate gates
-nothing, and in the table it misses its stretch limit at every corner. C_SET went from
-5 pF to 10 pF after those runs (commit b91f03d), which narrows the band of the set-point
-noise. The noise bench then reads 135.3, 131.0, 139.0 and 141.8 uV on the schematic and
-135.2, 130.9, 138.8 and 141.6 uV on the extracted core, at typical, slow_cold, slow_hot
-and fast_hot. Start-up from EN on the schematic became 475, 552, 572 and 409 ns, since
-V_SET now recovers more slowly from the kick of the amplifier's input pair at enable.
-Settling, PSRR, both phase margins and power-up were rerun on the schematic at slow_hot
-and fast_hot, and power at typical. None moved by more than 0.001 ns, 0.02 dB, 0.6 degrees
-or 0.05 us (doc/design_notes.rst, Output noise). The direct 1 MHz sine of `make psrr_sine`
-gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of commit 38ddfab,
-before the strap resistances (the step method then read 41.79 dB at slow_hot).
+Mismatch, in the same run: settling over 10 samples at typical 1.149 to 1.192 ns; VREF
+after trim over 20 samples -0.185 to 0.185 mV, and before trim -11.68 to 10.48 mV (mean
+and 3 sigma); trim steps over 20 samples 0.346 to 0.401 mV; the quiescent current from
+VDD, sigma over mean of 20 samples, 3.22 % (row iq_spread, at most 3.33 %); and jr_vti's
+mirror margin over 20 samples at slow_cold, mean less 3 sigma, 104.1 mV (row
+vti_mirror_margin_mismatch, at least 100 mV).
 
-The steady shift of the rising events at slow_hot, 0.297 mV on the schematic, is 3 uV
-inside its project row; on the extracted core it is 0.279 mV. The schematic reads higher
-than the extraction at every corner.
+Older runs, not repeated on the current circuits (made before the unit current, the V-to-I
+cascode bias and C_SET changed): the settle part of `make mc_long SEED=7`, 30 samples at
+slow_hot on the schematic of commit 5f8cfb9, settled in 1.518 to 1.659 ns (mean plus
+3 sigma 1.670 ns); the crossings of the specification's ranges in doc/crossings.rst
+(commit e00d55a); and the direct 1 MHz sine of `make psrr_sine`, 46.26 dB at typical and
+42.04 dB at slow_hot on the schematic of commit 38ddfab.
 
-Trim code ends, at slow_hot on the extracted core (`--at code=0,255`, commit 5f8cfb9):
-settling 1.457 ns at code 0 and 1.792 ns at code 255, PSRR 41.11 and 41.69 dB; at
-slow_cold 1.388 and 1.835 ns, 44.36 and 44.51 dB. With the
-load's precharge levels fixed at 0.5 and 1.1 V, those events start 252 and 347 mV from
-VREF, so the start and steady-shift rows do not apply there (doc/design_notes.rst).
+Trim code ends, at slow_hot on the extracted core (`signoff sim signoff/jewref.toml settle
+psrr --corner slow_hot,slow_cold --at code=0,255 --samples 0`, commit 1a24593): settling
+1.386 ns at code 0 and 1.709 ns at code 255, PSRR 41.12 and 41.77 dB; at slow_cold 1.324
+and 1.760 ns, 44.40 and 44.61 dB. With the load's precharge levels fixed at 0.5 and
+1.1 V, those events start 252 and 347 mV from VREF, so the start and steady-shift rows do
+not apply there (doc/design_notes.rst).
 
-Mismatch. `make mc_long`, its settle part (`signoff sim signoff/jewref.toml settle
---corner slow_hot --schematic --samples 30 --seed 7`, commit 5f8cfb9): 30 samples at
-slow_hot settle in 1.518 to 1.659 ns, mean 1.577 ns and sigma 0.031 ns (mean plus
-3 sigma 1.670 ns). The 20-sample quiescent-current run of the loop bench at typical gave
-a sigma of 1.96 % of the mean on the extracted core (row iq_spread, in the clean-clone CI
-run of commit eb470e9; 2.8 % in an earlier schematic run), and the 50-sample trim and dac run at
-typical gave VREF before trim of -13.9 to +12.9 mV (mean and 3 sigma), VREF after trim
-within 0.19 mV, and steps of 0.348 to 0.402 mV. That trim and dac run was made before the gate
-filters went to 4.5 pF and before the strap resistances: the capacitors carry no DC, and
-the straps drop under 1 mV at the quiescent current.
-
-The crossings of the specification's ranges are in doc/crossings.rst.
-
-### Model, controller and tester
+### Model and controller
 
 The error-and-noise model (model/, `make model`) is fitted at each corner from block runs
-on the same netlist and compared with the settle deck run in the same bench. Its figures
-come from `make model CORNER=...` at each corner on commit c79d46c (design runs with no
-mismatch samples), on the extracted core only.
+on the same netlist and compared with the settle deck run in the same bench.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Model settling / settle deck (ns) | | 1.224 / 1.215 | 1.581 / 1.568 | 1.612 / 1.600 | 0.995 / 0.988 |
-| Model against transistors (%) | at most 15 | 0.73 | 0.84 | 0.73 | 0.72 |
-| Model settling (ns), own row | at most 2.0, typical | 1.224 | | | |
-| SNDR loss, 4096 samples (dB, stretch) | at most 0.5 | 0.178 | 0.171 | 0.174 | 0.188 |
-| Model PSRR at 1 MHz, noise (dB, uV) | | 45.8, 154.0 | 44.7, 151.6 | 41.7, 156.7 | 46.4, 157.7 |
+| Model settling / settle deck (ns) |  | 1.164 / 1.159 | 1.507 / 1.498 | 1.531 / 1.523 | 0.944 / 0.941 |
+| Model against transistors (%) | at most 15 | 0.49 | 0.62 | 0.49 | 0.26 |
+| SNDR loss, 4096 samples (dB, stretch) | at most 0.5 | 0.133 | 0.105 | 0.126 | 0.154 |
+| Model PSRR at 1 MHz, noise (dB, uV) |  | 45.8, 132.4 | 44.8, 127.7 | 41.7, 135.6 | 46.3, 139.2 |
 
-Before commit c79d46c the model read 8 to 9 % short of the settle deck. The causes and
-their sizes are given in the design notes, section Error-and-noise model.
+The model's own row, model_settle, reads 1.164 ns at typical (at most 2.0 ns). Before
+commit c79d46c the model read 8 to 9 % short of the deck, with its load fitted with the
+switch open and its turn-on charge clipped; the terms and their sizes are in the design
+notes, section Error-and-noise model.
 
-The controller rows are judged once, outside the analog corners, in the same run:
+The controller rows are judged once, outside the analog corners:
 
 | Row | Limit | Figure |
 |---|---|---|
-| Logic bench and reset test failures (Icarus and Verilator) | 0 | 0 of 8643 checks |
-| Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 49.02 (slow) |
-| Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.286 (fast) |
+| Logic bench and reset test failures (Icarus and Verilator) | 0 | 0 of 9130 checks |
+| Worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 47.58 (slow) |
+| Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.211 (fast) |
 | Routing violations of the controller | 0 | 0 |
 
-`make tester MODE=trim` plays the production trim on jr_top at typical, with the
-controller as its synthesised kit cells (outside CI, 13 to 24 min a run). On the nominal
-die it chose code 128 from stored codes 128, 124 and 120 in 1, 2 and 3 steps, with VREF
-0.085 to 0.086 mV from 800 mV on ATEST (doc/design_notes.rst, Production trim on jr_top).
+The four planted faults were caught in that run: the layout fault (PMOS well ties on the
+drains) by LVS in signoff/core.toml, the GP-bias mirror drawn ten times too wide by
+settle_typical (3.9509 ns), the NMOS gate filter capacitor at a tenth of its area by
+model_settle (3.929 ns), and the STROBE synchroniser cleared low at reset by the
+logic bench (191 failures).
 
-The four planted faults were caught in the CI runs of 25969fa and d1b0341: the layout
-fault (PMOS well ties on the drains) by LVS in signoff/core.toml, the GP-bias mirror
-drawn ten times too wide by settle_typical, the NMOS gate filter capacitor at a tenth of
-its area by model_settle (3.597 ns from the model at typical), and the STROBE
-synchroniser cleared low at reset by the logic bench (903 failures). With the model of
-commit c79d46c, the filter capacitor fault reads 3.929 ns at typical in a design run on a
-patched copy, and model_settle still fails on it.
+`make tester MODE=trim` plays the production trim on jr_top at typical, with the
+controller as its synthesised kit cells (outside CI). On commit 1a24593, with the
+controller that passes TRIM through outside test mode and no initial condition on any
+register, the nominal die with code 128 stored chose code 128 in one step, with VREF
+0.033 mV from 800 mV on ATEST and 0.070 mV at the pin, VR 798.37 mV and 15.75 uA of sense
+current into ATEST, every reading settled; it took 14.8 min for 22.6 us of simulated time
+(doc/design_notes.rst, Production trim on jr_top).
 
 ## Drawn core
 
@@ -200,21 +180,17 @@ circuits/jr_core_r.inc (`make straps` copies it), which jr_analog places at the 
 VDDO, VREF and VSS ports, since the extraction holds capacitance only.
 
 signoff/core.toml judges the layout: zero DRC errors in the kit's deck, an LVS match, and
-the row core_settle simulated on the extracted netlist at every corner. DRC, LVS and the
-planted fault below come from `signoff run signoff/core.toml` in the clean-clone run of
-.ci/run on commit 0455709, where it ended SIGNOFF PASS in 221 s on 8 cores. The
-capacitances come from the extraction of commit b32a94c, whose drawing is the same (only
-the header of the strap file has changed since).
-The settling table below is from the extracted design run named under Results (commit
-5f8cfb9, with the strap resistances and the settle bench's 20 ps step limit), which runs
-the same bench as core_settle.
+the row core_settle simulated on the extracted netlist at every corner. Every figure below
+comes from `signoff run signoff/core.toml` in the clean-clone run of .ci/run on commit
+1a24593, where it ended SIGNOFF PASS in 122 s on 8 cores. The capacitances are read from
+the extracted netlist of that run.
 
 | Figure | Value |
 |---|---|
 | DRC, kit's KLayout deck | no violation |
 | LVS | 53 devices and 13 ports match |
-| Area | 23,432 um2 (250.1 um by 93.7 um) |
-| Wiring capacitance | 735.6 fF |
+| Area | 23,557 um2 (250.1 um by 94.2 um) |
+| Wiring capacitance | 736.9 fF |
 | C(GNF, VDD), C(GNF, VDDO) | 0.57 fF, 4.34 fF |
 | C(GPF, VDD), C(GPF, VDDO) | 0.26 fF, none extracted |
 | Series resistance of VREF, VDDO and VSS | 0.387, 0.533 and 0.348 ohm |
@@ -222,9 +198,9 @@ the same bench as core_settle.
 
 | Settling of the extracted core (ns) | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Worst event, limit 2.0 | 1.215 | 1.568 | 1.600 | 0.988 |
-| Rising and falling event, alternating | 1.155, 1.003 | 1.489, 1.239 | 1.508, 1.306 | 0.939, 0.831 |
-| After 40 events, rising and falling | 1.215, 1.035 | 1.568, 1.287 | 1.600, 1.375 | 0.988, 0.856 |
+| Worst event, limit 2.0 | 1.159 | 1.499 | 1.524 | 0.942 |
+| Rising and falling event, alternating | 1.106, 0.953 | 1.429, 1.179 | 1.443, 1.239 | 0.898, 0.791 |
+| After 40 events, rising and falling | 1.159, 0.981 | 1.499, 1.220 | 1.524, 1.298 | 0.942, 0.811 |
 
 ## Use
 
@@ -258,21 +234,16 @@ make test                         # layout, pytest, then signoff run on every co
 fast_hot), and T and VDD override the temperature and the 1.2 V rail. Settle and psrr
 take the trim code as a parameter (128 unless `--at code=N` sets it) and print it.
 Logs and decks are left under build/. CI runs `.ci/run`, which installs what it needs,
-calls `make test` and prints the CPU time of all it ran. On a clean clone of commit
-25969fa with an empty HOME on 8 cores it took 27.5 min of wall time and 151.7 min of CPU
-(user and system): signoff/core.toml ended SIGNOFF PASS in 204 s and signoff/jewref.toml
-SIGNOFF PASS in 1436 s, with every row met on the extracted core and all four planted
-faults caught. A clean clone of commit d1b0341, whose benches and circuits differ only in
-the tester deck, which no row runs, gave the same verdicts and the same figures in
-28.0 min of wall time but 178.1 min of CPU (core.toml 238 s, jewref.toml 1431 s): the
-budget of 180 min held there by 1.9 min only. A clean clone of commit c204a5a (one ngspice
-runner for the trim and model benches, and the model's starting offsets printed) gave the
-same verdicts and figures in 27.5 min of wall time and 167.6 min of CPU (core.toml 287 s,
-jewref.toml 1342 s). Two earlier runs of the circuit without the
-model and the controller took 151.8 min (commit 0455709) and 220.0 min (commit eb470e9,
-documents only), the second on a host that took 277 s instead of 203 s for the same
-settle deck. The CPU time moves by a third with the host, and settle, 24 runs of one deck
-over both configurations, is its largest part.
+calls `make test` and prints the CPU time of all it ran and of each bench, sampled from
+/proc every half second (benches/cpu_monitor.py). On a clean clone of commit 1a24593 with
+an empty HOME on 8 cores it took 15.4 min of wall time and 96.5 min of CPU (user and
+system): signoff/core.toml ended SIGNOFF PASS in 122 s and signoff/jewref.toml SIGNOFF
+PASS in 780 s. By bench, in CPU minutes: settle 23.4 (14 runs) and 7.0 in core.toml
+(4 runs), model 10.4 and its fault 2.2, psrr 10.2, sequencing 8.6, vdd_loss 7.7, dac 6.6,
+trim 3.4, loop 3.3, mux 2.8, vti_loop 2.7, startup 1.9, the settle fault 1.6, flow 0.8,
+power 0.6, and under 0.5 each for the rest. The clean-clone runs before these benches
+were cut took 152 to 220 min (commits 0455709 to c204a5a), and the CPU time moves by up
+to a third with the host (doc/design_notes.rst, CI cut for the N-side).
 
 The locked limits are signoff/jewref.limits.toml and signoff/core.limits.toml. The
 project's configuration signoff/jewref.toml adds the blocks, the benches, rows of its own
@@ -287,16 +258,17 @@ in signoff/pending with its reason.
 | psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code | 10 mV, 1 ns VDD step, 50 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
 | loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, iq_ua, unit_ua, phase_margin_pin_deg | replica loop broken at the amplifier's inverting input, again with VR on ATEST and 20 pF; quiescent current from VDD and the current of one output unit from the VDDO strap |
 | vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db, mirror_margin_mv | V-to-I loop broken between RV and FB (two-injection method); smallest V_DS - V_dsat of jr_vti's mirrors, cascodes and amplifier tail |
-| startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid) |
+| startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid); steps of up to 5 and 20 ns |
 | dac | step_min_mv, step_max_mv | all 256 codes by a dc sweep, steps at VREF |
 | trim | code, vref_error_mv, vref_pretrim_mv, drift_mv | command bench (benches/trim.py): VREF at code 128, then a sweep of the 17 codes around the one that the design step puts at 800 mV, at 1.2 V, 3.3 V and 27 C; at the corners, not on mismatch samples, the code held over 1.08 to 1.32 V, 3.0 to 3.6 V and 0 to 85 C |
-| power | power_mw | average of both rails over 16 cycles at 250 MS/s |
+| power | power_mw | average of both rails over 16 cycles at 250 MS/s, steps of up to 100 ps |
 | noise | noise_uvrms | .noise at VREF with the switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
 | mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each TSEL state |
 | model | settle_model_ns, settle_bench_ns, settle_error_pct, start_min_model_mv, start_max_model_mv, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp and of the MDAC load alone (model/load.sp), the model over the settle bench's events, and the settle deck on the same netlist |
 | logic | failures and the checks of each simulator | command bench (benches/logic.py): jr_ctrl's testbench in Icarus and Verilator, reset test in Icarus |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | command bench (benches/flow.py): jr_ctrl through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
-| sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, dac_code_op, recovery_max_ns over the supply events and one recovery an event | jr_top with TCLK idle, RST_N high and stored code 128; from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V; 20 us recovery windows for the supply events and 4.8 us for the EN pulse, an event not back within 0.59 mV or ending on another DAC code reading 1 ms |
+| sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns over the supply events and one recovery an event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V; 20 us recovery windows for the supply events and 4.8 us for the EN pulse, an event not back within 0.59 mV or ending on another DAC code reading 1 ms |
+| vdd_loss | recovery_ns, dac_code_op, dac_code_end, vdd_min_v | jr_top from its operating point with TCLK idle, RST_N high and stored code 128 on TRIM: VDD to 0 V for 5 us and back, then VREF's recovery over 20 us; 1 ms if VREF or the code on the DAC pins has not come back |
 
 Design failures met on the way are in doc/design_notes.rst, and the review of the plan
 with the run that covers each case in doc/design_review.rst.
