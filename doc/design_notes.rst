@@ -793,9 +793,10 @@ CI cut for the N-side
    clean-clone run on commit 1a24593 took 96.5 min of CPU in 15.4 min of wall time on
    8 cores, both configurations SIGNOFF PASS. Its CPU time by bench, from .ci/run's own
    sampling of /proc, is in the README; settle, 19 runs over both configurations and the
-   GP-bias fault, is still the largest part at 32 min. That run shared the host with two
-   design runs; a clean clone of commit 8090d35, which changes documents only, gave the
-   same figures in 79.0 min of CPU and 12.8 min of wall time with the host to itself.
+   GP-bias fault, is still the largest part at 32 min. A clean clone of commit 8090d35,
+   which changes documents only, gave the same figures in 79.0 min of CPU and 12.8 min of
+   wall time on the same host, a sixth less than the run before it: the host again moves
+   the CPU time by that much.
 
 Recorded runs
 -------------

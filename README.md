@@ -243,7 +243,7 @@ PASS in 780 s. By bench, in CPU minutes: settle 23.4 (14 runs) and 7.0 in core.t
 trim 3.4, loop 3.3, mux 2.8, vti_loop 2.7, startup 1.9, the settle fault 1.6, flow 0.8,
 power 0.6, and under 0.5 each for the rest. A clean clone of commit 8090d35, which
 changes documents only, gave the same verdicts and the same figures in 12.8 min of wall
-time and 79.0 min of CPU, with no other work on the host. The clean-clone runs before
+time and 79.0 min of CPU on the same host. The clean-clone runs before
 these benches were cut took 152 to 220 min (commits 0455709 to c204a5a), and the CPU time
 moves by up to a third with the host (doc/design_notes.rst, CI cut for the N-side).
 
