@@ -477,9 +477,10 @@ Trim code lost with VDD (fixed)
    the bench prints VDD's lowest value (vdd_min_v).
 
    The whole sequencing bench was first moved onto jr_top. The controller's 85 cells make
-   each time point about 2.6 times as costly (760 s of CPU at slow_hot against about
-   290 s), and with steps of up to 20 or 50 ns, tried to win that back, ngspice stopped
-   with a time step too small at the lockout's trip in the slow VDD sweep and the sag
+   the bench about three times as costly (760 s of CPU at slow_hot on jr_top, against
+   235 s at typical on jr_analog, both at 5 ns steps). With steps of up to 20 or 50 ns,
+   tried to win that back, ngspice stopped with a time step too small at the lockout's
+   trip in the slow VDD sweep and the sag
    (typical) and at the controller's reset input on the VDD ramp (slow_cold, fast_hot).
    The supply events therefore stay on jr_analog, and the one event that the controller
    can fail runs on jr_top in its own 32 us bench. Both take steps of up to 10 ns: against
