@@ -480,13 +480,14 @@ Trim code lost with VDD (fixed)
    the bench about three times as costly (760 s of CPU at slow_hot on jr_top, against
    235 s at typical on jr_analog, both at 5 ns steps). With steps of up to 20 or 50 ns,
    tried to win that back, ngspice stopped with a time step too small at the lockout's
-   trip in the slow VDD sweep and the sag
-   (typical) and at the controller's reset input on the VDD ramp (slow_cold, fast_hot).
+   trip in the slow VDD sweep and the sag (typical) and at the controller's reset input
+   on the VDD ramp (slow_cold, fast_hot).
    The supply events therefore stay on jr_analog, and the one event that the controller
    can fail runs on jr_top in its own 32 us bench. Both take steps of up to 10 ns: against
    5 ns steps (the clean-clone CI run of commit 8c2395b) the sequencing bench reads the
-   EN pulse's recovery 5.7 ns shorter at typical and within 1.3 ns at slow_cold and
-   fast_hot, the other recoveries within 3 ns and the oxide and lockout figures within
+   EN pulse's recovery 5.7 ns shorter at typical, 3.4 ns shorter at slow_hot and within
+   1.3 ns at slow_cold and fast_hot, the other recoveries within 3 ns and the oxide and
+   lockout figures within
    1 mV, in 135 s against 235 s; the vdd_loss bench reads within 9 ns at every corner,
    in 100 s against 200 s.
 
