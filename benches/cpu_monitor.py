@@ -19,20 +19,13 @@ TICKS = os.sysconf("SC_CLK_TCK")
 RUN_FOLDER = re.compile(r"build/signoff/([^/\s]+)/(?:.*/)?spec/([^/\s]+)/")
 
 
-def cpu_seconds(pid):
-    """User plus system time of one process, or None once it has gone."""
+def cpu_and_start(pid):
+    """User plus system time of one process and its start tick, or None once it has gone."""
     try:
         fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
     except (FileNotFoundError, ProcessLookupError, IndexError):
         return None
-    return (int(fields[11]) + int(fields[12])) / TICKS
-
-
-def start_time(pid):
-    try:
-        return int(Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[19])
-    except (FileNotFoundError, ProcessLookupError, IndexError):
-        return 0
+    return (int(fields[11]) + int(fields[12])) / TICKS, int(fields[19])
 
 
 def describe(pid):
@@ -105,10 +98,11 @@ def main(argv=None):
         for pid in descendants(args.root):
             if pid == os.getpid():
                 continue
-            seconds = cpu_seconds(pid)
-            if seconds is None:
+            sample = cpu_and_start(pid)
+            if sample is None:
                 continue
-            key = (pid, start_time(pid))
+            seconds, started = sample
+            key = (pid, started)
             if key not in seen or seen[key][0].startswith("other "):
                 facts = describe(pid)
                 if facts is None:

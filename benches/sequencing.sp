@@ -95,7 +95,7 @@ let half = vhigh/2
 * 200 ns. 68 us: VDD to 1.0 V, down to 0.85 V and back to 1.0 V at 15 mV/us for the
 * lockout's two thresholds, then back to its corner value at 90 us. Each supply event
 * has 20 us to recover and the EN pulse 4.8 us. Steps of up to 10 ns read within 6 ns of
-* 5 ns steps (doc/design_notes.rst); 20 ns steps stop at the lockout's trip.
+* 5 ns steps (doc/design_notes.rst); 20 ns steps stopped at the lockout's trip on jr_top.
 alter @vddh[pwl] = [ 0 0 2u $high 1 $high ]
 alter @vdd[pwl] = [ 0 0 10u 0 12u $supply 32u $supply 35u 0 40u 0 43u $supply 68u $supply 69u 1.0 79u 0.85 89u 1.0 90u $supply 1 $supply ]
 alter @venc[pwl] = [ 0 1 63u 1 63.001u 0 63.2u 0 63.201u 1 1 1 ]

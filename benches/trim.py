@@ -60,12 +60,12 @@ alter vddh dc={vddh}
 .end
 """
 
-SWEEP = """dc vcode {first} {last} {step}
+SWEEP = """dc vcode {first} {last} 1
 let vref_uv = v(vref)*1e6
 let index = 0
 while index < length(vref_uv)
   let value = vref_uv[index]
-  let swept = {first} + index*{step}
+  let swept = {first} + index
   echo "sweep $&swept $&value"
   let index = index + 1
 end"""
@@ -104,7 +104,7 @@ def pretrim_deck(header, netlist):
 
 
 def fine_deck(header, netlist, first, last):
-    return deck(header, netlist, first, SWEEP.format(first=first, last=last, step=1),
+    return deck(header, netlist, first, SWEEP.format(first=first, last=last),
                 f"codes {first} to {last} at typical supplies")
 
 
@@ -171,9 +171,7 @@ def parse_hold(text):
 
 def nearest_code(vref_mv, target_mv=TARGET_MV):
     """The code whose VREF lies nearest the target, the lower code on a tie; vref_mv maps
-    codes to VREF, or lists it from code 0."""
-    if not isinstance(vref_mv, dict):
-        vref_mv = dict(enumerate(vref_mv))
+    codes to VREF."""
     if not vref_mv:
         raise ValueError("no codes to choose from")
     return min(vref_mv, key=lambda code: (abs(vref_mv[code] - target_mv), code))

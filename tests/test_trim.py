@@ -74,29 +74,29 @@ def test_empty_log_fails():
 
 def test_nearest_code_on_ideal_ramp():
     # VREF falls as the code rises, so a search run the wrong way would land on 255 - 130
-    assert trim.nearest_code(ramp(130)) == 130
-    assert trim.nearest_code(ramp(17)) == 17
+    assert trim.nearest_code(dict(enumerate(ramp(130)))) == 130
+    assert trim.nearest_code(dict(enumerate(ramp(17)))) == 17
 
 
 def test_nearest_code_between_codes():
     # 800.25 at 129 and 799.875 at 130: 130 is nearer
     vref = [v + 0.25 for v in ramp(129)]
-    assert trim.nearest_code(vref) == 130
+    assert trim.nearest_code(dict(enumerate(vref))) == 130
     # 800.125 at 129 and 799.75 at 130: 129 is nearer
     vref = [v + 0.125 for v in ramp(129)]
-    assert trim.nearest_code(vref) == 129
+    assert trim.nearest_code(dict(enumerate(vref))) == 129
 
 
 def test_nearest_code_tie_takes_lower_code():
     vref = [v + 0.1875 for v in ramp(129)]
     assert vref[129] - trim.TARGET_MV == trim.TARGET_MV - vref[130]
-    assert trim.nearest_code(vref) == 129
+    assert trim.nearest_code(dict(enumerate(vref))) == 129
 
 
 def test_nearest_code_non_monotonic():
     vref = [v + 0.1 for v in ramp(130)]
     vref[40] = 800.01
-    assert trim.nearest_code(vref) == 40
+    assert trim.nearest_code(dict(enumerate(vref))) == 40
 
 
 def test_nearest_code_empty_fails():
@@ -133,7 +133,7 @@ def test_window_search_finds_the_full_search_code():
         first, last = trim.window(values[trim.PRETRIM_CODE])
         found = {code: values[code] for code in range(first, last + 1)}
         trim.check_straddle(found)
-        assert trim.nearest_code(found) == trim.nearest_code(values)
+        assert trim.nearest_code(found) == trim.nearest_code(dict(enumerate(values)))
 
 
 def test_window_that_misses_the_target_fails():
