@@ -16,7 +16,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 SHELL := /bin/bash
 
-.PHONY: sim mc mc_long crossings psrr_sine test pytest signoff clocks layout drawing straps pex plot model tester logic flow jr_top datasheet
+.PHONY: review sim mc mc_long crossings psrr_sine test pytest signoff clocks layout drawing straps pex plot model tester logic flow jr_top datasheet
 
 sim:
 	@test -n "$(CORNER_NAME)" || { echo "CORNER must be all, tt, ss, ff or one of $(CORNERS), not '$(CORNER)'"; exit 2; }
@@ -33,6 +33,11 @@ crossings: layout
 	@mkdir -p build
 	$(PYTHON) benches/crossings.py --out build/crossings > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
+
+# the design review's N1 (slow_cold) and N2 (typical) cases
+review:
+	$(SIGNOFF) sim $(CONFIG) review_n1 --corner slow_cold --schematic --samples 0 --out build/review/n1
+	$(SIGNOFF) sim $(CONFIG) review_n2 --corner typical --schematic --samples 0 --out build/review/n2
 
 psrr_sine:
 	@case "$(PSRR_SINE_CORNER)" in typical|slow_cold|slow_hot|fast_hot) ;; *) echo "CORNER must be typical, slow_cold, slow_hot or fast_hot, not '$(CORNER)'"; exit 2;; esac

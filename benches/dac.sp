@@ -1,4 +1,4 @@
-* dac: VREF over all 256 trim codes
+* dac: VREF and VREFN over all 256 trim codes, both sides on the same code
 .include ../circuits/jr_analog.sp
 .param vdd=1.2 vddh=3.3
 
@@ -31,33 +31,49 @@ rq7 q70 q7 1k
 * test mux open
 rs0 0 ts0 1k
 rs1 0 ts1 1k
+rs2 0 ts2 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
-xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
+xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 ts2 vref vrefn
++ atest jr_analog
 xcl vref 0 cap_cmim w=36.5u l=36.5u
+xcln vrefn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-save vref
+save vref vrefn
 
 * A dc sweep starts each code from the last solution, about twenty times faster than separate
 * operating points, which all go through gmin stepping. A sweep that stops early leaves fewer
-* than 256 points and prints no figure.
-dc vcode 0 255 1
+* than 256 points and prints no figure. It runs down from code 255: with both DACs at code 0
+* their sum mirrors carry no current, and that first operating point did not converge at
+* slow_cold. Index j of the vectors is code 255 - j.
+dc vcode 255 0 -1
 let vref_mv = v(vref)*1e3
+let vrefn_mv = v(vrefn)*1e3
 if length(vref_mv) = 256
-  let step_mv = vref_mv[0,254] - vref_mv[1,255]
+  * VREF falls and VREFN rises with code
+  let step_mv = vref_mv[1,255] - vref_mv[0,254]
   let step_min_mv = vecmin(step_mv)
   let step_max_mv = vecmax(step_mv)
-  let trim_span_mv = vref_mv[0] - vref_mv[255]
-  let vref_code128_mv = vref_mv[128]
+  let trim_span_mv = vref_mv[255] - vref_mv[0]
+  let vref_code128_mv = vref_mv[127]
   echo "step_min_mv = $&step_min_mv"
   echo "step_max_mv = $&step_max_mv"
   echo "trim_span_mv = $&trim_span_mv"
   echo "vref_code128_mv = $&vref_code128_mv"
+  let step_n_mv = vrefn_mv[0,254] - vrefn_mv[1,255]
+  let step_min_n_mv = vecmin(step_n_mv)
+  let step_max_n_mv = vecmax(step_n_mv)
+  let trim_span_n_mv = vrefn_mv[0] - vrefn_mv[255]
+  let vrefn_code128_mv = vrefn_mv[127]
+  echo "step_min_n_mv = $&step_min_n_mv"
+  echo "step_max_n_mv = $&step_max_n_mv"
+  echo "trim_span_n_mv = $&trim_span_n_mv"
+  echo "vrefn_code128_mv = $&vrefn_code128_mv"
   set wr_singlescale
   set wr_vecnames
-  wrdata dac.dat vref_mv
+  wrdata dac.dat vref_mv vrefn_mv
 else
   echo "dc sweep stopped early"
 end

@@ -26,6 +26,7 @@ def settle_deck(header, netlist):
     lines = (ROOT / "benches" / "settle.sp").read_text().splitlines()
     includes = {"../circuits/jr_analog.sp": ROOT / "circuits" / "jr_analog.sp",
                 "mdac_load.sp": ROOT / "benches" / "mdac_load.sp",
+                "mdac_load_n.sp": ROOT / "benches" / "mdac_load_n.sp",
                 "settle_clocks.inc": ROOT / "benches" / "settle_clocks.inc"}
     body = []
     for line in lines[1:]:

@@ -1,6 +1,7 @@
-* noise: output noise at VREF from 1 kHz to 1 GHz, estimated from .noise
+* noise: output noise at VREF and VREFN from 1 kHz to 1 GHz, estimated from .noise
 .include ../circuits/jr_analog.sp
 .include mdac_load.sp
+.include mdac_load_n.sp
 .param vdd=1.2 vddh=3.3
 
 vdd vdd 0 {vdd}
@@ -18,12 +19,23 @@ rq3 0 q3 1k
 rq2 0 q2 1k
 rq1 0 q1 1k
 rq0 0 q0 1k
+vqn7 qn7s 0 {vdd}
+rqn7 qn7s qn7 1k
+rqn6 qn6 0 1k
+rqn5 qn5 0 1k
+rqn4 qn4 0 1k
+rqn3 qn3 0 1k
+rqn2 qn2 0 1k
+rqn1 qn1 0 1k
+rqn0 qn0 0 1k
 rs0 0 ts0 1k
 rs1 0 ts1 1k
+rs2 0 ts2 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
-xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
+xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 ts0 ts1 ts2 vref vrefn
++ atest jr_analog
 
 * MDAC load held with the switch closed and the precharge off
 xwire vref 0 cparasitic c=0.5p
@@ -42,11 +54,18 @@ rckpb ckpb0 ckpb 50
 rlow low0 low 50
 rhigh high0 high 50
 xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
+xwiren vrefn 0 cparasitic c=0.5p
+xloadn vrefn 0 ckn cknb ckp ckpb low vdd 0 mdac_load_n
 
 .control
 noise v(vref) vbg dec 20 1k 1g
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
+setplot const
+noise v(vrefn) vbg dec 20 1k 1g
+setplot noise4
+let noise_n_uvrms = onoise_total*1e6
+echo "noise_n_uvrms = $&noise_n_uvrms"
 .endc
 .end

@@ -1,6 +1,7 @@
-* psrr: sampled VDD step response on the switched MDAC load, with a held-load tail
+* psrr: sampled VDD step response of both sides on their switched MDAC loads, with a held-load tail
 .include ../circuits/jr_analog.sp
 .include mdac_load.sp
+.include mdac_load_n.sp
 .include psrr_clocks.inc
 .param vdd=1.2 vddh=3.3
 
@@ -30,15 +31,29 @@ vq1 q1s 0 {vdd*(floor(code/2)%2)}
 rq1 q1s q1 1k
 vq0 q0s 0 {vdd*(floor(code/1)%2)}
 rq0 q0s q0 1k
+* N-side code 128
+vqn7 qn7s 0 {vdd}
+rqn7 qn7s qn7 1k
+rqn6 qn6 0 1k
+rqn5 qn5 0 1k
+rqn4 qn4 0 1k
+rqn3 qn3 0 1k
+rqn2 qn2 0 1k
+rqn1 qn1 0 1k
+rqn0 qn0 0 1k
 rs0 0 ts0 1k
 rs1 0 ts1 1k
+rs2 0 ts2 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
-xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
+xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 ts0 ts1 ts2 vref vrefn
++ atest jr_analog
 
 xwire vref 0 cparasitic c=0.5p
 xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
+xwiren vrefn 0 cparasitic c=0.5p
+xloadn vrefn ckb ckn cknb ckp ckpb lown vdd 0 mdac_load_n
 .csparam vboost={vboost}
 
 * output gate holds, shorted only for the follower's own rejection
@@ -46,19 +61,29 @@ rholdn xdut.xcore.gnf holdn 1e12
 choldn holdn 0 1
 rholdp xdut.xcore.gpf holdp 1e12
 choldp holdp 0 1
+rholdnn xdut.xcoren.gnnf holdnn 1e12
+choldnn holdnn 0 1
+rholdns xdut.xcoren.gsf holdns 1e12
+choldns holdns 0 1
 
 .control
-save vref xload.top vdd q0 q1 q2 q3 q4 q5 q6 q7
+save vref xload.top vdd q0 q1 q2 q3 q4 q5 q6 q7 vrefn xloadn.top
 
 * the followers alone, gates held
 alter vdd ac = 1
 alter rholdn = 1m
 alter rholdp = 1m
+alter rholdnn = 1m
+alter rholdns = 1m
 ac lin 1 1meg 1meg
 let follower_rejection_db = -db(v(vref))
 echo "follower_rejection_db = $&follower_rejection_db"
+let follower_rejection_n_db = -db(v(vrefn))
+echo "follower_rejection_n_db = $&follower_rejection_n_db"
 alter rholdn = 1e12
 alter rholdp = 1e12
+alter rholdnn = 1e12
+alter rholdns = 1e12
 alter vdd ac = 0
 
 * 50 samples at the end of each settling phase, without and with the step, in microvolts
@@ -84,24 +109,30 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 echo "trim_code = $&trim_code"
 let deviation = (v(xload.top) - 0.8)*1e6
+let deviation_n = (v(xloadn.top) - 0.2)*1e6
 let k = 0
 while k < 50
   let at = 1n + (k + 2)*4n + 1.98n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
   echo "psrr_sample base $&k $&ns $&sample"
+  meas tran sample find deviation_n at=$&at
+  echo "psrrn_sample base $&k $&ns $&sample"
   let k = k + 1
 end
 
 alter @vstep[pulse] = [ 0 10m 9n 1n 1n 10u 20u ]
 tran 50p 0.21u
 let deviation = (v(xload.top) - 0.8)*1e6
+let deviation_n = (v(xloadn.top) - 0.2)*1e6
 let k = 0
 while k < 50
   let at = 1n + (k + 2)*4n + 1.98n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
   echo "psrr_sample step $&k $&ns $&sample"
+  meas tran sample find deviation_n at=$&at
+  echo "psrrn_sample step $&k $&ns $&sample"
   let k = k + 1
 end
 
@@ -111,6 +142,7 @@ let boost_level = vboost
 set supply = "$&supply_level"
 set boost = "$&boost_level"
 alter @vck[pwl] = [ 0 $supply 1 $supply ]
+alter @vckb[pwl] = [ 0 0 1 0 ]
 alter @vckn[pwl] = [ 0 0 1 0 ]
 alter @vcknb[pwl] = [ 0 $boost 1 $boost ]
 alter @vckp[pwl] = [ 0 $supply 1 $supply ]
@@ -126,14 +158,19 @@ meas tran supply_after find v(vdd) at=100n
 let psrr_step_mv = (supply_after - supply_before)*1e3
 echo "psrr_step_mv = $&psrr_step_mv"
 let deviation = (v(xload.top) - 0.8)*1e6
+let deviation_n = (v(xloadn.top) - 0.2)*1e6
 meas tran sample find deviation at=5n
 echo "psrr_held 0 5 $&sample"
+meas tran sample find deviation_n at=5n
+echo "psrrn_held 0 5 $&sample"
 let k = 1
 while k <= 595
   let at = 106.98n + (k - 1)*20n
   meas tran sample find deviation at=$&at
   let ns = at*1e9
   echo "psrr_held $&k $&ns $&sample"
+  meas tran sample find deviation_n at=$&at
+  echo "psrrn_held $&k $&ns $&sample"
   let k = k + 1
 end
 
@@ -142,21 +179,30 @@ alter vdd ac = 1
 ac lin 1 1 1
 let psrr_ac_dc_db = -db(v(xload.top))
 echo "psrr_ac_dc_db = $&psrr_ac_dc_db"
+let psrrn_ac_dc_db = -db(v(xloadn.top))
+echo "psrrn_ac_dc_db = $&psrrn_ac_dc_db"
 ac lin 1 10k 10k
 let psrr_ac_10k_db = -db(v(xload.top))
 echo "psrr_ac_10k_db = $&psrr_ac_10k_db"
+let psrrn_ac_10k_db = -db(v(xloadn.top))
+echo "psrrn_ac_10k_db = $&psrrn_ac_10k_db"
 ac lin 1 100k 100k
 let psrr_ac_100k_db = -db(v(xload.top))
 echo "psrr_ac_100k_db = $&psrr_ac_100k_db"
+let psrrn_ac_100k_db = -db(v(xloadn.top))
+echo "psrrn_ac_100k_db = $&psrrn_ac_100k_db"
 ac lin 1 1meg 1meg
 let psrr_ac_1m_db = -db(v(xload.top))
 echo "psrr_ac_1m_db = $&psrr_ac_1m_db"
+let psrrn_ac_1m_db = -db(v(xloadn.top))
+echo "psrrn_ac_1m_db = $&psrrn_ac_1m_db"
 
 * the same rejection over frequency, for the datasheet
 ac dec 10 1 100meg
 let rejection_db = -db(v(xload.top))
+let rejection_n_db = -db(v(xloadn.top))
 set wr_singlescale
 set wr_vecnames
-wrdata psrr_ac.dat rejection_db
+wrdata psrr_ac.dat rejection_db rejection_n_db
 .endc
 .end

@@ -17,8 +17,7 @@ TIME_TOLERANCE_NS = 1e-3
 SINE_SAMPLES = 500
 SINE_HZ = 1e6
 
-SAMPLE = re.compile(r"^psrr_(sample base|sample step|held) (\d+) (\S+) (\S+)\s*$")
-AC = re.compile(r"^psrr_ac_(dc|10k)_db = (\S+)\s*$")
+SIDES = {"": "psrr", "n": "psrrn"}
 STEP = re.compile(r"^psrr_step_mv = (\S+)\s*$")
 SINE = re.compile(r"^psrr_sine (\d+) (\S+) (\S+) (\S+)\s*$")
 
@@ -37,13 +36,18 @@ def number(text, what):
     return value
 
 
-def read_log(text):
-    """The three runs as (ns, volts) lists and the .ac rejections, each checked for a whole, ordered set."""
+def read_log(text, side=""):
+    """One side's three runs as (ns, volts) lists and .ac rejections, each checked for a whole, ordered set.
+
+    The P-side's lines start with psrr_ and the N-side's with psrrn_; the applied step is common."""
+    prefix = SIDES[side]
+    sample_line = re.compile(rf"^{prefix}_(sample base|sample step|held) (\d+) (\S+) (\S+)\s*$")
+    ac_line = re.compile(rf"^{prefix}_ac_(dc|10k)_db = (\S+)\s*$")
     runs = {"sample base": [], "sample step": [], "held": []}
     small_signal = {}
     for line in text.splitlines():
-        if line.startswith("psrr_sample") or line.startswith("psrr_held"):
-            match = SAMPLE.match(line)
+        if line.startswith(f"{prefix}_sample") or line.startswith(f"{prefix}_held"):
+            match = sample_line.match(line)
             if not match:
                 raise MeasurementError(f"garbled sample line: {line!r}")
             run, index = match[1], int(match[2])
@@ -54,8 +58,8 @@ def read_log(text):
             if runs[run] and time <= runs[run][-1][0]:
                 raise MeasurementError(f"sample {index} of the {run} run does not follow the one before in time")
             runs[run].append((time, volts))
-        elif line.startswith("psrr_ac_"):
-            match = AC.match(line)
+        elif line.startswith(f"{prefix}_ac_"):
+            match = ac_line.match(line)
             if match:
                 small_signal[match[1]] = number(match[2], f"the .ac rejection at {match[1]}")
         elif line.startswith("psrr_step_mv"):
@@ -147,20 +151,27 @@ def settled_response(response):
     return settled
 
 
-def figures(text):
-    base, stepped, held, small_signal = read_log(text)
+def figures(text, side=""):
+    """One side's figures; the N-side's carry n after the quantity, as psrr_min_n_db."""
+    base, stepped, held, small_signal = read_log(text, side)
     switched = step_response(base, stepped)
     tail = held_response(held)
     response = join(switched, tail)
     settled = settled_response(response)
-    result = {"psrr_dc_db": -20 * math.log10(abs(settled))}
+    n = f"_{side}" if side else ""
+    rejections = {"dc": -20 * math.log10(abs(settled))}
     for name, frequency in FREQUENCIES.items():
-        result[f"psrr_{name}_db"] = rejection_db(response, frequency)
-    result["psrr_min_db"] = min(result.values())
-    result["psrr_dc_ac_delta_db"] = result["psrr_dc_db"] - small_signal["dc"]
-    result["psrr_10k_ac_delta_db"] = result["psrr_10k_db"] - small_signal["10k"]
-    result["psrr_tail_mismatch_pct"] = 100 * tail_mismatch(switched, tail, settled)
+        rejections[name] = rejection_db(response, frequency)
+    result = {f"psrr_{name}{n}_db": value for name, value in rejections.items()}
+    result[f"psrr_min{n}_db"] = min(rejections.values())
+    result[f"psrr_dc_ac_delta{n}_db"] = rejections["dc"] - small_signal["dc"]
+    result[f"psrr_10k_ac_delta{n}_db"] = rejections["10k"] - small_signal["10k"]
+    result[f"psrr_tail_mismatch{n}_pct"] = 100 * tail_mismatch(switched, tail, settled)
     return result
+
+
+def both_sides(text):
+    return {**figures(text), **figures(text, "n")}
 
 
 def read_sine(text):
@@ -208,7 +219,7 @@ def main(argv=None):
     try:
         if argv not in ([], ["sine"]):
             raise MeasurementError(f"unknown arguments {argv}")
-        result = (sine_figures if argv else figures)(log.read_text())
+        result = (sine_figures if argv else both_sides)(log.read_text())
     except (OSError, MeasurementError) as error:
         print(f"psrr_post: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
-* psrr_sine: direct 1 MHz sine on VDD into the switched MDAC load
+* psrr_sine: direct 1 MHz sine on VDD into the switched MDAC loads, read on the P-side
 .include ../circuits/jr_analog.sp
 .include mdac_load.sp
+.include mdac_load_n.sp
 .include psrr_sine_clocks.inc
 .param vdd=1.2 vddh=3.3
 
@@ -21,15 +22,27 @@ rq3 0 q3 1k
 rq2 0 q2 1k
 rq1 0 q1 1k
 rq0 0 q0 1k
+rqn7 hi qn7 1k
+rqn6 0 qn6 1k
+rqn5 0 qn5 1k
+rqn4 0 qn4 1k
+rqn3 0 qn3 1k
+rqn2 0 qn2 1k
+rqn1 0 qn1 1k
+rqn0 0 qn0 1k
 rs0 0 ts0 1k
 rs1 0 ts1 1k
+rs2 0 ts2 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
-xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 ts0 ts1 vref atest jr_analog
+xdut vdd vddh 0 vbg en q0 q1 q2 q3 q4 q5 q6 q7 qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 ts0 ts1 ts2 vref vrefn
++ atest jr_analog
 
 xwire vref 0 cparasitic c=0.5p
 xload vref ck ckn cknb ckp ckpb low high vdd 0 mdac_load
+xwiren vrefn 0 cparasitic c=0.5p
+xloadn vrefn ckb ckn cknb ckp ckpb lown vdd 0 mdac_load_n
 
 .control
 save vdd xload.top

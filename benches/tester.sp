@@ -51,11 +51,23 @@ rtrim7 trim7s trim7 1k
 * The flip-flops get no initial state. The DAC takes the code from the TRIM pins until the
 * first TCLK edge in test mode, and the register has loaded those pins by then.
 
+* N-side code 128 on its pins
+btrimn7 trimn70 0 v=v(vdd)
+rtrimn7 trimn70 trimn7 1k
+rtrimn6 trimn6 0 1k
+rtrimn5 trimn5 0 1k
+rtrimn4 trimn4 0 1k
+rtrimn3 trimn3 0 1k
+rtrimn2 trimn2 0 1k
+rtrimn1 trimn1 0 1k
+rtrimn0 trimn0 0 1k
+
 xdut vdd vddh 0 vbg en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
-+ tsel_in0 tsel_in1 vref atest jr_top
++ trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7 tsel_in0 tsel_in1 vref vrefn atest jr_top
 
 * load, pin capacitance, 10 Mohm meter and the force channel, open until the sense reading
 xcref vref 0 cap_cmim w=36.5u l=36.5u
+xcrefn vrefn 0 cap_cmim w=36.5u l=36.5u
 cat atest 0 20p
 rmeter atest 0 10meg
 vforce force 0 0

@@ -30,16 +30,29 @@ rsel1 tsel_in1 0 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
-xdut vdd vddh 0 vbg en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
-+ tsel_in0 tsel_in1 vref atest jr_top
+* N-side code 128 on its pins
+btrimn7 trimn70 0 v=v(vdd)
+rtrimn7 trimn70 trimn7 1k
+rtrimn6 trimn6 0 1k
+rtrimn5 trimn5 0 1k
+rtrimn4 trimn4 0 1k
+rtrimn3 trimn3 0 1k
+rtrimn2 trimn2 0 1k
+rtrimn1 trimn1 0 1k
+rtrimn0 trimn0 0 1k
 
-* MDAC switch closed on the 2 pF
+xdut vdd vddh 0 vbg en tclk strobe rst_n test trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
++ trimn0 trimn1 trimn2 trimn3 trimn4 trimn5 trimn6 trimn7 tsel_in0 tsel_in1 vref vrefn atest jr_top
+
+* MDAC switches closed on the 2 pF loads
 xwire vref 0 cparasitic c=0.5p
 xsw top 0 vref vdd sg13_lv_pmos w=160u l=0.13u ng=32
 xcs top 0 cap_cmim w=36.5u l=36.5u
+xwiren vrefn 0 cparasitic c=0.5p
+xcsn vrefn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-save vref vdd xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5 xdut.q6 xdut.q7
+save vref vrefn vdd xdut.q0 xdut.q1 xdut.q2 xdut.q3 xdut.q4 xdut.q5 xdut.q6 xdut.q7
 let stored_code = 128
 let unsettled = 1e6
 let half_vdd = 0
@@ -48,11 +61,14 @@ let dac_code_end = 0
 let weight = 0
 let target = 0
 let recovery_ns = 0
+let target_n = 0
+let recovery_n_ns = 0
 let vdd_min_v = 0
 
 * the enabled VREF at the stored code, the target of the recovery
 op
 let target = v(vref)
+let target_n = v(vrefn)
 let vsupply = v(vdd)
 set supply = "$&vsupply"
 let half_vdd = vsupply/2
@@ -105,5 +121,18 @@ if dac_code_end <> stored_code
  let recovery_ns = unsettled
 end
 echo "recovery_ns = $&recovery_ns"
+
+* VREFN, whose code comes from its pins
+let errn = abs(v(vrefn) - target_n)
+let outside = (errn gt 0.59m) * (time ge t0) * (time le t1)
+let tlast = vecmax(outside*time)
+meas tran eendn find errn at=$&tend
+if tlast > t0
+ let recovery_n_ns = (tlast - t0)*1e9
+end
+if eendn > 0.59m
+ let recovery_n_ns = unsettled
+end
+echo "recovery_n_ns = $&recovery_n_ns"
 .endc
 .end

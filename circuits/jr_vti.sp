@@ -1,6 +1,6 @@
 * jr_vti
 
-.subckt jr_vti VDDH VSS VBG RV FB VSET IDAC IAMP IREP
+.subckt jr_vti VDDH VSS VBG RV FB VSET IDAC IAMP IREP VSETN IDACN IAMPN IREPN
 
 * error amplifier, 1 uA a side
 * FB drives the diode side because the pass device inverts.
@@ -21,6 +21,13 @@ xmset sset pg VDDH VDDH sg13_hv_pmos w=106u l=5u ng=53
 xmdac sdac pg VDDH VDDH sg13_hv_pmos w=10u l=5u ng=5
 xmamp samp pg VDDH VDDH sg13_hv_pmos w=10u l=5u ng=5
 xmrep srep pg VDDH VDDH sg13_hv_pmos w=10u l=5u ng=5
+* N side, same unit: 38 uA of I_SETN, so that with the N-side DAC's 12 uA at code 128
+* V_SETN = 50 uA * 4 kOhm = 0.2 V; 10 uA each to the N-side DAC and amplifier, and 24 uA
+* to the sink bias diode of the N-side replica
+xmsetn ssetn pg VDDH VDDH sg13_hv_pmos w=38u l=5u ng=19
+xmdacn sdacn pg VDDH VDDH sg13_hv_pmos w=10u l=5u ng=5
+xmampn sampn pg VDDH VDDH sg13_hv_pmos w=10u l=5u ng=5
+xmrepn srepn pg VDDH VDDH sg13_hv_pmos w=24u l=5u ng=12
 
 * cascodes, same density in every branch so all mirror drains match
 xcvti RV vcas svti VDDH sg13_hv_pmos w=10u l=1u ng=5
@@ -28,6 +35,10 @@ xcset VSET vcas sset VDDH sg13_hv_pmos w=106u l=1u ng=53
 xcdac IDAC vcas sdac VDDH sg13_hv_pmos w=10u l=1u ng=5
 xcamp IAMP vcas samp VDDH sg13_hv_pmos w=10u l=1u ng=5
 xcrep IREP vcas srep VDDH sg13_hv_pmos w=10u l=1u ng=5
+xcsetn VSETN vcas ssetn VDDH sg13_hv_pmos w=38u l=1u ng=19
+xcdacn IDACN vcas sdacn VDDH sg13_hv_pmos w=10u l=1u ng=5
+xcampn IAMPN vcas sampn VDDH sg13_hv_pmos w=10u l=1u ng=5
+xcrepn IREPN vcas srepn VDDH sg13_hv_pmos w=24u l=1u ng=12
 
 * bias, 1 uA copy into nb
 xmb nb pg VDDH VDDH sg13_hv_pmos w=1u l=5u ng=1
@@ -66,6 +77,14 @@ xrv15 r14 VSS VSS rppd w=1u l=30.87u b=0
 xrset VSET VSS VSS rppd w=1u l=30.87u b=0
 xcapset VSET VSS cap_cmim w=57.7u l=57.7u
 xcapset2 VSET VSS cap_cmim w=57.7u l=57.7u
+
+* r_setn 4.0k and c_setn 10 pF, 40 ns
+* two units of r_set in parallel, so R_SETN tracks R_VTI (R_VTI/30) and the set point
+* holds over corners; the same two 5 pF devices as c_set
+xrsetn1 VSETN VSS VSS rppd w=1u l=30.87u b=0
+xrsetn2 VSETN VSS VSS rppd w=1u l=30.87u b=0
+xcapsetn VSETN VSS cap_cmim w=57.7u l=57.7u
+xcapsetn2 VSETN VSS cap_cmim w=57.7u l=57.7u
 
 * wire loads
 xwpg pg VSS cparasitic c=20f

@@ -977,3 +977,63 @@ A fixed start code
    VREF before trim. At about 5 us a step that is over 200 us of simulation, one to two
    hours at the cost above, so the start code is now taken from the reading at the stored
    code.
+
+N-side buffer
+-------------
+
+The N-side drives VREFN = 0.2 V by the last section of the plan (N-side buffer), with
+the fixes of its review. Its core (jr_core_n) is not drawn yet and is simulated from its
+schematic; the figures below are from the schematic.
+
+Coupling capacitor from VREFN to the sinks' gate (dropped)
+   The plan couples VREFN into the sinks' filtered gate GSF through a capacitor, so that
+   a sinking event lifts the sinks' gates and they sink far above their bias. A study
+   deck of the N core alone with an ideal amplifier, at slow_hot (a scratch deck, not
+   kept), showed the opposite. With 3 pF from VREFN to GSF, and the replica's sink on the
+   same gate, the sinking events had not settled when their 3.95 ns windows closed and VRN
+   moved 23 mV; with 0.34 pF the events after 40 sinking ones read 3.9 ns and VREFN's
+   steady shifts +0.48 and +0.64 mV; with 0.94 pF +1.11 and +1.20 mV; with no capacitor
+   every event settled within 2 ns. Cause: the capacitor's charge is restored only through
+   the filter resistor, so under events of one sign the coupled steps pump GSF's mean by
+   the coupling ratio times the mean of the step over a period, whatever the time
+   constant, and every sink follows GSF. The sinks' bias alone, 1.0 to 1.4 mA over the
+   corners, takes the 0.6 pC of a sinking event in about 0.5 ns, so the stage keeps the
+   plan's open-loop units and mirrored sinks without the capacitor. The plan's fallback,
+   the super source follower, was not needed and was not built.
+
+Sinks' spread with a short bias diode
+   The first sink bias diode was 2/0.5 um, a tenth of a 40/1 um sink. Over 20 mismatch
+   samples at typical (loop bench, iq_spread_n) the standing current's sigma over mean
+   read 5.4 %, against 3.33 %, because the diode's own mismatch moves every sink
+   together. An 8/1 um diode, one finger of a sink at 5:1, read 2.07 %.
+
+Error amplifier bias held at zero current (fixed)
+   In jr_error_amp_n's first cut the PMOS bias diode's sink xb1 was cascoded by a device
+   on vcn, and vcn is made from vbp's current. The operating point of jr_analog found
+   the solution with the whole bias at zero current and GNN low. xb1 is now a plain
+   2 um long sink with its drain on vbp, so no bias current waits on another.
+
+Gate kick and steady shift of VREFN
+   With the P-side's 4.5 pF follower gate filter and 20 uA of sink bias (100 uA a unit
+   at typical), the settle bench at slow_hot on the schematic read 2.035 ns and a steady
+   shift of -0.43 mV after 40 sourcing events, both over their rows: each sourcing event
+   kicks GNNF down through the followers' gate-source capacitance, and the loop restores
+   it only over the filter's time constant. 9 pF halves the kick: 2.003 ns and
+   +0.02 / -0.09 mV, still 3 ps over. The slowest events were the sinking ones, whose
+   end waits on the follower coming back from off: 24 uA of sink bias (120 uA a unit at typical) read
+   1.798 ns and +0.017 / -0.081 mV, 22 uA 1.89 ns, and a 72 um follower at 20 uA 1.86 ns
+   with a shift of -0.21 mV. 24 uA it is; the power bench then reads 5.44 mW for both
+   sides at typical, against 5.5 mW.
+
+Mux bench read the N-side on P-side states (bench, fixed)
+   The mux bench set TSEL2 for the N-side's states and left it high for the P-side's
+   reads that followed, so those read VREFN's nodes. TSEL2 is now set for every state.
+
+Power-up of jr_vti with the N-side's mirrors
+   The N-side adds four branches to jr_vti's mirror gate pg and a second DAC reference on
+   its own 10 uA. On the extracted core at slow_hot, power-up from 0 V read 19.18 us
+   against 17.0 us before, under the 20 us row. A scratch run with the supplies ramped
+   showed pg slewing from 2.93 to 1.72 V over about 10 us, then the DAC reference node,
+   which carries the gate area of every DAC cell, rising until about 14 us and jr_uvlo
+   enabling at about 15 us. A start-up pull-down four times wider (4/2 um) did not move
+   pg's slew, so it is left at 1/2 um; the slew is set elsewhere and was not split further.

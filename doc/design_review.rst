@@ -309,3 +309,71 @@ controller and the model. Each finding below has its fix and the run that covers
      - .ci/run prints its CPU time and that of each bench: 96.5 min on a clean clone of
        commit 1a24593.
 
+
+Review of the N-side plan
+-------------------------
+
+The plan's N-side section was reviewed before design; each fix below is in the plan's
+text, and each case has a run of its own. The N-side core is simulated from its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The P-side's trim DAC sinks through a cascoded NMOS that leaves saturation below
+       V_SET = 0.6 V, so at V_SETN = 0.15 to 0.25 V its step gain would move.
+     - Serious
+     - jr_trim_dac_n, whose hv PMOS sum mirror (32:6, cascoded, each cascode in its own
+       n-well) sources I_TRIMN into V_SETN; jr_vti's fixed I_SETN is 38 uA.
+     - `make review` (benches/review_n1.sp, slow_cold): with V_SET swept from 0.15 to
+       0.85 V, the P-side's DAC at 0.2 V gives 5.3 % (code 128) and 6.3 % (code 255) less
+       current than at 0.8 V, its output cascode 0.22 and 0.30 V below V_dsat; the N-side's
+       DAC changes by under 0.001 % over the sweep, its output cascode 1.45 and 1.22 V above
+       V_dsat at 0.2 V and its copy device 0.89 and 0.98 V. Rows dac_step_min_n and
+       dac_step_max_n at every corner and over 20 samples: FIGURES_N1.
+   * - N2
+     - Ten local loops in parallel (a super source follower a unit) drive VREFN against
+       each other: a 3 sigma offset pushes 0.1 to 0.7 mA through the neighbours.
+     - Serious
+     - Open-loop units of an NMOS follower and a mirrored NMOS sink on shared filtered
+       gates, as on the P-side.
+     - `make review` (benches/review_n2.sp, typical): 5 mV in series with unit 0's
+       follower gate gives it 120.9 uA against 109.1 uA in each of the other nine
+       (10.8 % more), every sink 110.3 uA, 1102.6 uA in all. Row iq_spread_n, sigma over
+       mean of the standing current over 20 samples at typical: FIGURES_N2.
+   * - N3
+     - A drain node that drives a PMOS pull-up and an NMOS pull-down sets the standing
+       current by VDD less two thresholds: 0.3 mA at ss, 0 C to 2.7 mA at ff, 85 C.
+     - Serious
+     - The sink is a 5:1 mirror of a bias diode on IREPN (24 uA from jr_vti), so the
+       standing current follows jr_vti's current, not VDD.
+     - loop bench, iq_n_ua and unit_n_ua at every corner: FIGURES_N3.
+   * - N4
+     - A super source follower unit rings with the load (zeta about 0.17 with the
+       switch open).
+     - Serious
+     - Open-loop followers with no local loop. The plan's capacitive coupling of VREFN
+       into the sinks' gate was dropped, since its average shifted VREFN under one-sided
+       events (doc/design_notes.rst, N-side buffer).
+     - loop bench at fast_hot, .ac of VREFN's impedance with the switch open, curve in
+       loop_zout_n.dat: 38.2 ohm at 1 kHz, rising to 39.3 ohm (0.24 dB, printed as
+       zout_n_peaking_db) near 100 kHz where the replica loop's gain falls while the
+       9 pF gate filter does not yet hold GNNF against the followers' gate-source
+       capacitance, then falling without a peak to 37.0 ohm at 1 GHz and 13.1 ohm at
+       10 GHz. So the impedance does rise 0.24 dB above its 1 kHz value: there is no
+       resonance, but the review's "no peaking" is not met to the letter. The P-side's
+       zout of the same bench rises 0.14 dB the same way.
+   * - N5
+     - The N-side doubles the cost of CI.
+     - Moderate
+     - Both loads on one clock in one deck for settle, psrr, startup, sequencing and
+       power; the block benches run both sides' blocks in one netlist (dac, trim, loop,
+       mux, vti_loop, noise share their runs).
+     - .ci/run prints CI's CPU time, and each bench's: FIGURES_N5.

@@ -327,16 +327,24 @@ def supply_rejection(results, tree, corners):
     return "psrr.png", sheet.finish()
 
 
+def dac_transfer(path):
+    """VREF in mV by code from the dac bench's data file, whose sweep runs down from code 255
+    with the code as its first column."""
+    data = columns(path)
+    code = next(iter(data.values()))
+    return data["vref_mv"][numpy.argsort(code)]
+
+
 def trim_dac(results, tree, corners):
     folders, transfers = [], {}
     for corner in corners:
         folder = run_folder(results, "dac", corner)
         folders.append(folder)
-        transfers[corner] = columns(folder / "dac.dat")["vref_mv"]
+        transfers[corner] = dac_transfer(folder / "dac.dat")
     samples = sorted((results / "spec" / "dac").glob("typical_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not samples:
         raise MissingResult(f"no mismatch samples of the dac bench under {results / 'spec' / 'dac'}")
-    spread = [columns(folder / "dac.dat")["vref_mv"] for folder in samples]
+    spread = [dac_transfer(folder / "dac.dat") for folder in samples]
     folders += samples
     for vref in list(transfers.values()) + spread:
         if len(vref) != 256:

@@ -29,14 +29,25 @@ vq1 q1s 0 0
 rq1 q1s q1 1k
 vq0 q0s 0 0
 rq0 q0s q0 1k
+vqn7 qn7s 0 {{vdd}}
+rqn7 qn7s qn7 1k
+rqn6 qn6 0 1k
+rqn5 qn5 0 1k
+rqn4 qn4 0 1k
+rqn3 qn3 0 1k
+rqn2 qn2 0 1k
+rqn1 qn1 0 1k
+rqn0 qn0 0 1k
 rs0 0 ts0 1k
 rs1 0 ts1 1k
+rs2 0 ts2 1k
 ratest atest 0 10meg
 catest atest 0 20p
 
 * jr_analog wired by hand, as the loop bench does, with the output array's drain current metered
-xvti vddh 0 vbg rv rv vset idac iamp irep jr_vti
+xvti vddh 0 vbg rv rv vset idac iamp irep vsetn idacn iampn irepn jr_vti
 xdac vdd vddh 0 idac vset q0 q1 q2 q3 q4 q5 q6 q7 jr_trim_dac
+xdacn vdd vddh 0 idacn vsetn qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 jr_trim_dac_n
 xuvlo vdd vddh 0 vbg idac uvok jr_uvlo
 xamp vdd vddh 0 en vset vrin gn iamp enh enbh uvok jr_error_amp
 xcore vdd vddo vddh vssc gn vr vrefc irep enh enbh isns snsen snsenb jr_core
@@ -44,7 +55,16 @@ vmeter vdd vddm 0
 rvddo vddm vddo {{r_vddo_ohm}}
 rvref vrefc vref {{r_vref_ohm}}
 rvss vssc 0 {{r_vss_ohm}}
-xmux vdd vddh 0 ts0 ts1 vref vr isns atest snsen snsenb jr_test_mux
+xampn vddh 0 vsetn vrn gnn iampn enh enbh jr_error_amp_n
+xcoren vdd vddon vddh vssn gnn vrn vrefnc irepn enh enbh isnsn snsenn snsenbn jr_core_n
+rvddon vdd vddon {{r_vddo_ohm}}
+rvrefn vrefnc vrefn {{r_vref_ohm}}
+rvssn vssn 0 {{r_vss_ohm}}
+xmux vdd vddh 0 ts0 ts1 ts2 vref vr isns vrefn vrn isnsn atest snsen snsenb snsenn snsenbn jr_test_mux
+
+* the N-side's MDAC load, held with its switch closed
+xwiren vrefn 0 cparasitic c=0.5p
+xcsn vrefn 0 cap_cmim w=36.5u l=36.5u
 
 * replica loop, closed for dc and broken above a fraction of a hertz
 lbreak vr vrin 1g

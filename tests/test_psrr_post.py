@@ -169,13 +169,35 @@ def test_no_response_fails():
         psrr_post.figures(log_text(lambda t: 0.0, ac={"dc": 80.0, "10k": 80.0}))
 
 
+def both_sides_text(response, response_n):
+    """A log with the P-side's lines and, renamed, the N-side's; the applied step is common."""
+    n_lines = [line.replace("psrr_", "psrrn_", 1) for line in log_text(response_n).splitlines()
+               if not line.startswith("psrr_step_mv")]
+    return log_text(response) + "\n".join(n_lines) + "\n"
+
+
 def test_main_without_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert psrr_post.main([]) == 1
-    (tmp_path / "run.log").write_text(log_text(first_order(0.01, 100)))
+    (tmp_path / "run.log").write_text(both_sides_text(first_order(0.01, 100), first_order(0.01, 100)))
     assert psrr_post.main([]) == 0
     assert psrr_post.main(["sine"]) == 1
     assert psrr_post.main(["garbled"]) == 1
+
+
+def test_main_without_the_n_side_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(log_text(first_order(0.01, 100)))
+    assert psrr_post.main([]) == 1
+
+
+def test_sides_are_read_apart():
+    result = psrr_post.both_sides(both_sides_text(first_order(0.01, 100), first_order(0.02, 100)))
+    assert result["psrr_dc_db"] == pytest.approx(40.0, abs=0.05)
+    assert result["psrr_dc_n_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+    assert result["psrr_min_n_db"] == pytest.approx(result["psrr_min_db"] - 20 * math.log10(2), abs=0.01)
+    assert set(result) == {name for name in psrr_post.figures(log_text(first_order(0.01, 100)))} | {
+        name.replace("_db", "_n_db").replace("_pct", "_n_pct") for name in psrr_post.figures(log_text(first_order(0.01, 100)))}
 
 
 def sine_text(output_volts, supply_volts=0.01, count=500, spacing=4.0, phase=0.7):

@@ -215,3 +215,64 @@ def test_netlist_comes_before_analog():
     text = trim.fine_deck("header.spice", "cells.spice", 120, 136)
     assert text.index("cells.spice") < text.index("jr_analog.sp")
     assert text.index("header.spice") < text.index(".temp 27")
+
+
+# the N-side: VREFN rises with code towards 200 mV
+
+def ramp_n(code_at_target=126, step_mv=0.375):
+    """Ideal N-side DAC: VREFN rises by one step a code and crosses 200 mV at the given code."""
+    return [trim.TARGET_N_MV + (code - code_at_target) * step_mv for code in range(trim.CODES)]
+
+
+def test_window_n_holds_the_target_code():
+    for target_code in (0, 3, 40, 126, 128, 200, 250, 255):
+        values = ramp_n(target_code)
+        first, last = trim.window(values[trim.PRETRIM_CODE], trim.TARGET_N_MV, trim.DESIGN_STEP_N_MV)
+        assert last - first == 2 * trim.WINDOW
+        assert first <= target_code <= last
+
+
+def test_window_n_search_finds_the_full_search_code():
+    for offset in (0.0, 0.1, 0.1875, 0.3):
+        values = [value + offset for value in ramp_n(127)]
+        first, last = trim.window(values[trim.PRETRIM_CODE], trim.TARGET_N_MV, trim.DESIGN_STEP_N_MV)
+        found = {code: values[code] for code in range(first, last + 1)}
+        trim.check_straddle(found, trim.TARGET_N_MV, rising=True)
+        assert trim.nearest_code(found, trim.TARGET_N_MV) == trim.nearest_code(dict(enumerate(values)), trim.TARGET_N_MV)
+
+
+def test_window_n_that_misses_the_target_fails():
+    values = ramp_n(130)
+    with pytest.raises(ValueError, match="VREFN .* still under"):
+        trim.check_straddle({code: values[code] for code in range(100, 117)}, trim.TARGET_N_MV, rising=True)
+    with pytest.raises(ValueError, match="VREFN .* already over"):
+        trim.check_straddle({code: values[code] for code in range(140, 157)}, trim.TARGET_N_MV, rising=True)
+
+
+def test_window_n_with_the_p_side_step_sign_misses():
+    # the falling step's window lies on the wrong side of the code before trim
+    values = ramp_n(140)
+    first, last = trim.window(values[trim.PRETRIM_CODE], trim.TARGET_N_MV, trim.DESIGN_STEP_MV)
+    assert not first <= 140 <= last
+
+
+def test_n_side_lines_parse_apart():
+    text = "sweep 0 800000\nsweepn 0 200000\npretrim 800617\npretrimn 199500\n"
+    assert trim.parse_sweep(text, range(1), "sweepn") == {0: pytest.approx(200.0)}
+    assert trim.parse_sweep(text, range(1)) == {0: pytest.approx(800.0)}
+    assert trim.parse_pretrim(text, "pretrimn") == pytest.approx(199.5)
+    assert trim.parse_pretrim(text) == pytest.approx(800.617)
+
+
+def test_span_drift_reads_the_difference():
+    conditions = [trim.TYPICAL] + trim.HOLD
+    vref = [800.0 + 0.1 * index for index in range(len(conditions))]
+    vrefn = [200.0 + 0.3 * index for index in range(len(conditions))]
+    span = [(condition, p - n) for condition, p, n in zip(conditions, vref, vrefn)]
+    assert trim.drift(span) == pytest.approx(0.2 * (len(conditions) - 1))
+
+
+def test_bit_sources_offset_the_n_side_code():
+    lines = trim.bit_sources(3).splitlines()
+    assert any(line.startswith("bqn0 ") and "v(code)+3+0.5" in line for line in lines)
+    assert any(line.startswith("bq0 ") and "v(code)+0+0.5" in line for line in lines)
