@@ -1,17 +1,25 @@
 # jewref
 
-jewref is a trimmed 0.8 V Class-AB reference buffer on IHP SG13G2. It drives the P-side
-reference of a 10-bit, 250 MS/s pipelined ADC, whose MDAC samples 2 pF behind a PMOS
-switch every 4 ns and must find VREF within 0.59 mV (half an LSB) 2.0 ns after the switch
-closes.
+jewref is a trimmed Class-AB reference buffer pair on IHP SG13G2. It drives both
+references of a 10-bit, 250 MS/s pipelined ADC, whose full scale is VREF − VREFN = 0.6 V:
+the P-side at VREF = 0.8 V and the N-side at VREFN = 0.2 V. Every 4 ns each MDAC samples
+2 pF behind its switch, and must find its reference within 0.59 mV (half an LSB) 2.0 ns
+after the switch closes.
 
-A replica pair of sg13_lv source followers, fed from the 1.2 V rail, is held at the set
-point V_SET = (I_SET - I_TRIM) R_SET by a folded-cascode error amplifier on the 3.3 V
-rail. Ten copies of the replica pair drive the load open-loop through RC-filtered copies
-of the replica's gate voltages, so the loop never sees the load and the output supplies
-or sinks currents far above its 1 mA bias. An 8-bit segmented current DAC trims V_SET in
-0.375 mV steps, and a test mux brings VREF, the replica node or a 1/64 copy of the output
-current to the analog test pin.
+On the P-side a replica pair of sg13_lv source followers, fed from the 1.2 V rail, is held
+at the set point V_SET = (I_SET - I_TRIM) R_SET by a folded-cascode error amplifier on the
+3.3 V rail. Ten copies of the replica pair drive the load open-loop through RC-filtered
+copies of the replica's gate voltages, so the loop never sees the load and the output
+supplies or sinks currents far above its 1 mA bias. An 8-bit segmented current DAC trims
+V_SET in 0.375 mV steps, and a test mux brings VREF, the replica node or a 1/64 copy of
+the output current to the analog test pin.
+
+The N-side has the same structure at 0.2 V: a replica unit of an NMOS follower from VDD and
+an NMOS sink mirrored from a bias diode, held at V_SETN = (I_SETN + I_TRIMN) R_SETN by its
+own amplifier, ten open-loop copies of the unit on the filtered gates, and a sourcing trim
+DAC with the same step, so VREFN rises with its code. Both sides share jr_vti, jr_uvlo and
+the test mux (TSEL2 selects the side). The N-side's core is not drawn yet and is simulated
+from its schematic; the P-side's core is drawn and simulated from its extraction.
 
 ## Block diagram
 
@@ -19,24 +27,34 @@ current to the analog test pin.
  VBG ─► jr_vti ── I_SET ──► V_SET = (I_SET − I_TRIM)·R_SET ∥ C_SET ──(+)
         R_VTI, start-up            ▲                            jr_error_amp ── GN ─┐
           │ 10 uA biases           jr_trim_dac ◄─ TRIM_Q[7:0]   (−)  (VDDH, EN)      │
-          └──► amplifier, replica, DAC                           ▲       ▲          │
-                             VBG, IDAC ─► jr_uvlo ◄─ VDD ── UVOK ───────┘          │
+          └──► amplifiers, replicas, DACs                        ▲       ▲          │
+                             VBG, IDAC ─► jr_uvlo ◄─ VDD ── UVOK ───────┘ (both sides)
  jr_core ┌─ jr_replica: replica pair, GP branch, limiter, clamp, filters ─── VR ─┘ ◄─┘
          └─ jr_output: 10 × pair, 1/64 sense copy ── VREF ─► PMOS switch ─► 2 pF MDAC
- jr_test_mux ◄─ VREF, VR, I_SENSE ─► ATEST   (TSEL[1:0])
+
+ jr_vti ── I_SETN ─► V_SETN = (I_SETN + I_TRIMN)·R_SETN ∥ C_SETN ──(+) jr_error_amp_n ── GNN ─┐
+                          jr_trim_dac_n (sourcing) ◄─ TRIMN_Q[7:0]    (−)                     │
+ jr_core_n ┌─ jr_replica_n: follower and sink, sink bias diode, limiter, clamp, filters ─ VRN ─┘
+           └─ jr_output_n: 10 × unit, 1/64 sense copy ── VREFN ─► NMOS switch ─► 2 pF MDAC
+ jr_test_mux ◄─ VREF, VR, I_SENSE, VREFN, VRN, I_SENSEN ─► ATEST   (TSEL[2:0])
 ```
 
 | Block | File | Function |
 |---|---|---|
-| jr_vti | circuits/jr_vti.sp | hv OTA forces VBG across R_VTI (120 kOhm rppd); cascoded hv mirrors give I_SET into R_SET (8 kOhm, 10 pF across it) and three 10 uA biases; start-up branch; runs whenever VDDH is up |
+| jr_vti | circuits/jr_vti.sp | hv OTA forces VBG across R_VTI (120 kOhm rppd); cascoded hv mirrors give I_SET into R_SET (8 kOhm, 10 pF across it) and three 10 uA biases, and for the N-side 38 uA of I_SETN into R_SETN (4 kOhm, two R_SET units in parallel, 10 pF), two 10 uA biases and 24 uA of IREPN; start-up branch; runs whenever VDDH is up |
 | jr_trim_dac | circuits/jr_trim_dac.sp | 0.5 uA hv unit cells, seven 32-unit segments from a 3-to-7 standard-cell decoder and five binary bits, summed into a 32:3 hv mirror and sunk from V_SET by a cascoded 1:1 sink |
 | jr_error_amp | circuits/jr_error_amp.sp | hv folded cascode, PMOS input pair (240/1 um) at 60 uA a side, 20 uA cascode branches; EN buffer on VDD and level shifter to VDDH, gated by jr_uvlo; small pulls that hold every node of the disabled amplifier |
 | jr_replica | circuits/jr_replica.sp | replica pair (one unit) on the filtered gates GNF and GPF, GP branch at half a unit and 42 uA, GN-to-VR limiter, GN-to-VDD clamp, 2.5 kOhm and 4.5 pF gate filters (the loop's dominant pole), sense-cascode bias gated on TSEL = 11, default-on pull-downs |
 | jr_output | circuits/jr_output.sp | ten units (NMOS 24/0.2 um, PMOS 30/0.13 um with its well on VREF), sense copy with hv cascode and hv mirror |
 | jr_core | circuits/jr_core.sp | jr_replica and jr_output, drawn by layout/jr_core.py and simulated from its extraction |
+| jr_trim_dac_n | circuits/jr_trim_dac_n.sp | jr_trim_dac's reference, segments, switches and decoder, summed into a cascoded 32:6 hv PMOS mirror that sources I_TRIMN into V_SETN (each cascode in its own n-well); 0.375 mV a code |
+| jr_error_amp_n | circuits/jr_error_amp_n.sp | hv folded cascode for a 0.15 to 0.25 V input and GNN of 0.43 to 0.86 V: PMOS input pair at 50 uA a side, wide folding sinks at 70 uA; enable levels from jr_error_amp's level shifter |
+| jr_replica_n | circuits/jr_replica_n.sp | replica unit (NMOS follower 48/0.2 um from VDD, NMOS sink 40/1 um) on the filtered gates GNNF and GSF, 8/1 um sink bias diode on IREPN (5:1), GNN-to-VRN limiter, GNN-to-VDD clamp, 2.5 kOhm and 9 pF follower gate filter, 10 kOhm and 3 pF sink gate filter, sense-cascode bias, default-on pull-downs |
+| jr_output_n | circuits/jr_output_n.sp | ten units of the replica unit, 1/40 sense copy with hv cascode and 8:5 hv mirror (1/64 at ATEST) |
+| jr_core_n | circuits/jr_core_n.sp | jr_replica_n and jr_output_n; not drawn yet, simulated from its schematic |
 | jr_uvlo | circuits/jr_uvlo.sp | under-voltage lockout on VDD: hv comparator on VDDH finds whether VDD plus a copy of one DAC reference unit across an rppd string (a copy of VBG) is above VBG; disables the buffer below 0.88 V, enables above 0.98 V (15 mV/us ramps); 3 uA |
-| jr_test_mux | circuits/jr_test_mux.sp | hv transmission gates to ATEST, VDD-to-VDDH level shifters, 20 kOhm in series with VR |
-| jr_analog | circuits/jr_analog.sp | all analog blocks, with the series resistance of the core's drawn straps (circuits/jr_core_r.inc, written by the layout script) at the core's VDDO, VREF and VSS ports; every bench instantiates it or wires its blocks the same way |
+| jr_test_mux | circuits/jr_test_mux.sp | hv transmission gates to ATEST for both sides, decoded from TSEL0, TSEL1 and the side select TSEL2; VDD-to-VDDH level shifters, 20 kOhm in series with VR and VRN |
+| jr_analog | circuits/jr_analog.sp | all analog blocks of both sides, with the series resistance of the core's drawn straps (circuits/jr_core_r.inc, written by the layout script) at the core's VDDO, VREF and VSS ports and the same resistances at jr_core_n's; every bench instantiates it or wires its blocks the same way |
 | jr_top | circuits/jr_top.sp | jr_analog with the test controller jr_ctrl, whose synthesised standard-cell netlist circuits/jr_ctrl.sp is written by `make jr_top`; the production tester's view of the IP |
 
 ## Ports of jr_analog
@@ -49,8 +67,11 @@ current to the analog test pin.
 | VBG | input | 1.200 V | from the ADC's bandgap, 1 kOhm source impedance |
 | EN | input | VDD logic | enable, active high |
 | TRIM_Q0 to TRIM_Q7 | input | VDD logic | trim code, binary, TRIM_Q7 the MSB; code 128 before trim |
-| TSEL0, TSEL1 | input | VDD logic | ATEST source: 00 open, 01 VREF, 10 VR, 11 sense current |
-| VREF | output | 0.8 V | to the MDAC reference switches |
+| TRIMN_Q0 to TRIMN_Q7 | input | VDD logic | N-side trim code, binary, TRIMN_Q7 the MSB; code 128 before trim; VREFN rises with the code |
+| TSEL0, TSEL1 | input | VDD logic | ATEST source: 00 open, 01 VREF, 10 VR, 11 sense current; with TSEL2 high the N-side's VREFN, VRN and sense current |
+| TSEL2 | input | VDD logic | side select of the test mux, low for the P-side |
+| VREF | output | 0.8 V | to the P-side MDAC reference switches |
+| VREFN | output | 0.2 V | to the N-side MDAC reference switches |
 | ATEST | analog | 0 V to VDDH - 0.5 V | test pin |
 
 ## Results
@@ -218,6 +239,7 @@ make straps                       # copies the drawn strap resistances to circui
 make mc_long SEED=7               # settle with 30 samples at slow_hot, trim and dac with 50 at typical
 make crossings                    # the shortest benches at the crossings, into doc/crossings.rst
 make psrr_sine CORNER=slow_hot    # direct 10 mV, 1 MHz sine on VDD
+make review                       # the design review's N1 (slow_cold) and N2 (typical) cases of the N-side
 make pex                          # DRC, LVS and extraction of jr_core through signoff
 make plot                         # doc/jr_core_layout.png from the drawn core
 make flow                         # jr_ctrl through the stock OpenROAD flow: slack at slow and fast with a 5 % derate, route violations
@@ -256,21 +278,23 @@ in signoff/pending with its reason.
 
 | Bench | Figures | What it does |
 |---|---|---|
-| settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, start_min_mv, start_max_mv, steady_shift_rise_mv, steady_shift_fall_mv, gate_kick_mv, trim_code | switched MDAC load (benches/mdac_load.sp) at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side; a breakpoint every 40 ps through each measured window, steps of up to 100 ps elsewhere |
-| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code | 10 mV, 1 ns VDD step, 50 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
-| loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, iq_ua, unit_ua, phase_margin_pin_deg | replica loop broken at the amplifier's inverting input, again with VR on ATEST and 20 pF; quiescent current from VDD and the current of one output unit from the VDDO strap |
-| vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db, mirror_margin_mv | V-to-I loop broken between RV and FB (two-injection method); smallest V_DS - V_dsat of jr_vti's mirrors, cascodes and amplifier tail |
-| startup | t_start_ns (code 128 and 255), t_power_up_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid); steps of up to 5 and 20 ns |
-| dac | step_min_mv, step_max_mv | all 256 codes by a dc sweep, steps at VREF |
-| trim | code, vref_error_mv, vref_pretrim_mv, drift_mv | command bench (benches/trim.py): VREF at code 128, then a sweep of the 17 codes around the one that the design step puts at 800 mV, at 1.2 V, 3.3 V and 27 C; at the corners, not on mismatch samples, the code held over 1.08 to 1.32 V, 3.0 to 3.6 V and 0 to 85 C |
-| power | power_mw | average of both rails over 16 cycles at 250 MS/s, steps of up to 100 ps |
-| noise | noise_uvrms | .noise at VREF with the switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
-| mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each TSEL state |
+| settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, start_min_mv, start_max_mv, steady_shift_rise_mv, steady_shift_fall_mv, gate_kick_mv, trim_code; for VREFN t_settle_n_ns, t_rise_n_ns, t_fall_n_ns, t_rise_steady_n_ns, t_fall_steady_n_ns, start_min_n_mv, start_max_n_mv (events from 0.5 V), start_low_min_n_mv, start_low_max_n_mv (events from 0 V, magnitude), steady_shift_rise_n_mv, steady_shift_fall_n_mv, vrefn_mv | both loads on one clock: the P-side's switched MDAC load (benches/mdac_load.sp) and the N-side's behind an sg13_lv_nmos switch (benches/mdac_load_n.sp), precharged to 0.5 V and 0 V, at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side; a breakpoint every 40 ps through each measured window, steps of up to 100 ps elsewhere |
+| psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code, and the same with n after the quantity for VREFN (psrr_min_n_db and on) | 10 mV, 1 ns VDD step, 50 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
+| loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, iq_ua, unit_ua, phase_margin_pin_deg; phase_margin_n_deg, ugf_n_mhz, dc_gain_n_db, loop_gain_1mhz_n_db, gnn_mv, iq_n_ua, unit_n_ua, zout_n_lf_ohm, zout_n_peaking_db | each side's replica loop broken at its amplifier's inverting input, the P-side's again with VR on ATEST and 20 pF; quiescent current from VDD and the current of one output unit from the VDDO strap, the N-side's from a VDD source of its own; VREFN's output impedance by .ac with its switch open, 1 kHz to 10 GHz (loop_zout_n.dat) |
+| vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db, mirror_margin_mv, mirror_margin_n_mv | V-to-I loop broken between RV and FB (two-injection method); smallest V_DS - V_dsat of jr_vti's mirrors, cascodes and amplifier tail |
+| startup | t_start_ns (code 128 and 255), t_power_up_ns, t_start_n_ns, t_power_up_n_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid); steps of up to 5 and 20 ns |
+| dac | step_min_mv, step_max_mv, step_min_n_mv, step_max_n_mv, vrefn_code128_mv | all 256 codes on both DACs by one dc sweep, from code 255 down, steps at VREF and VREFN |
+| trim | code, vref_error_mv, vref_pretrim_mv, drift_mv, code_n, vrefn_error_mv, vrefn_pretrim_mv, drift_n_mv, span_drift_mv | command bench (benches/trim.py): VREF and VREFN at code 128, then a sweep of the 17 codes around the one that the design step puts at 800 mV (falling) and at 200 mV (rising), on both DACs at once, at 1.2 V, 3.3 V and 27 C; at the corners, not on mismatch samples, the code held over 1.08 to 1.32 V, 3.0 to 3.6 V and 0 to 85 C |
+| power | power_mw, power_n_mw, power_total_mw | average of both rails over 16 cycles at 250 MS/s with both loads, steps of up to 100 ps; each side's blocks on rails of their own, jr_vti's N-side branches counted to the N-side |
+| noise | noise_uvrms, noise_n_uvrms | .noise at VREF and at VREFN with each switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
+| mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na, and isense_err_n_pct, isense_span_n_pct, vrefn_read_err_mv, vrn_read_err_mv, leak_n_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each of the 8 TSEL states of both sides |
 | model | settle_model_ns, settle_bench_ns, settle_error_pct, start_min_model_mv, start_max_model_mv, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp and of the MDAC load alone (model/load.sp), the model over the settle bench's events, and the settle deck on the same netlist |
 | logic | failures and the checks of each simulator | command bench (benches/logic.py): jr_ctrl's testbench in Icarus and Verilator, reset test in Icarus |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | command bench (benches/flow.py): jr_ctrl through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
-| sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns over the supply events and one recovery an event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V; 20 us recovery windows for the supply events and 4.8 us for the EN pulse, an event not back within 0.59 mV or ending on another DAC code reading 1 ms |
-| vdd_loss | recovery_ns, dac_code_op, dac_code_end, vdd_min_v | jr_top from its operating point with TCLK idle, RST_N high and stored code 128 on TRIM: VDD to 0 V for 5 us and back, then VREF's recovery over 20 us; 1 ms if VREF or the code on the DAC pins has not come back |
+| sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic, and for the N-side out_nn, sink, sense_n, rep_nn, rep_sink and sink_bias; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns and recovery_max_n_ns over the supply events and one recovery an event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V; 20 us recovery windows for the supply events and 4.8 us for the EN pulse, an event not back within 0.59 mV or ending on another DAC code reading 1 ms |
+| review_n1 | n1_p_loss_c128_pct, n1_p_loss_c255_pct, n1_n_change_c128_pct, n1_n_change_c255_pct, n1_n_cascode_margin_*_mv | `make review`, no row: both trim DACs' output currents over V_SET from 0.15 to 0.85 V at codes 128 and 255, with their output devices' V_DS - V_dsat (design review N1) |
+| review_n2 | n2_follower_0_ua, n2_follower_others_ua, n2_follower_0_excess_pct, n2_output_total_ua | `make review`, no row: the N-side's units by hand with 5 mV in series with one follower's gate, every unit's currents (design review N2) |
+| vdd_loss | recovery_ns, recovery_n_ns, dac_code_op, dac_code_end, vdd_min_v | jr_top from its operating point with TCLK idle, RST_N high and stored code 128 on TRIM: VDD to 0 V for 5 us and back, then VREF's and VREFN's recovery over 20 us; 1 ms if an output or the code on the DAC pins has not come back |
 
 Design failures met on the way are in doc/design_notes.rst, and the review of the plan
 with the run that covers each case in doc/design_review.rst.
