@@ -1,6 +1,8 @@
 * loop: replica loops of both sides, each broken at its error amplifier's inverting input
 .include ../circuits/jr_analog.sp
 .param vdd=1.2 vddh=3.3
+* Sparse 1.3 in place of the configuration's KLU, which took 59 s here against 36 s
+.options sparse
 
 vdd vdd 0 {vdd}
 * the N-side's core and DAC on a source of their own, so that iq_ua stays the P-side's

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Fits the error-and-noise model at one corner and compares its settling with the settle
-bench's deck, run here on the same netlist."""
+"""Fits the error-and-noise model at one corner and compares its settling with the P-side's
+settle deck (benches/settle_p.sp, the settle bench's P-side alone), run here on the same
+netlist."""
 
 import os
 import re
@@ -21,13 +22,13 @@ FIGURES = ["t_settle_ns", "t_rise_ns", "t_fall_ns", "t_rise_steady_ns", "t_fall_
 
 
 def settle_deck(header, netlist):
-    """The settle bench's deck on this corner's netlist, with the corner's supplies restated
+    """The P-side's settle deck on this corner's netlist, with the corner's supplies restated
     after the deck's own defaults, as signoff does."""
-    lines = (ROOT / "benches" / "settle.sp").read_text().splitlines()
+    lines = (ROOT / "benches" / "settle_p.sp").read_text().splitlines()
     includes = {"../circuits/jr_analog.sp": ROOT / "circuits" / "jr_analog.sp",
                 "mdac_load.sp": ROOT / "benches" / "mdac_load.sp",
-                "mdac_load_n.sp": ROOT / "benches" / "mdac_load_n.sp",
-                "settle_clocks.inc": ROOT / "benches" / "settle_clocks.inc"}
+                "settle_clocks.inc": ROOT / "benches" / "settle_clocks.inc",
+                "settle_vref.inc": ROOT / "benches" / "settle_vref.inc"}
     body = []
     for line in lines[1:]:
         if line.startswith(".include"):

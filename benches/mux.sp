@@ -1,7 +1,6 @@
 Test mux readings and leakage on ATEST
 .include ../circuits/jr_analog.sp
 .param vdd=1.2 vddh=3.3
-.param s0=0 s1=0 s2=0 fk=0 fd=0 rf=1e12 rm=1e12
 
 * supplies and inputs
 vdd vdd 0 {vdd}
@@ -19,11 +18,13 @@ rq3 q3 0 1k
 rq4 q4 0 1k
 rq5 q5 0 1k
 rq6 q6 0 1k
-vts0 ts0s 0 {s0*vdd}
+* select lines from the swept state sel = TSEL0 + 2 TSEL1 + 4 TSEL2
+vsel sel 0 0
+bts0 ts0s 0 v={vdd}*(floor(floor(v(sel)+0.5)/1) - 2*floor(floor(v(sel)+0.5)/2))
 rts0 ts0s tsel0 1k
-vts1 ts1s 0 {s1*vdd}
+bts1 ts1s 0 v={vdd}*(floor(floor(v(sel)+0.5)/2) - 2*floor(floor(v(sel)+0.5)/4))
 rts1 ts1s tsel1 1k
-vts2 ts2s 0 {s2*vdd}
+bts2 ts2s 0 v={vdd}*(floor(floor(v(sel)+0.5)/4) - 2*floor(floor(v(sel)+0.5)/8))
 rts2 ts2s tsel2 1k
 vqn7 qn7s 0 {vdd}
 rqn7 qn7s qn7 1k
@@ -56,16 +57,21 @@ vio vdd vddi 0
 vion vdd vddni 0
 
 * loads, tester force and meter
-* The force and meter resistors are switched by value between the runs below.
+* The force level is swept as frc = 0, 1, 2 for 0 V, VDDH - 0.5 V and VDDH; the force and
+* meter resistors are altered between the sweeps below.
 xcref vref 0 cap_cmim w=36.5u l=36.5u
 xcrefn vrefn 0 cap_cmim w=36.5u l=36.5u
 cat atest 0 20p
-vat atf 0 {fk*vddh - fd}
-rat atf atest {rf}
-rmeter atest 0 {rm}
+vfrc frc 0 0
+bat atfs 0 v=(v(frc) < 0.5) ? 0 : ((v(frc) < 1.5) ? {vddh} - 0.5 : {vddh})
+vat atfs atf 0
+rat atf atest 100
+rmeter atest 0 1e12
 
 .control
-* results live in the const plot, so they survive each reset
+* Each state is a point of a .dc sweep, which starts from the last solution; separate
+* operating points each went through gmin stepping, and took ten times as long.
+* results live in the const plot, so that they survive each new analysis's plot
 let vref_all = vector(24)
 let vrefn_all = vector(24)
 let iat_all = vector(24)
@@ -79,89 +85,42 @@ let i_output = 0
 let i_sense = 0
 let i_output_n = 0
 let i_sense_n = 0
-let k = 0
 
 * reference with the pin open
+alter rat = 1e12
 op
 let vref_open = v(vref)
 let vrefn_open = v(vrefn)
 
-* force 0 V, VDDH - 0.5 V and VDDH in each state of both sides
-foreach s2 0 1
- foreach s1 0 1
-  foreach s0 0 1
-   foreach f 0 1 2
-   alterparam s0 = $s0
-   alterparam s1 = $s1
-   alterparam s2 = $s2
-   alterparam rf = 100
-   alterparam rm = 1e12
-   if $f = 0
-    alterparam fk = 0
-    alterparam fd = 0
-   end
-   if $f = 1
-    alterparam fk = 1
-    alterparam fd = 0.5
-   end
-   if $f = 2
-    alterparam fk = 1
-    alterparam fd = 0
-   end
-   reset
-   op
-   let vref_all[k] = v(vref)
-   let vrefn_all[k] = v(vrefn)
-   let iat_all[k] = i(vat)
-   let k = k + 1
-   end
-  end
- end
+* force 0 V, VDDH - 0.5 V and VDDH in each state of both sides: index 3 sel + frc
+alter rat = 100
+dc vfrc 0 2 1 vsel 0 7 1
+let vref_all = v(vref)
+let vrefn_all = v(vrefn)
+let iat_all = -i(vat)
+if length(iat_all) <> 24
+  echo "force sweep stopped early"
+  quit 1
 end
+* sense current against a 64th of the output nmos current: ATEST at 0 V with TSEL0 and
+* TSEL1 high, sel 3 and 7
+let i_sense = iat_all[9]
+let i_output = i(vio)[9]
+let i_sense_n = iat_all[21]
+let i_output_n = i(vion)[21]
 
-* read vref and vr into the meter
-alterparam rf = 1e12
-alterparam rm = 10e6
-alterparam s0 = 1
-alterparam s1 = 0
-alterparam s2 = 0
-reset
-op
-let vref_err = v(atest) - v(vref)
-alterparam s0 = 0
-alterparam s1 = 1
-reset
-op
-let vr_err = v(atest) - v(vr)
-alterparam s2 = 1
-alterparam s0 = 1
-alterparam s1 = 0
-reset
-op
-let vrefn_err = v(atest) - v(vrefn)
-alterparam s0 = 0
-alterparam s1 = 1
-reset
-op
-let vrn_err = v(atest) - v(vrn)
-alterparam s2 = 0
-
-* sense current against a 64th of the output nmos current, ATEST at 0 V
-alterparam rf = 100
-alterparam rm = 1e12
-alterparam fk = 0
-alterparam fd = 0
-alterparam s0 = 1
-alterparam s1 = 1
-reset
-op
-let i_sense = i(vat)
-let i_output = i(vio)
-alterparam s2 = 1
-reset
-op
-let i_sense_n = i(vat)
-let i_output_n = i(vion)
+* read VREF, VR, VREFN and VRN into the meter: sel 1, 2, 5 and 6, index sel - 1
+alter rat = 1e12
+alter rmeter = 10e6
+dc vsel 1 6 1
+if length(v(atest)) <> 6
+  echo "meter sweep stopped early"
+  quit 1
+end
+let vref_err = v(atest)[0] - v(vref)[0]
+let vr_err = v(atest)[1] - v(vr)[1]
+let vrefn_err = v(atest)[4] - v(vrefn)[4]
+let vrn_err = v(atest)[5] - v(vrn)[5]
 
 * figures
 let isense_err_pct = (i_sense*64/i_output - 1)*100

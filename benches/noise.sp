@@ -3,6 +3,8 @@
 .include mdac_load.sp
 .include mdac_load_n.sp
 .param vdd=1.2 vddh=3.3
+* KLU, which the configuration chooses for every other bench, returns no .noise result
+.options sparse
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}

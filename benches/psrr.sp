@@ -4,6 +4,9 @@
 .include mdac_load_n.sp
 .include psrr_clocks.inc
 .param vdd=1.2 vddh=3.3
+* Sparse 1.3 in place of the configuration's KLU: with KLU the first switched run at typical
+* took over 400 s against 159 s
+.options sparse
 
 * 10 mV step on VDD with a 1 ns edge after two cycles
 vdd vdd0 0 {vdd}
@@ -91,8 +94,10 @@ alter vdd ac = 0
 * to seven digits, which is 0.1 uV on the volt scale. psrr_post.py does the rest. Against
 * 100 samples at slow_hot the 1 MHz figure moves by -0.001 dB and DC by -0.16 dB, in a
 * bench that takes about half the time, and a truncation error of trtol = 20 moves them
-* by -0.008 and -0.015 dB more (doc/design_notes.rst).
-option trtol=20
+* by -0.008 and -0.015 dB more. With both sides, trtol = 50 moves the 1 MHz figures by
+* -0.001 dB at typical (45.486 dB, VREFN 47.994 dB) and by -0.008 and +0.020 dB at slow_hot,
+* and DC by at most 0.52 dB, with a fifth fewer time points (doc/design_notes.rst).
+option trtol=50
 alter @vstep[pulse] = [ 0 0 9n 1n 1n 10u 20u ]
 tran 50p 0.21u
 

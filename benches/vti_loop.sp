@@ -53,35 +53,7 @@ iinj 0 fb dc 0 ac 0
 op
 print v(rv) v(fb) v(vset)
 
-* V_DS - V_DSAT of the current mirrors of both sides, their cascodes and the amplifier's
-* tail; the smallest is the figure, and the N-side branches' smallest is printed apart
-let margins = vector(21)
-let margins[0] = @n.xvti.xmvti.nsg13_hv_pmos[vds] - @n.xvti.xmvti.nsg13_hv_pmos[vdss]
-let margins[1] = @n.xvti.xmset.nsg13_hv_pmos[vds] - @n.xvti.xmset.nsg13_hv_pmos[vdss]
-let margins[2] = @n.xvti.xmdac.nsg13_hv_pmos[vds] - @n.xvti.xmdac.nsg13_hv_pmos[vdss]
-let margins[3] = @n.xvti.xmamp.nsg13_hv_pmos[vds] - @n.xvti.xmamp.nsg13_hv_pmos[vdss]
-let margins[4] = @n.xvti.xmrep.nsg13_hv_pmos[vds] - @n.xvti.xmrep.nsg13_hv_pmos[vdss]
-let margins[5] = @n.xvti.xmb.nsg13_hv_pmos[vds] - @n.xvti.xmb.nsg13_hv_pmos[vdss]
-let margins[6] = @n.xvti.xcvti.nsg13_hv_pmos[vds] - @n.xvti.xcvti.nsg13_hv_pmos[vdss]
-let margins[7] = @n.xvti.xcset.nsg13_hv_pmos[vds] - @n.xvti.xcset.nsg13_hv_pmos[vdss]
-let margins[8] = @n.xvti.xcdac.nsg13_hv_pmos[vds] - @n.xvti.xcdac.nsg13_hv_pmos[vdss]
-let margins[9] = @n.xvti.xcamp.nsg13_hv_pmos[vds] - @n.xvti.xcamp.nsg13_hv_pmos[vdss]
-let margins[10] = @n.xvti.xcrep.nsg13_hv_pmos[vds] - @n.xvti.xcrep.nsg13_hv_pmos[vdss]
-let margins[11] = @n.xvti.xtail.nsg13_hv_nmos[vds] - @n.xvti.xtail.nsg13_hv_nmos[vdss]
-let margins[12] = @n.xvti.xncas.nsg13_hv_nmos[vds] - @n.xvti.xncas.nsg13_hv_nmos[vdss]
-let margins[13] = @n.xvti.xmsetn.nsg13_hv_pmos[vds] - @n.xvti.xmsetn.nsg13_hv_pmos[vdss]
-let margins[14] = @n.xvti.xmdacn.nsg13_hv_pmos[vds] - @n.xvti.xmdacn.nsg13_hv_pmos[vdss]
-let margins[15] = @n.xvti.xmampn.nsg13_hv_pmos[vds] - @n.xvti.xmampn.nsg13_hv_pmos[vdss]
-let margins[16] = @n.xvti.xmrepn.nsg13_hv_pmos[vds] - @n.xvti.xmrepn.nsg13_hv_pmos[vdss]
-let margins[17] = @n.xvti.xcsetn.nsg13_hv_pmos[vds] - @n.xvti.xcsetn.nsg13_hv_pmos[vdss]
-let margins[18] = @n.xvti.xcdacn.nsg13_hv_pmos[vds] - @n.xvti.xcdacn.nsg13_hv_pmos[vdss]
-let margins[19] = @n.xvti.xcampn.nsg13_hv_pmos[vds] - @n.xvti.xcampn.nsg13_hv_pmos[vdss]
-let margins[20] = @n.xvti.xcrepn.nsg13_hv_pmos[vds] - @n.xvti.xcrepn.nsg13_hv_pmos[vdss]
-print margins
-let mirror_margin_mv = vecmin(margins)*1e3
-echo "mirror_margin_mv = $&mirror_margin_mv"
-let mirror_margin_n_mv = vecmin(margins[13,20])*1e3
-echo "mirror_margin_n_mv = $&mirror_margin_n_mv"
+* jr_vti's mirror margins are printed by the bias bench, from an operating point of the same blocks
 
 alter vinj acmag=1
 ac dec 20 1 1g

@@ -4,6 +4,8 @@
 .include {stdcells}
 .include {root}/circuits/jr_analog.sp
 .include {root}/benches/mdac_load.sp
+* KLU, which the header chooses, returns no .noise result
+.options sparse
 
 * supplies, reference and pins
 vdd vdd 0 dc {{vdd}} ac 0

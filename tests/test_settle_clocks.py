@@ -43,8 +43,9 @@ def test_committed_waveforms_match_generator():
 
 
 def test_settle_windows_match_deck():
+    """The measured windows of settle_vref.inc, which settle.sp and settle_p.sp include."""
     windows = settle_clocks.waveforms(settle_clocks.cycles(settle_clocks.pattern("settle")))[2]
-    deck = (ROOT / "benches" / "settle.sp").read_text()
+    deck = (ROOT / "benches" / "settle_vref.inc").read_text()
     starts = [float(value.rstrip("n")) for value in re.search(r"compose starts values (.*)", deck)[1].split()]
     events = [int(value) for value in re.search(r"compose events values (.*)", deck)[1].split()]
     assert starts == [begin for _, _, begin, _ in windows]
