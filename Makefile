@@ -13,7 +13,9 @@ AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 PSRR_SINE_CORNER := $(or $(CORNER_NAME),$(CORNER))
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
+# each run on a temporary folder of its own: the kit's PCell library writes its preprocessed
+# modules under a fixed name in TMPDIR, and two builds at once (signoff's faults) collided
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$(mktemp -d) klayout -zz -n sg13g2
 SHELL := /bin/bash
 
 .PHONY: review sim mc mc_long crossings psrr_sine test pytest signoff clocks layout drawing straps pex plot model tester logic flow jr_top datasheet

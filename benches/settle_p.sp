@@ -3,10 +3,14 @@
 .include mdac_load.sp
 .include settle_clocks.inc
 .param vdd=1.2 vddh=3.3
+* Sparse 1.3 in place of the configuration's KLU: in the model's copy of this deck, whose
+* netlist comes in another order, KLU's operating point at slow_cold failed and landed VREF
+* at 130 mV
+.options sparse
 
 * jr_analog's P-side blocks, wired as in jr_analog with its strap resistances. The N-side's
-* DAC, amplifier and core are left out, which takes a run at typical from 187 s for the
-* settle bench to 132 s; jr_vti's N-side outputs are separate mirror outputs and are left
+* DAC, amplifier and core are left out, which takes a run at typical to 130 s, against
+* 187 s for the settle bench; jr_vti's N-side outputs are separate mirror outputs and are left
 * open. The mux's N-side inputs see only its open switches and are held at VREFN's level.
 * The P-side's figures agree with the settle bench's (doc/design_notes.rst).
 .subckt jr_analog_p VDD VDDH VSS VBG EN TRIM_Q0 TRIM_Q1 TRIM_Q2 TRIM_Q3 TRIM_Q4 TRIM_Q5 TRIM_Q6

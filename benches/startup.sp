@@ -1,6 +1,9 @@
 * startup: enable to VREF and VREFN within 0.59 mV, and power-up from discharged nodes
 .include ../circuits/jr_analog.sp
 .param vdd=1.2 vddh=3.3
+* Sparse 1.3 in place of the configuration's KLU, whose operating point at slow_cold failed
+* (gmin and source stepping, then the transient fallback)
+.options sparse
 
 vdd vdd 0 pwl(0 {vdd} 1 {vdd})
 vddh vddh 0 pwl(0 {vddh} 1 {vddh})

@@ -279,16 +279,18 @@ in signoff/pending with its reason.
 | Bench | Figures | What it does |
 |---|---|---|
 | settle | t_settle_ns, t_rise_ns, t_fall_ns, t_rise_steady_ns, t_fall_steady_ns, start_min_mv, start_max_mv, steady_shift_rise_mv, steady_shift_fall_mv, gate_kick_mv, trim_code; for VREFN t_settle_n_ns, t_rise_n_ns, t_fall_n_ns, t_rise_steady_n_ns, t_fall_steady_n_ns, start_min_n_mv, start_max_n_mv (events from 0.5 V), start_low_min_n_mv, start_low_max_n_mv (events from 0 V, magnitude), steady_shift_rise_n_mv, steady_shift_fall_n_mv, vrefn_mv | both loads on one clock: the P-side's switched MDAC load (benches/mdac_load.sp) and the N-side's behind an sg13_lv_nmos switch (benches/mdac_load_n.sp), precharged to 0.5 V and 0 V, at 250 MHz with 30 ps edges; six measured events with the switch closed 4 ns: alternating, and after 40 events from the same side; a breakpoint every 40 ps through each measured window, steps of up to 100 ps elsewhere |
+| settle of signoff/core.toml (benches/settle_p.sp) | t_settle_ns and the P-side's other settle figures | the settle bench's P-side alone, its blocks wired as in jr_analog without the N-side's DAC, amplifier and core; also the model's reference |
 | psrr | psrr_min_db, psrr_dc_db, psrr_10k_db, psrr_100k_db, psrr_1m_db, psrr_ac_1m_db, psrr_tail_mismatch_pct, follower_rejection_db, trim_code, and the same with n after the quantity for VREFN (psrr_min_n_db and on) | 10 mV, 1 ns VDD step, 50 samples at the end of each settling phase less the same run without the step, joined to a 12 us run of the same step with the load held, then the transform of the step response; .ac on the held load for comparison |
 | loop | phase_margin_deg, ugf_mhz, dc_gain_db, gp_mv, iq_ua, unit_ua, phase_margin_pin_deg; phase_margin_n_deg, ugf_n_mhz, dc_gain_n_db, loop_gain_1mhz_n_db, gnn_mv, iq_n_ua, unit_n_ua, zout_n_lf_ohm, zout_n_peaking_db | each side's replica loop broken at its amplifier's inverting input, the P-side's again with VR on ATEST and 20 pF; quiescent current from VDD and the current of one output unit from the VDDO strap, the N-side's from a VDD source of its own; VREFN's output impedance by .ac with its switch open, 1 kHz to 10 GHz (loop_zout_n.dat) |
-| vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db, mirror_margin_mv, mirror_margin_n_mv | V-to-I loop broken between RV and FB (two-injection method); smallest V_DS - V_dsat of jr_vti's mirrors, cascodes and amplifier tail |
+| vti_loop | phase_margin_deg, ugf_mhz, dc_gain_db | V-to-I loop broken between RV and FB (two-injection method) |
+| bias | iq_ua, unit_ua, iq_n_ua, unit_n_ua, mirror_margin_mv, mirror_margin_n_mv, vref_mv, vrefn_mv | one operating point of jr_analog's blocks with every loop closed, each side's blocks and output units on sources of their own: the standing currents and the smallest V_DS - V_dsat of jr_vti's mirrors, cascodes and amplifier tail, the figures of the mismatch rows that need no .ac |
 | startup | t_start_ns (code 128 and 255), t_power_up_ns, t_start_n_ns, t_power_up_n_ns | EN at 100 ns; then both rails from 0 V with every node discharged (no convergence aid); steps of up to 5 and 20 ns |
 | dac | step_min_mv, step_max_mv, step_min_n_mv, step_max_n_mv, vrefn_code128_mv | all 256 codes on both DACs by one dc sweep, from code 255 down, steps at VREF and VREFN |
 | trim | code, vref_error_mv, vref_pretrim_mv, drift_mv, code_n, vrefn_error_mv, vrefn_pretrim_mv, drift_n_mv, span_drift_mv | command bench (benches/trim.py): VREF and VREFN at code 128, then a sweep of the 17 codes around the one that the design step puts at 800 mV (falling) and at 200 mV (rising), on both DACs at once, at 1.2 V, 3.3 V and 27 C; at the corners, not on mismatch samples, the code held over 1.08 to 1.32 V, 3.0 to 3.6 V and 0 to 85 C |
 | power | power_mw, power_n_mw, power_total_mw | average of both rails over 16 cycles at 250 MS/s with both loads, steps of up to 100 ps; each side's blocks on rails of their own, jr_vti's N-side branches counted to the N-side |
 | noise | noise_uvrms, noise_n_uvrms | .noise at VREF and at VREFN with each switch closed, 1 kHz to 1 GHz (an estimate, since ngspice has no periodic noise analysis) |
-| mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na, and isense_err_n_pct, isense_span_n_pct, vrefn_read_err_mv, vrn_read_err_mv, leak_n_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each of the 8 TSEL states of both sides |
-| model | settle_model_ns, settle_bench_ns, settle_error_pct, start_min_model_mv, start_max_model_mv, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp and of the MDAC load alone (model/load.sp), the model over the settle bench's events, and the settle deck on the same netlist |
+| mux | isense_err_pct, isense_span_pct, vref_read_err_mv, vr_read_err_mv, leak_na, and isense_err_n_pct, isense_span_n_pct, vrefn_read_err_mv, vrn_read_err_mv, leak_n_na | ATEST forced to 0 V, VDDH - 0.5 V and VDDH in each of the 8 TSEL states of both sides, then read through a 10 Mohm meter; each state a point of a .dc sweep |
+| model | settle_model_ns, settle_bench_ns, settle_error_pct, start_min_model_mv, start_max_model_mv, sndr_loss_db, and the fitted parameters | command bench (benches/model.py): block runs of model/blocks.sp and of the MDAC load alone (model/load.sp), the model over the settle bench's events, and the P-side's settle deck (benches/settle_p.sp) on the same netlist |
 | logic | failures and the checks of each simulator | command bench (benches/logic.py): jr_ctrl's testbench in Icarus and Verilator, reset test in Icarus |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | command bench (benches/flow.py): jr_ctrl through the stock OpenROAD flow, timed at slow and fast with a 5 % derate |
 | sequencing | vgs_CLASS_max_v and vgd_CLASS_max_v for out_n, out_p, sense, rep_n, rep_p, gp, vcas, dac, logic, and for the N-side out_nn, sink, sense_n, rep_nn, rep_sink and sink_bias; oxide_max_v, uvlo_fall_v, uvlo_rise_v, uvlo_hyst_mv, recovery_max_ns and recovery_max_n_ns over the supply events and one recovery an event | from discharged nodes, VDDH first, then VDD lost and back, a 200 ns EN pulse and a slow VDD sweep through the lockout; again from discharged nodes, VDD first, then a sag held at the lockout threshold; peak V_GS and V_GD of every thin-oxide device against 1.65 V; 20 us recovery windows for the supply events and 4.8 us for the EN pulse, an event not back within 0.59 mV or ending on another DAC code reading 1 ms |
