@@ -29,13 +29,14 @@ rq3 hi q3 1k
 rq2 0 q2 1k
 rq1 0 q1 1k
 rq0 0 q0 1k
-* N-side code 140: VREFN rises with code, and a die at -3 sigma of its before-trim spread
-* (-3.4 mV over 20 samples) trims to about code 137
+* N-side code 148: VREFN rises with code, and a die at -3 sigma of its before-trim spread
+* (-6.58 mV over 20 samples in the clean-clone CI run of commit a24dbde) trims to about
+* code 146
 rqn7 hi qn7 1k
 rqn6 0 qn6 1k
 rqn5 0 qn5 1k
-rqn4 0 qn4 1k
-rqn3 hi qn3 1k
+rqn4 hi qn4 1k
+rqn3 0 qn3 1k
 rqn2 hi qn2 1k
 rqn1 0 qn1 1k
 rqn0 0 qn0 1k

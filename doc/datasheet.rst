@@ -15,6 +15,14 @@ test mux brings VREF, the replica node VR or a 1/64 copy of the output current t
 test pin ATEST. jr_top is the analog part, jr_analog, with the test controller jr_ctrl,
 which holds the trim code and selects the mux input.
 
+The N-side drives VREFN = 0.2 V for the ADC's other reference, so that VREF − VREFN is the
+0.6 V full scale. Its replica unit is an NMOS follower from VDD over an NMOS sink mirrored
+from a bias diode, held at V_SETN = (I_SETN + I_TRIMN) R_SETN by its own error amplifier;
+ten open-loop copies drive VREFN through the filtered gates, behind an NMOS MDAC switch.
+A sourcing DAC with the same 0.375 mV step trims V_SETN, so VREFN rises with its code. Both
+sides share jr_vti, jr_uvlo and the test mux, and EN and the lockout disable both. The
+N-side's core, jr_core_n, is not drawn yet: its figures are from its schematic.
+
 Block diagram
 -------------
 
@@ -27,7 +35,11 @@ Block diagram
                                 VBG, IDAC ─► jr_uvlo ◄─ VDD ── UVOK ───────┘          │
     jr_core ┌─ jr_replica: replica pair, GP branch, limiter, clamp, filters ─── VR ─┘ ◄─┘
             └─ jr_output: 10 × pair, 1/64 sense copy ── VREF ─► PMOS switch ─► 2 pF MDAC
-    jr_test_mux ◄─ VREF, VR, I_SENSE ─► ATEST   (TSEL[1:0])
+    jr_vti ── I_SETN ─► V_SETN = (I_SETN + I_TRIMN)·R_SETN ∥ C_SETN ──(+) jr_error_amp_n ── GNN ─┐
+                             jr_trim_dac_n (sourcing) ◄─ TRIMN_Q[7:0]    (−)                     │
+    jr_core_n ┌─ jr_replica_n: follower and sink, sink bias diode, limiter, clamp, filters ─ VRN ─┘
+              └─ jr_output_n: 10 × unit, 1/64 sense copy ── VREFN ─► NMOS switch ─► 2 pF MDAC
+    jr_test_mux ◄─ VREF, VR, I_SENSE, VREFN, VRN, I_SENSEN ─► ATEST   (TSEL[2:0])
     jr_ctrl ◄─ TCLK, STROBE, RST_N, TEST, TRIM[7:0], TSEL_IN[1:0] ─► TRIM_Q[7:0], TSEL[1:0]
 
 jr_vti forces VBG across R_VTI and mirrors the resulting current into R_SET and the bias
@@ -70,6 +82,10 @@ Pins
      - output
      - 0.8 V
      - To the MDAC reference switches
+   * - VREFN
+     - output
+     - 0.2 V
+     - To the N-side MDAC reference switches
    * - ATEST
      - analog
      - 0 V to VDDH - 0.5 V
@@ -94,14 +110,20 @@ Pins
      - input
      - VDD logic
      - Stored trim code, binary, TRIM[7] the MSB. Code 128 before trim.
+   * - TRIMN[7:0]
+     - input
+     - VDD logic
+     - N-side trim code, binary, TRIMN[7] the MSB, straight to the DAC (the controller does
+       not step it yet). Code 128 before trim; VREFN rises with the code.
    * - TSEL_IN[1:0]
      - input
      - VDD logic
      - ATEST source in test mode
 
 Inside jr_top, jr_ctrl drives the trim code TRIM_Q[7:0] and the mux select TSEL[1:0] of
-jr_analog. Where jr_analog is used without the controller, these are its pins (VDD logic,
-code 128 before trim).
+jr_analog, and TSEL2, the mux's side select, is tied low, so on jr_top ATEST reads the
+P-side only. Where jr_analog is used without the controller, these are its pins (VDD
+logic, code 128 before trim), with TRIMN_Q[7:0] and TSEL2.
 
 Operating conditions
 --------------------
@@ -170,17 +192,20 @@ Crossings, where every row of the shortest benches is met.
 Electrical characteristics
 --------------------------
 
-Every figure of this section comes from the clean-clone CI run of commit 1a24593
-(``.ci/run``, 8 cores), in which both sign-off configurations ended SIGNOFF PASS. jr_core
-is simulated from the extraction of its layout, with the resistance of its drawn straps
-at the VDDO, VREF and VSS ports, and the other blocks from their schematics.
+Every figure of this section comes from the clean-clone CI run of commit a24dbde
+(``.ci/run``, 8 cores), in which signoff/core.toml ended SIGNOFF PASS and
+signoff/jewref.toml SIGNOFF OPEN, open only on the P-side's standing-current spread
+(Mismatch, below). jr_core is simulated from the extraction of its layout, with the
+resistance of its drawn straps at the VDDO, VREF and VSS ports; jr_core_n, not drawn yet,
+and the other blocks from their schematics, with the same strap resistances at
+jr_core_n's ports.
 
-    signoff sim signoff/jewref.toml settle psrr loop vti_loop startup dac trim power noise mux sequencing \
+    signoff sim signoff/jewref.toml settle psrr loop vti_loop bias startup dac trim power noise mux sequencing \
         --corner typical,slow_cold,slow_hot,fast_hot --samples 0 [--schematic]
 
-The trim code is 128 unless a row says otherwise.
+The trim codes are 128 unless a row says otherwise.
 
-.. list-table:: Output
+.. list-table:: Output, VREF
    :header-rows: 1
    :widths: 34 16 10 10 10 10
 
@@ -198,25 +223,25 @@ The trim code is 128 unless a row says otherwise.
      - 0.941
    * - Smallest start offset from VREF (mV)
      - at least 297
-     - 299.72
-     - 299.50
-     - 299.52
-     - 300.02
+     - 299.70
+     - 299.46
+     - 299.49
+     - 299.94
    * - Largest start offset from VREF (mV)
      - at most 303
-     - 300.01
-     - 299.65
-     - 299.63
-     - 300.48
+     - 299.96
+     - 299.59
+     - 299.58
+     - 300.41
    * - Shift after 40 rising events (mV)
      - within ±0.3
      - 0.234
      - 0.247
-     - 0.262
+     - 0.261
      - 0.234
    * - Shift after 40 falling events (mV)
      - within ±0.3
-     - -0.180
+     - -0.181
      - -0.205
      - -0.218
      - -0.163
@@ -234,10 +259,75 @@ The trim code is 128 unless a row says otherwise.
      - 46.32
    * - Output noise, 1 kHz to 1 GHz, .noise estimate (uVrms)
      - at most 150 (stretch)
-     - 132.2
-     - 127.5
-     - 135.4
-     - 139.0
+     - 123.1
+     - 119.4
+     - 126.3
+     - 128.8
+
+.. list-table:: Output, VREFN
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Settling to 0.59 mV, worst of six events (ns)
+     - at most 2.0
+     - 1.302
+     - 1.660
+     - 1.798
+     - 1.130
+   * - Start offset of the sinking events above VREFN (mV)
+     - 297 to 303
+     - 300.33
+     - 300.65
+     - 300.59
+     - 299.98
+   * - Start offset of the sourcing events below VREFN (mV)
+     - 197 to 203
+     - 198.42
+     - 198.66
+     - 198.66
+     - 198.04
+   * - Shift after 40 sinking events (mV)
+     - within ±0.3
+     - 0.035
+     - 0.043
+     - 0.017
+     - 0.019
+   * - Shift after 40 sourcing events (mV)
+     - within ±0.3
+     - -0.102
+     - -0.096
+     - -0.081
+     - -0.104
+   * - PSRR from VDD, worst of DC to 1 MHz (dB)
+     - at least 40
+     - 47.99
+     - 47.36
+     - 44.59
+     - 48.16
+   * - PSRR at 1 MHz, .ac of the held load (dB)
+     -
+     - 48.39
+     - 47.70
+     - 44.84
+     - 48.56
+   * - Output noise, 1 kHz to 1 GHz, .noise estimate (uVrms)
+     - at most 150 (stretch)
+     - 58.7
+     - 55.1
+     - 61.5
+     - 64.9
+   * - Output impedance at 1 kHz, switch open (ohm)
+     -
+     - 38.0
+     - 39.0
+     - 45.6
+     - 38.2
 
 A settling event starts at the 50 % point of the switch gate's fall and ends at the last
 time the capacitor is more than 0.59 mV from VREF as it stood before the first event. The
@@ -248,7 +338,7 @@ has no periodic noise analysis, and gates nothing. The direct 1 MHz sine on VDD 
 psrr_sine``) gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic of commit
 38ddfab, before the strap resistances, and was not rerun since.
 
-.. list-table:: Loops, start-up, trim and power
+.. list-table:: Loops, start-up, trim and power, P-side
    :header-rows: 1
    :widths: 34 16 10 10 10 10
 
@@ -278,11 +368,11 @@ psrr_sine``) gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic 
      - 125.1
    * - V-to-I loop phase margin (deg)
      - at least 60
-     - 78.7
-     - 77.8
-     - 79.9
-     - 80.3
-   * - Smallest V_DS - V_dsat of the V-to-I mirrors (mV)
+     - 81.7
+     - 81.0
+     - 82.5
+     - 83.0
+   * - Smallest V_DS - V_dsat of the V-to-I mirrors, both sides (mV)
      - at least 100
      - 148.5
      - 115.9
@@ -290,16 +380,16 @@ psrr_sine``) gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic 
      - 184.1
    * - Start-up from EN to 0.59 mV (ns)
      - at most 1000
-     - 463
-     - 542
-     - 555
-     - 394
+     - 468
+     - 550
+     - 560
+     - 395
    * - Power-up, both rails from 0 V, to 0.59 mV (us)
      - at most 20
-     - 13.3
-     - 15.0
-     - 17.0
-     - 12.7
+     - 14.8
+     - 16.8
+     - 19.2
+     - 14.1
    * - Smallest trim step (mV)
      - at least 0.30
      - 0.374
@@ -331,6 +421,89 @@ psrr_sine``) gave 46.26 dB at typical and 42.04 dB at slow_hot on the schematic 
      -
      -
 
+.. list-table:: Loops, start-up, trim and power, N-side
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Replica-loop phase margin (deg)
+     - at least 60
+     - 80.0
+     - 80.9
+     - 81.7
+     - 79.4
+   * - Replica-loop gain at 1 MHz (dB)
+     -
+     - 21.7
+     - 20.7
+     - 18.7
+     - 22.1
+   * - Current of one output unit (uA)
+     -
+     - 110.2
+     - 97.6
+     - 98.7
+     - 124.8
+   * - Standing current from VDD, replica and ten units (uA)
+     -
+     - 1212
+     - 1073
+     - 1086
+     - 1373
+   * - Start-up from EN to 0.59 mV (ns)
+     - at most 1000
+     - 489
+     - 588
+     - 557
+     - 379
+   * - Power-up, both rails from 0 V, to 0.59 mV (us)
+     - at most 20
+     - 14.5
+     - 16.5
+     - 18.9
+     - 13.8
+   * - Smallest trim step (mV)
+     - at least 0.30
+     - 0.373
+     - 0.372
+     - 0.372
+     - 0.374
+   * - Largest trim step (mV)
+     - at most 0.45
+     - 0.374
+     - 0.374
+     - 0.374
+     - 0.375
+   * - VREFN after trim, from 200 mV (mV)
+     - within ±0.6, typical
+     - 0.045
+     -
+     -
+     -
+   * - Drift of trimmed VREFN over supply and temperature (mV)
+     - at most 3
+     - 0.098
+     - 0.113
+     - 0.113
+     - 0.089
+   * - Drift of VREF − VREFN over supply and temperature (mV)
+     - at most 3
+     - 0.148
+     - 0.172
+     - 0.172
+     - 0.127
+   * - Power of both sides from both rails (mW)
+     - at most 5.5, typical
+     - 5.44
+     -
+     -
+     -
+
 The replica loop is broken at the error amplifier's inverting input. The unit current is
 read from the VDDO strap, which feeds only the ten output units, and follows I_REP, which
 falls with wcs resistors. Start-up from EN is the worse of codes 128 and 255, with the bias
@@ -341,6 +514,15 @@ VDD 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and 0 to 85 C at the corner's process. Pow
 average of both rails over 16 cycles at 250 MS/s, at code 168 because the DAC draws more
 with code and a die at the +3 sigma end of the spread below trims to about code 156. The
 power row is judged at typical only.
+
+On the N-side the replica loop is broken the same way at jr_error_amp_n's inverting input.
+The unit current is read from the N-side's own VDDO strap and follows IREPN, the sinks'
+bias from jr_vti. The standing current is the N-side's whole draw from VDD, replica and
+ten units. The N-side's DAC rises with code and its trim sweep looks for 200 mV. The power
+of both sides is read with the P-side at code 168 and the N-side at code 140. A die at
+-3 sigma of VREFN's spread in this run (-6.58 mV) trims to about code 146: with the N-side
+at code 148 the power bench at typical reads 5.46 mW, on the tree of the commit after
+a24dbde, which changes only that code and documents.
 
 .. list-table:: Test pin
    :header-rows: 1
@@ -357,11 +539,11 @@ power row is judged at typical only.
      - -0.13
      - -2.18
      - -1.36
-     - 1.66
+     - 1.67
    * - Change of the sense current from 0 V to VDDH - 0.5 V (%)
      - at most 5
      - 3.05
-     - 2.70
+     - 2.69
      - 3.00
      - 3.88
    * - VREF read on ATEST by a 10 MOhm meter, error (mV)
@@ -370,12 +552,36 @@ power row is judged at typical only.
      - -0.040
      - -0.056
      - -0.038
-   * - ATEST leakage, TSEL 00, forced to 0 V and VDDH (nA)
+   * - ATEST leakage, TSEL 000, forced to 0 V and VDDH (nA)
      - at most 1
-     - 0.004
+     - 0.005
      - 0.003
-     - 0.019
-     - 0.219
+     - 0.035
+     - 0.441
+   * - N-side sense current against 1/64 of its follower current, ATEST at 0 V (%)
+     - within ±5
+     - -0.06
+     - -1.78
+     - -1.01
+     - 1.55
+   * - Change of the N-side sense current from 0 V to VDDH - 0.5 V (%)
+     - at most 5
+     - 3.12
+     - 2.78
+     - 3.17
+     - 3.86
+   * - VREFN read on ATEST by a 10 MOhm meter, error (mV)
+     - within ±0.1
+     - -0.007
+     - -0.008
+     - -0.010
+     - -0.008
+   * - ATEST leakage, TSEL 100, forced to 0 V and VDDH (nA)
+     - at most 1
+     - 0.005
+     - 0.003
+     - 0.035
+     - 0.441
 
 Mismatch
 ~~~~~~~~
@@ -388,30 +594,50 @@ Mismatch
      - Result
      - Run
    * - Settling, 10 samples at typical
-     - 1.149 to 1.192 ns (limit 2.0)
-     - clean-clone CI run, commit 1a24593
-   * - Quiescent current from VDD, 20 samples at typical
-     - sigma 3.22 % of the mean (limit 3.33 %)
+     - 1.112 to 1.201 ns (limit 2.0)
+     - clean-clone CI run, commit a24dbde
+   * - Quiescent current from VDD, 20 samples at typical (bias bench)
+     - sigma 3.54 % of the mean (limit 3.33 %, not met; open in signoff/pending)
      - same
+   * - Quiescent current from VDD, 100 samples at typical (bias bench)
+     - sigma 3.31 % of the mean; 2.34 to 3.78 % in blocks of 20
+     - ``signoff sim signoff/jewref.toml bias --samples 100 --seed 7``, commit 196a67c
    * - VREF before trim, 20 samples at typical
-     - -11.68 to 10.48 mV as mean and 3 sigma
-     - same
+     - -14.33 to 16.64 mV as mean and 3 sigma
+     - clean-clone CI run, commit a24dbde
    * - VREF after trim, same samples
-     - -0.185 to 0.185 mV (limit ±0.6)
+     - -0.189 to 0.139 mV (limit ±0.6)
      - same
    * - Trim step, 20 samples at typical
-     - 0.3458 to 0.4007 mV (limits 0.30 and 0.45)
+     - 0.349 to 0.399 mV (limits 0.30 and 0.45)
      - same
    * - V-to-I mirror margin, 20 samples at slow_cold
-     - mean less 3 sigma 104.08670872729695 mV (limit 100)
+     - mean less 3 sigma 102.95 mV (limit 100)
+     - same
+   * - VREFN settling, 10 samples at typical
+     - 1.285 to 1.330 ns (limit 2.0)
+     - same
+   * - N-side standing current from VDD, 20 samples at typical (bias bench)
+     - sigma 1.54 % of the mean (limit 3.33 %); 1.87 % over the 100 samples above
+     - same
+   * - VREFN before trim, 20 samples at typical
+     - -6.58 to 6.04 mV as mean and 3 sigma
+     - same
+   * - VREFN after trim, same samples
+     - -0.182 to 0.085 mV (limit ±0.6)
+     - same
+   * - N-side trim step, 20 samples at typical
+     - 0.342 to 0.397 mV (limits 0.30 and 0.45)
      - same
    * - Settling, 30 samples at slow_hot, schematic
      - 1.518 to 1.659 ns, mean 1.577 ns, sigma 0.031 ns, mean + 3 sigma 1.670 ns (limit 2.0)
      - settle part of ``make mc_long SEED=7``, commit 5f8cfb9, before the unit-current, V-to-I bias and C_SET changes
 
 The 30-sample settling run at slow_hot was made before the unit-current, V-to-I bias and
-C_SET changes and was not repeated; the CI run's 10 samples at typical cover the settling
-row over mismatch.
+C_SET changes and before the N-side, and was not repeated; the CI run's 10 samples at
+typical cover the settling rows over mismatch. The P-side's standing current spreads at
+its row's limit: a 20-sample estimate falls either side of 3.33 %, and the cause of the
+spread has not been split yet (design notes, CI over its CPU budget with both sides).
 
 Start-up and supply sequencing
 ------------------------------
@@ -441,9 +667,9 @@ pins must come back from the TRIM pins alone.
      - slow_cold
      - slow_hot
      - fast_hot
-   * - Peak V_GS or V_GD of any thin-oxide device (V)
+   * - Peak V_GS or V_GD of any thin-oxide device, both sides (V)
      - at most 1.65
-     - 1.21
+     - 1.20
      - 1.09
      - 1.09
      - 1.33
@@ -461,22 +687,40 @@ pins must come back from the TRIM pins alone.
      - 0.975
    * - Recovery to 0.59 mV after a supply event (us)
      - at most 20
-     - 12.0
-     - 13.7
-     - 15.7
-     - 11.4
+     - 13.5
+     - 15.5
+     - 17.9
+     - 12.8
    * - Recovery to 0.59 mV after a 200 ns EN pulse (ns)
      - at most 1000
-     - 448
-     - 528
-     - 536
-     - 386
+     - 446
+     - 522
+     - 533
+     - 381
    * - Recovery after VDD is lost, jr_top with TCLK idle (us)
      - at most 20
      - 3.72
      - 4.16
-     - 4.77
-     - 3.56
+     - 4.78
+     - 3.57
+   * - VREFN's recovery to 0.59 mV after a supply event (us)
+     - at most 20
+     - 13.2
+     - 15.3
+     - 17.6
+     - 12.5
+   * - VREFN's recovery to 0.59 mV after a 200 ns EN pulse (ns)
+     - at most 1000
+     - 466
+     - 572
+     - 533
+     - 361
+   * - VREFN's recovery after VDD is lost, jr_top with TCLK idle (us)
+     - at most 20
+     - 3.51
+     - 3.94
+     - 4.52
+     - 3.34
 
 The thresholds were measured on 15 mV/us ramps of VDD. A sag held at the falling threshold
 for 10 us locks the buffer out at every corner without chatter. The supply-event row

@@ -1037,3 +1037,85 @@ Power-up of jr_vti with the N-side's mirrors
    which carries the gate area of every DAC cell, rising until about 14 us and jr_uvlo
    enabling at about 15 us. A start-up pull-down four times wider (4/2 um) did not move
    pg's slew, so it is left at 1/2 um; the slew is set elsewhere and was not split further.
+
+CI over its CPU budget with both sides
+   The clean-clone run of .ci/run on commit 9793b68, the first with both sides, ended
+   SIGNOFF PASS for both configurations but took 251.8 min of CPU (user and system) in
+   38.5 min of wall time on 8 cores, over the 180-minute budget and the 30 minutes. By
+   bench, in CPU minutes: settle 53.9 (14 runs) and 19.7 in core.toml (4 runs), psrr 26.1,
+   model 23.7, dac 22.1, sequencing 20.8, mux 15.2, loop 15.0 (24 runs), trim 12.4,
+   vdd_loss 11.9, vti_loop 8.3 (24 runs), startup 5.2, and the faults 10.9. A profile of
+   the settle deck at typical (`rusage all` in a scratch copy of the run) put 160 of its
+   193 s of transient in loading the devices (627 MOS in jr_analog, 44012 iterations over
+   14512 time points) and 26 s in factoring and solving. The cuts, each checked against
+   the figures of that run:
+
+   * The mux bench ran 31 operating points from scratch, each through gmin stepping, and
+     at slow_cold one of them fell back to a transient operating point. Its states are
+     now the points of two .dc sweeps, each starting from the last solution: 51 s a run
+     at typical and fast_hot against 236 and 212 s. At those two corners every figure
+     agrees with the old bench's to the digits printed, except the sense span at typical,
+     3.0512 against 3.0522 % (VREFN 3.1222 against 3.1235 %).
+   * The standing-current and mirror-margin rows, whose 20 mismatch samples each paid
+     for the loop bench's four .ac sweeps or vti_loop's two, read the new bias bench,
+     one operating point of the same blocks: about 6 s a run, with the same figures as
+     loop and vti_loop at typical and slow_cold (iq 1167.5 and 952.29 uA, mirror margin
+     148.54 and 115.90 mV).
+   * signoff/core.toml and the model's reference settle the P-side alone
+     (benches/settle_p.sp), which leaves out the N-side's DAC, amplifier and core: 132 s
+     at typical against 187 s for the settle bench, with the P-side's figures within
+     0.6 ps and 0.05 mV of the settle bench's (1.1591 against 1.1585 ns). Both decks
+     include the same measurement of VREF's events (benches/settle_vref.inc).
+   * KLU in place of Sparse 1.3: the settle deck at typical ran in 180 s against 200 s,
+     with the same figures, and the sequencing deck in 208 s against 239 s. The psrr deck
+     ran slower with KLU (its first switched run over 400 s against 159 s), and so did the
+     loop deck (59 s against 36 s). In the clean-clone run of commit 196a67c, KLU's
+     operating point failed at slow_cold in two decks, after gmin and source stepping: in
+     the startup bench the transient fallback failed too and the run gave no figure, and
+     in the model's copy of settle_p.sp, whose netlist comes in another order, the fallback
+     left VREF at 130 mV, so the model's reference read 3.94 ns and model_agreement 61.7 %. Those decks, psrr, loop, and the noise deck and the model's
+     block deck (KLU does not run .noise) keep Sparse 1.3 by an option of their own.
+   * psrr's truncation error went from trtol = 20 to 50: at typical the 1 MHz figures
+     read 45.486 and 47.994 dB against 45.486 and 47.995 dB, and DC moves by 0.10 dB,
+     with 8885 time points in the first switched run against 10698 (121 s against 159 s);
+     at slow_hot, in a run with KLU, 41.475 and 44.598 dB against 41.483 and 44.578 dB.
+
+   Tried and not taken: a Gray-code order for the dac bench's sweep, so that one switch
+   pair toggles a step, fell back to gmin stepping at 37 of 256 codes at slow_cold
+   against 46, and 217 s against 303 s, but in the bench itself the sweep stopped at its
+   third point at slow_cold ("timestep too small", node xdut.xdac.sum); itl2 = 200 made
+   the slow_cold sweep slower (477 s). Cutting psrr's switched record from 50 to 25
+   samples moved the 1 MHz figure up by as much as 0.16 dB at slow_hot (41.483 to
+   41.644 dB), which would read the row better than the circuit, and was not taken.
+
+   That run of commit 196a67c took 167.7 min of CPU in 25.4 min of wall time. Two other
+   misses came out of it. The fault n_sink_mirror_ratio was not judged: its build, make
+   layout in signoff's copy, stopped in the kit's PCell library, which writes each
+   preprocessed module under a fixed name in TMPDIR (/tmp/bondpad_code_pre.py) and had
+   it removed by another fault's build running at the same time. Each klayout run of the
+   Makefile now has a TMPDIR of its own. And iq_spread read 3.54 % against 3.33 %: the bias
+   bench draws the mismatch in another order than the loop bench, whose 20 samples met the
+   row. Over 100 samples at typical (`signoff sim signoff/jewref.toml bias --samples 100
+   --seed 7` on commit 196a67c) the P-side's standing current reads 3.31 %, and blocks of 20 of those
+   samples 2.34 to 3.78 %, so the P-side sits at its row's limit and a 20-sample estimate
+   falls either side of it. The row stays in signoff/pending; its causes have not been
+   split yet, and a change to the replica or the output devices means redrawing jr_core.
+   The N-side's reads 1.87 % over the same 100 samples.
+
+   On the mux and bias benches, each row was read once on a scratch copy broken on
+   purpose: with 1 Gohm from ATEST to VDDH inside jr_test_mux, mux_leak and mux_leak_n
+   read 3.305 nA against 1 nA at typical; with jr_vti's amplifier tail drawn 40 um wide in
+   place of 8 um, vti_mirror_margin read -65.4 mV at slow_cold. The settle_p runs of
+   core.toml at slow_hot and fast_hot were read as waveforms (settle_rise.dat and
+   settle_fall.dat): each event falls off smoothly with no ringing, and stays within
+   0.59 mV from 1.44 and 1.23 ns at slow_hot and from 0.89 and 0.79 ns at fast_hot.
+
+   The clean-clone run of .ci/run on commit a24dbde, with every change above, took
+   169.0 min of CPU (167.7 user, 1.3 system) in 25.5 min of wall time on 8 cores:
+   signoff/core.toml SIGNOFF PASS in 157 s and signoff/jewref.toml SIGNOFF OPEN in
+   1362 s, open only on iq_spread. By bench, in CPU minutes: settle 46.7 (14 runs) and
+   8.4 in core.toml (4 runs), psrr 20.2, dac 16.7, model 15.0 and its fault 3.3,
+   sequencing 14.3, trim 9.8, vdd_loss 8.1, bias 5.0 (44 runs), startup 4.5, the settle
+   fault 3.2, loop 2.6, mux 2.4, power 1.3, vti_loop 1.1, the power fault 1.0, and under
+   1 each for the rest. The budget is met with 11 min to spare on this host, which is
+   less than the third by which the CPU time has moved between hosts before.

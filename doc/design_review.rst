@@ -175,9 +175,12 @@ Review of the first circuit
      - Fix
      - Covered by
    * - V1
-     - The settle bench's rising events started 176 mV from VREF at slow_cold, because the precharge gate could not pull 2 pF to 0.5 V.
+     - The settle bench's rising events started 176 mV from VREF at slow_cold, because the
+       precharge gate could not pull 2 pF to 0.5 V.
      - Serious
-     - Precharge by a boosted lv NMOS to 0.5 V and an lv PMOS to 1.1 V, each with an antiphase dummy. The sampling switch, its driver and the capacitor are unchanged. The bench prints every measured event's starting offset.
+     - Precharge by a boosted lv NMOS to 0.5 V and an lv PMOS to 1.1 V, each with an
+       antiphase dummy. The sampling switch, its driver and the capacitor are unchanged.
+       The bench prints every measured event's starting offset.
      - settle bench, rows settle_start_min and settle_start_max.
    * - V2
      - Slow and hot is the worst corner for settling.
@@ -187,27 +190,35 @@ Review of the first circuit
    * - V3
      - PSRR at 1 MHz is limited outside the replica loop.
      - Serious
-     - Replica gates on GNF and GPF, R_F 2.5 kOhm, no compensation capacitor, an input pair six times wider at three times the current. The split by term is in doc/design_notes.rst and the attempts in doc/attempts.
+     - Replica gates on GNF and GPF, R_F 2.5 kOhm, no compensation capacitor, an input
+       pair six times wider at three times the current. The split by term is in
+       doc/design_notes.rst and the attempts in doc/attempts.
      - psrr row, psrr_sine run.
    * - V4
      - VDD falling with VDDH up put 1.9 to 2.1 V on the output NMOS gate oxide.
      - Serious
-     - Under-voltage lockout jr_uvlo (0.88 V falling, 0.98 V rising) and a GN-to-VDD hv diode clamp.
-     - sequencing bench, rows sequencing_oxide, sequencing_recovery, uvlo_fall and uvlo_rise.
+     - Under-voltage lockout jr_uvlo (0.88 V falling, 0.98 V rising) and a GN-to-VDD hv
+       diode clamp.
+     - sequencing bench, rows sequencing_oxide, sequencing_recovery, uvlo_fall and
+       uvlo_rise.
    * - V5
      - Extraction takes PSRR margin and carries no wiring resistance.
      - Moderate
-     - GNF and GPF run between VSS shields. The layout script prints the lumped resistance of the VREF, VDDO and VSS straps, and jr_analog places them at the core's ports from circuits/jr_core_r.inc, which make layout checks against the drawing.
+     - GNF and GPF run between VSS shields. The layout script prints the lumped resistance
+       of the VREF, VDDO and VSS straps, and jr_analog places them at the core's ports
+       from circuits/jr_core_r.inc, which make layout checks against the drawing.
      - core.toml, and every bench through jr_analog.
    * - V6
      - The PSRR record truncated the DAC bias pole.
      - Moderate
-     - The switched record is joined to a 12 us run with the load held, and the bench prints the .ac figures beside the step figures.
+     - The switched record is joined to a 12 us run with the load held, and the bench
+       prints the .ac figures beside the step figures.
      - psrr bench.
    * - V7
      - Power depends on the trim code, and current was spent without need.
      - Moderate
-     - The sense copy and its cascode bias are off unless TSEL = 11. The power bench runs at code 168, which covers a die at +3 sigma of the before-trim spread.
+     - The sense copy and its cascode bias are off unless TSEL = 11. The power bench runs
+       at code 168, which covers a die at +3 sigma of the before-trim spread.
      - power row.
    * - V8
      - The sense copy's current lands on VREF but not on VR.
@@ -217,12 +228,14 @@ Review of the first circuit
    * - V9
      - The quiescent-current spread is set by the small GP-branch devices.
      - Minor
-     - The GP branch was four tenths of a unit (40 uA), which gave 2.8 % sigma over 20 samples at typical; it is now half a unit at 42 uA (W4).
+     - The GP branch was four tenths of a unit (40 uA), which gave 2.8 % sigma over 20
+       samples at typical; it is now half a unit at 42 uA (W4).
      - row iq_spread (loop bench, 20 samples).
    * - V10
      - With EN low at ss, 0 C the operating point needed a 1 Tohm shunt.
      - Minor
-     - Pull devices on the limiter's middle node, VR and the amplifier's nodes while disabled. The startup deck has no shunt.
+     - Pull devices on the limiter's middle node, VR and the amplifier's nodes while
+       disabled. The startup deck has no shunt.
      - startup bench at every corner.
    * - V11
      - The loop's unity-gain frequency and phase margin are ill-conditioned.
@@ -232,7 +245,8 @@ Review of the first circuit
    * - V12
      - After 40 events from the same side VREF sat near the edge of the settling band.
      - Serious
-     - The gate filter capacitors are 4.5 pF, since the shift is the gate kick C_gs/C_F times VREF's average dip.
+     - The gate filter capacitors are 4.5 pF, since the shift is the gate kick C_gs/C_F
+       times VREF's average dip.
      - settle bench, rows steady_shift_rise and steady_shift_fall.
 
 Review of the signed-off buffer
@@ -332,29 +346,37 @@ schematic.
      - Serious
      - jr_trim_dac_n, whose hv PMOS sum mirror (32:6, cascoded, each cascode in its own
        n-well) sources I_TRIMN into V_SETN; jr_vti's fixed I_SETN is 38 uA.
-     - `make review` (benches/review_n1.sp, slow_cold): with V_SET swept from 0.15 to
-       0.85 V, the P-side's DAC at 0.2 V gives 5.3 % (code 128) and 6.3 % (code 255) less
-       current than at 0.8 V, its output cascode 0.22 and 0.30 V below V_dsat; the N-side's
-       DAC changes by under 0.001 % over the sweep, its output cascode 1.45 and 1.22 V above
-       V_dsat at 0.2 V and its copy device 0.89 and 0.98 V. Rows dac_step_min_n and
-       dac_step_max_n at every corner and over 20 samples: FIGURES_N1.
+     - `make review` on commit a24dbde (benches/review_n1.sp, slow_cold): with V_SET swept
+       from 0.15 to 0.85 V, the P-side's DAC at 0.2 V gives 5.3 % (code 128) and 6.3 %
+       (code 255) less current than at 0.8 V, its output cascode 0.22 and 0.30 V below
+       V_dsat; the N-side's DAC changes by under 0.001 % over the sweep, its output
+       cascode 1.45 and 1.22 V above V_dsat at 0.2 V and its copy device 0.89 and 0.98 V.
+       Rows dac_step_min_n and dac_step_max_n at every corner and over 20 samples: 0.372
+       to 0.375 mV at the four corners and 0.342 to 0.397 mV over 20 samples at typical,
+       monotonic everywhere (the clean-clone CI run of commit a24dbde).
    * - N2
      - Ten local loops in parallel (a super source follower a unit) drive VREFN against
        each other: a 3 sigma offset pushes 0.1 to 0.7 mA through the neighbours.
      - Serious
      - Open-loop units of an NMOS follower and a mirrored NMOS sink on shared filtered
        gates, as on the P-side.
-     - `make review` (benches/review_n2.sp, typical): 5 mV in series with unit 0's
-       follower gate gives it 120.9 uA against 109.1 uA in each of the other nine
-       (10.8 % more), every sink 110.3 uA, 1102.6 uA in all. Row iq_spread_n, sigma over
-       mean of the standing current over 20 samples at typical: FIGURES_N2.
+     - `make review` on commit a24dbde (benches/review_n2.sp, typical): 5 mV in series
+       with unit 0's follower gate gives it 120.9 uA against 109.1 uA in each of the other
+       nine (10.8 % more), every sink 110.3 uA, 1102.6 uA in all. Row iq_spread_n, sigma
+       over mean of the standing current over 20 samples at typical: 1.54 % over 20
+       samples against 3.33 % (the clean-clone CI run of commit a24dbde), and 1.87 % over
+       100 samples (`signoff sim signoff/jewref.toml bias --samples 100 --seed 7` on commit
+       196a67c, whose bias bench and circuits are those of a24dbde).
    * - N3
      - A drain node that drives a PMOS pull-up and an NMOS pull-down sets the standing
        current by VDD less two thresholds: 0.3 mA at ss, 0 C to 2.7 mA at ff, 85 C.
      - Serious
      - The sink is a 5:1 mirror of a bias diode on IREPN (24 uA from jr_vti), so the
        standing current follows jr_vti's current, not VDD.
-     - loop bench, iq_n_ua and unit_n_ua at every corner: FIGURES_N3.
+     - loop bench, iq_n_ua and unit_n_ua at every corner: 1073 uA at slow_cold and 1373 uA
+       at fast_hot from VDD (replica and ten units), 97.6 and 124.8 uA a unit, 1212 and
+       1086 uA at typical and slow_hot (the clean-clone CI run of commit a24dbde), a
+       change of 28 % from ss, 0 C to ff, 85 C against the plan's 0.3 to 2.7 mA.
    * - N4
      - A super source follower unit rings with the load (zeta about 0.17 with the
        switch open).
@@ -363,17 +385,24 @@ schematic.
        into the sinks' gate was dropped, since its average shifted VREFN under one-sided
        events (doc/design_notes.rst, N-side buffer).
      - loop bench at fast_hot, .ac of VREFN's impedance with the switch open, curve in
-       loop_zout_n.dat: 38.2 ohm at 1 kHz, rising to 39.3 ohm (0.24 dB, printed as
-       zout_n_peaking_db) near 100 kHz where the replica loop's gain falls while the
-       9 pF gate filter does not yet hold GNNF against the followers' gate-source
-       capacitance, then falling without a peak to 37.0 ohm at 1 GHz and 13.1 ohm at
-       10 GHz. So the impedance does rise 0.24 dB above its 1 kHz value: there is no
-       resonance, but the review's "no peaking" is not met to the letter. The P-side's
-       zout of the same bench rises 0.14 dB the same way.
+       loop_zout_n.dat (the clean-clone CI run of commit a24dbde): 38.2 ohm at 1 kHz,
+       rising to 39.3 ohm near 100 kHz (0.24 dB, printed as zout_n_peaking_db), then
+       falling with no peak to 36.9 ohm at 1 GHz and 13.1 ohm at 10 GHz; at the other
+       corners it rises 0.15 to 0.20 dB. There is no resonance, but the impedance does rise
+       above its 1 kHz value, so the review's "no peaking" is not met to the letter; it
+       stands in signoff/pending as review_n4, and the cause of the rise has not been
+       split out.
    * - N5
      - The N-side doubles the cost of CI.
      - Moderate
      - Both loads on one clock in one deck for settle, psrr, startup, sequencing and
        power; the block benches run both sides' blocks in one netlist (dac, trim, loop,
-       mux, vti_loop, noise share their runs).
-     - .ci/run prints CI's CPU time, and each bench's: FIGURES_N5.
+       mux, vti_loop, bias, noise share their runs), and the cuts of doc/design_notes.rst
+       (CI over its CPU budget with both sides).
+     - .ci/run prints CI's CPU time, and each bench's: in the clean-clone CI run of commit
+       a24dbde, 169.0 min of CPU in 25.5 min of wall time on 8 cores; settle 46.7 min (14
+       runs of both sides in one deck), psrr 20.2, dac 16.7, model 15.0, sequencing 14.3,
+       trim 9.8, settle in core.toml 8.4 (the P-side alone), vdd_loss 8.1, bias 5.0,
+       startup 4.5, the faults 7.7, and under 3 each for the rest. The first run with both
+       sides, before the cuts in doc/design_notes.rst (CI over its CPU budget with both
+       sides), took 251.8 min.

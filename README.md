@@ -76,61 +76,118 @@ from its schematic; the P-side's core is drawn and simulated from its extraction
 
 ## Results
 
-Every figure in this section comes from the clean-clone run of .ci/run on commit 1a24593
-(8 cores, empty HOME), in which both configurations ended SIGNOFF PASS. jr_core is
-simulated from the extraction of its layout, with the strap resistances at its ports,
-and the other blocks from their schematics; signoff's own table calls these rows "met on
-the schematic", since its configuration is of kind models. No mismatch samples are in
-the corner figures.
+Every figure in this section comes from the clean-clone run of .ci/run on commit a24dbde
+(8 cores, empty HOME), unless it names another run. signoff/core.toml ended SIGNOFF PASS
+and signoff/jewref.toml SIGNOFF OPEN, open only on the row iq_spread, which stands in
+signoff/pending (below). jr_core is simulated from the extraction of its layout, with the
+strap resistances at its ports; jr_core_n, which is not drawn yet, and the other blocks
+from their schematics, with the P-side's strap resistances at jr_core_n's ports. signoff's
+own table calls all these rows "met on the schematic", since its configuration is of kind
+models. No mismatch samples are in the corner figures.
 
 Corners are typical (tt, 27 C, 1.2 V, 3.3 V), slow_cold (ss, 0 C, 1.08 V, 3.0 V, wcs),
 slow_hot (ss, 85 C, 1.08 V, 3.0 V, wcs) and fast_hot (ff, 85 C, 1.32 V, 3.6 V, bcs).
 
+### VREF, the P-side
+
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | Settling into 2 pF to 0.59 mV (ns) | at most 2.0 | 1.159 | 1.498 | 1.523 | 0.941 |
-| Smallest and largest start offset (mV) | 297 to 303 | 299.72, 300.01 | 299.50, 299.65 | 299.52, 299.63 | 300.02, 300.48 |
-| Shift after 40 one-sided events, rise (mV) | within 0.3 | 0.234 | 0.247 | 0.262 | 0.234 |
-| Shift after 40 one-sided events, fall (mV) | within 0.3 | -0.180 | -0.205 | -0.218 | -0.163 |
+| Smallest and largest start offset (mV) | 297 to 303 | 299.70, 299.96 | 299.46, 299.59 | 299.49, 299.58 | 299.94, 300.41 |
+| Shift after 40 one-sided events, rise (mV) | within 0.3 | 0.234 | 0.247 | 0.261 | 0.234 |
+| Shift after 40 one-sided events, fall (mV) | within 0.3 | -0.181 | -0.205 | -0.218 | -0.163 |
 | PSRR, worst of DC to 1 MHz (dB) | at least 40 | 45.49 | 44.46 | 41.48 | 45.97 |
 | PSRR at 1 MHz by .ac, held load (dB) |  | 45.82 | 44.75 | 41.71 | 46.32 |
 | Replica-loop phase margin (deg) | at least 60 | 74.2 | 75.4 | 75.4 | 72.5 |
 | Replica-loop gain at 1 MHz (dB) |  | 25.6 | 24.6 | 22.7 | 26.2 |
 | Current of one output unit (uA) |  | 102.3 | 83.4 | 88.4 | 125.1 |
-| V-to-I phase margin (deg) | at least 60 | 78.7 | 77.8 | 79.9 | 80.3 |
+| V-to-I phase margin (deg) | at least 60 | 81.7 | 81.0 | 82.5 | 83.0 |
 | V-to-I mirror margin above V_dsat (mV) | at least 100 | 148.5 | 115.9 | 127.3 | 184.1 |
-| Start-up from EN (ns) | at most 1000 | 463 | 542 | 555 | 394 |
-| Power-up from 0 V (us) | at most 20 | 13.3 | 15.0 | 17.0 | 12.7 |
+| Start-up from EN (ns) | at most 1000 | 468 | 550 | 560 | 395 |
+| Power-up from 0 V (us) | at most 20 | 14.8 | 16.8 | 19.2 | 14.1 |
 | Smallest and largest trim step (mV) | 0.30 to 0.45 | 0.374, 0.376 | 0.373, 0.375 | 0.373, 0.375 | 0.375, 0.378 |
-| VREF after trim, drift over the ranges (mV) | within 0.6, at most 3 | 0.079, 0.073 | 0.102, 0.086 | 0.102, 0.086 | 0.062, 0.064 |
-| Output noise (uV, stretch, .noise estimate) | at most 150 | 132.2 | 127.5 | 135.4 | 139.0 |
-| Peak thin-oxide voltage in sequencing (V) | at most 1.65 | 1.21 | 1.09 | 1.09 | 1.33 |
+| VREF after trim, drift over the ranges (mV) | within 0.6, at most 3 | 0.079, 0.073 | 0.086 | 0.086 | 0.064 |
+| Output noise (uV, stretch, .noise estimate) | at most 150 | 123.1 | 119.4 | 126.3 | 128.8 |
+| Peak thin-oxide voltage in sequencing, both sides (V) | at most 1.65 | 1.20 | 1.09 | 1.09 | 1.33 |
 | Lockout thresholds, falling and rising (V) | at least 0.85, at most 1.03 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 | 0.881, 0.975 |
-| Recovery after supply events (us) | at most 20 | 12.0 | 13.7 | 15.7 | 11.4 |
-| Recovery after a 200 ns EN pulse (ns) | at most 1000 | 448 | 528 | 536 | 386 |
-| Recovery after VDD lost on jr_top (us) | at most 20 | 3.72 | 4.16 | 4.77 | 3.56 |
-| ATEST sense error and span (%) | within 5, at most 5 | -0.13, 3.05 | -2.18, 2.70 | -1.36, 3.00 | 1.66, 3.88 |
-| VREF read on ATEST (mV), ATEST leakage (nA) | within 0.1, at most 1 | -0.036, 0.004 | -0.040, 0.003 | -0.056, 0.019 | -0.038, 0.219 |
+| Recovery after supply events (us) | at most 20 | 13.5 | 15.5 | 17.9 | 12.8 |
+| Recovery after a 200 ns EN pulse (ns) | at most 1000 | 446 | 522 | 533 | 381 |
+| Recovery after VDD lost on jr_top (us) | at most 20 | 3.72 | 4.16 | 4.78 | 3.57 |
+| ATEST sense error and span (%) | within 5, at most 5 | -0.13, 3.05 | -2.18, 2.69 | -1.36, 3.00 | 1.67, 3.88 |
+| VREF read on ATEST (mV), ATEST leakage (nA) | within 0.1, at most 1 | -0.036, 0.005 | -0.040, 0.003 | -0.056, 0.035 | -0.038, 0.441 |
 
-The power row is judged at typical only: 2.89 mW at code 168 (the power bench runs no
-other corner). The noise row is a stretch row and gates nothing. The unit current follows
-I_REP, which falls with wcs resistors, and is printed with no row of its own.
+The power row is judged at typical only: 2.89 mW at code 168 for the P-side (the power
+bench runs no other corner). The noise rows are stretch rows and gate nothing. The unit
+current follows I_REP, which falls with wcs resistors, and is printed with no row of its
+own. Power-up at slow_hot, 19.2 us, is 0.8 us inside its row; it was 17.0 us before the
+N-side's branches joined jr_vti (doc/design_notes.rst, Power-up of jr_vti with the N-side's
+mirrors). ATEST's leakage at fast_hot, 0.441 nA against 1 nA, counts the N-side's switches
+too (0.219 nA on commit 1a24593, before the N-side).
 
-Mismatch, in the same run: settling over 10 samples at typical 1.149 to 1.192 ns; VREF
-after trim over 20 samples -0.185 to 0.185 mV, and before trim -11.68 to 10.48 mV (mean
-and 3 sigma); trim steps over 20 samples 0.346 to 0.401 mV; the quiescent current from
-VDD, sigma over mean of 20 samples, 3.22 % (row iq_spread, at most 3.33 %); and jr_vti's
-mirror margin over 20 samples at slow_cold, mean less 3 sigma, 104.1 mV (row
-vti_mirror_margin_mismatch, at least 100 mV).
+### VREFN, the N-side
 
-Older runs, not repeated on the current circuits (made before the unit current, the V-to-I
-cascode bias and C_SET changed): the settle part of `make mc_long SEED=7`, 30 samples at
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| Settling into 2 pF to 0.59 mV (ns) | at most 2.0 | 1.302 | 1.660 | 1.798 | 1.130 |
+| Smallest and largest start offset, sinking events (mV) | 297 to 303 | 300.33, 300.33 | 300.65, 300.65 | 300.59, 300.59 | 299.98, 299.98 |
+| Start offset of sourcing events below VREFN, smallest and largest (mV) | 197 to 203 | 198.42, 198.42 | 198.66, 198.66 | 198.66, 198.66 | 198.04, 198.04 |
+| Shift after 40 one-sided events, sinking (mV) | within 0.3 | 0.035 | 0.043 | 0.017 | 0.019 |
+| Shift after 40 one-sided events, sourcing (mV) | within 0.3 | -0.102 | -0.096 | -0.081 | -0.104 |
+| PSRR from VDD, worst of DC to 1 MHz (dB) | at least 40 | 47.99 | 47.36 | 44.59 | 48.16 |
+| PSRR at 1 MHz by .ac, held load (dB) |  | 48.39 | 47.70 | 44.84 | 48.56 |
+| Replica-loop phase margin (deg) | at least 60 | 80.0 | 80.9 | 81.7 | 79.4 |
+| Start-up from EN (ns) | at most 1000 | 489 | 588 | 557 | 379 |
+| Power-up from 0 V (us) | at most 20 | 14.5 | 16.5 | 18.9 | 13.8 |
+| Smallest and largest trim step (mV) | 0.30 to 0.45 | 0.373, 0.374 | 0.372, 0.374 | 0.372, 0.374 | 0.374, 0.375 |
+| VREFN after trim (mV), drift over the ranges (mV) | within 0.6, at most 3 | 0.045, 0.098 | 0.113 | 0.113 | 0.089 |
+| Drift of VREF − VREFN over the ranges (mV) | at most 3 | 0.148 | 0.172 | 0.172 | 0.127 |
+| Output noise at VREFN (uV, stretch, .noise estimate) | at most 150 | 58.7 | 55.1 | 61.5 | 64.9 |
+| Recovery after supply events (us) | at most 20 | 13.2 | 15.3 | 17.6 | 12.5 |
+| Recovery after a 200 ns EN pulse (ns) | at most 1000 | 466 | 572 | 533 | 361 |
+| Recovery after VDD lost on jr_top (us) | at most 20 | 3.51 | 3.94 | 4.52 | 3.34 |
+| ATEST sense error and span (%) | within 5, at most 5 | -0.06, 3.12 | -1.78, 2.78 | -1.01, 3.17 | 1.55, 3.86 |
+| VREFN read on ATEST (mV), ATEST leakage (nA) | within 0.1, at most 1 | -0.007, 0.005 | -0.008, 0.003 | -0.010, 0.035 | -0.008, 0.441 |
+| Current of one output unit (uA) |  | 110.2 | 97.6 | 98.7 | 124.8 |
+| GNN (mV) |  | 565 | 638 | 575 | 471 |
+| Replica-loop gain at 1 MHz (dB) |  | 21.7 | 20.7 | 18.7 | 22.1 |
+| Output impedance at 1 kHz, switch open (ohm) |  | 38.0 | 39.0 | 45.6 | 38.2 |
+| Its rise above the 1 kHz value (dB) |  | 0.20 | 0.18 | 0.15 | 0.24 |
+| VREFN at code 128 before trim (mV) |  | 200.04 | 199.90 | 199.90 | 200.16 |
+
+The N-side's events run on the P-side's clock: the N load is precharged to 0.5 V where the
+P load is, and to 0 V where the P load is at 1.1 V, so its sinking events start 0.3 V above
+VREFN and its sourcing events 0.2 V below. The power of both sides, the P-side at code 168
+and the N-side at code 140, is 5.44 mW at typical, against 5.5 mW (row power_both). With
+the N-side at code 148, to which a die at -3 sigma of VREFN's spread in this run trims, it
+is 5.46 mW (the power bench at typical on the tree of the commit after a24dbde, which
+changes only that code and documents). VREFN's output impedance rises 0.24 dB
+above its 1 kHz value near 100 kHz at fast_hot with no resonance, which the design review's
+N4 asks to be none; it stands in signoff/pending.
+
+### Mismatch
+
+In the same run: settling over 10 samples at typical 1.112 to 1.201 ns at VREF and 1.285
+to 1.330 ns at VREFN; VREF after trim over 20 samples -0.189 to 0.139 mV and VREFN -0.182
+to 0.085 mV, and before trim -14.33 to 16.64 mV and -6.58 to 6.04 mV (mean and 3 sigma);
+trim steps over 20 samples 0.349 to 0.399 mV and 0.342 to 0.397 mV; jr_vti's mirror margin
+over 20 samples at slow_cold, mean less 3 sigma, 102.95 mV (row vti_mirror_margin_mismatch,
+at least 100 mV). The standing current's sigma over mean, 20 samples at typical (bias
+bench), is 1.54 % on the N-side (row iq_spread_n) and 3.54 % on the P-side, over its row's
+3.33 %: row iq_spread is open. Over 100 samples (`signoff sim signoff/jewref.toml bias
+--samples 100 --seed 7` on commit 196a67c, whose bias bench and circuits are those of
+a24dbde) the P-side reads 3.31 % and blocks of 20 of them 2.34 to 3.78 %, so the P-side's
+spread sits at its limit; the loop bench's samples, which met the row on earlier commits,
+draw the mismatch in another order (doc/design_notes.rst, CI over its CPU budget with both
+sides).
+
+Older runs of the P-side, not repeated on the current circuits (made before the unit
+current, the V-to-I cascode bias and C_SET changed, and before the N-side): the settle part of `make mc_long SEED=7`, 30 samples at
 slow_hot on the schematic of commit 5f8cfb9, settled in 1.518 to 1.659 ns (mean plus
 3 sigma 1.670 ns); the crossings of the specification's ranges in doc/crossings.rst
 (commit e00d55a); and the direct 1 MHz sine of `make psrr_sine`, 46.26 dB at typical and
 42.04 dB at slow_hot on the schematic of commit 38ddfab.
 
-Trim code ends, at slow_hot on the extracted core (`signoff sim signoff/jewref.toml settle
+P-side trim code ends, before the N-side, at slow_hot on the extracted core (`signoff sim signoff/jewref.toml settle
 psrr --corner slow_hot,slow_cold --at code=0,255 --samples 0`, commit 1a24593): settling
 1.386 ns at code 0 and 1.709 ns at code 255, PSRR 41.12 and 41.77 dB; at slow_cold 1.324
 and 1.760 ns, 44.40 and 44.61 dB. With the load's precharge levels fixed at 0.5 and
@@ -139,15 +196,16 @@ not apply there (doc/design_notes.rst).
 
 ### Model and controller
 
-The error-and-noise model (model/, `make model`) is fitted at each corner from block runs
-on the same netlist and compared with the settle deck run in the same bench.
+The error-and-noise model (model/, `make model`) covers the P-side. It is fitted at each
+corner from block runs on the same netlist and compared with the P-side's settle deck
+(benches/settle_p.sp) run in the same bench.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| Model settling / settle deck (ns) |  | 1.164 / 1.159 | 1.507 / 1.498 | 1.531 / 1.523 | 0.944 / 0.941 |
+| Model settling / P-side settle deck (ns) |  | 1.164 / 1.159 | 1.507 / 1.498 | 1.531 / 1.523 | 0.944 / 0.941 |
 | Model against transistors (%) | at most 15 | 0.49 | 0.62 | 0.49 | 0.26 |
-| SNDR loss, 4096 samples (dB, stretch) | at most 0.5 | 0.133 | 0.105 | 0.126 | 0.154 |
-| Model PSRR at 1 MHz, noise (dB, uV) |  | 45.8, 132.4 | 44.8, 127.7 | 41.7, 135.6 | 46.3, 139.2 |
+| SNDR loss, 4096 samples (dB, stretch) | at most 0.5 | 0.110 | 0.092 | 0.102 | 0.129 |
+| Model PSRR at 1 MHz, noise (dB, uV) |  | 45.8, 123.3 | 44.8, 119.5 | 41.7, 126.5 | 46.3, 129.0 |
 
 The model's own row, model_settle, reads 1.164 ns at typical (at most 2.0 ns). Before
 commit c79d46c the model read 8 to 9 % short of the deck, with its load fitted with the
@@ -163,11 +221,12 @@ The controller rows are judged once, outside the analog corners:
 | Worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.211 (fast) |
 | Routing violations of the controller | 0 | 0 |
 
-The four planted faults were caught in that run: the layout fault (PMOS well ties on the
+The five planted faults were caught in that run: the layout fault (PMOS well ties on the
 drains) by LVS in signoff/core.toml, the GP-bias mirror drawn ten times too wide by
-settle_typical (3.9509 ns), the NMOS gate filter capacitor at a tenth of its area by
-model_settle (3.929 ns), and the STROBE synchroniser cleared low at reset by the
-logic bench (191 failures).
+settle_typical (3.9506 ns), the NMOS gate filter capacitor at a tenth of its area by
+model_settle (3.929 ns), the STROBE synchroniser cleared low at reset by the logic bench
+(191 failures), and the N-side's sink bias diode drawn at half a sink finger, so that
+every sink copies it 10:1, by power_both (7.294 mW against 5.5 mW).
 
 `make tester MODE=trim` plays the production trim on jr_top at typical, with the
 controller as its synthesised kit cells (outside CI). On commit 1a24593, with the
@@ -257,17 +316,18 @@ fast_hot), and T and VDD override the temperature and the 1.2 V rail. Settle and
 take the trim code as a parameter (128 unless `--at code=N` sets it) and print it.
 Logs and decks are left under build/. CI runs `.ci/run`, which installs what it needs,
 calls `make test` and prints the CPU time of all it ran and of each bench, sampled from
-/proc every half second (benches/cpu_monitor.py). On a clean clone of commit 1a24593 with
-an empty HOME on 8 cores it took 15.4 min of wall time and 96.5 min of CPU (user and
-system): signoff/core.toml ended SIGNOFF PASS in 122 s and signoff/jewref.toml SIGNOFF
-PASS in 780 s. By bench, in CPU minutes: settle 23.4 (14 runs) and 7.0 in core.toml
-(4 runs), model 10.4 and its fault 2.2, psrr 10.2, sequencing 8.6, vdd_loss 7.7, dac 6.6,
-trim 3.4, loop 3.3, mux 2.8, vti_loop 2.7, startup 1.9, the settle fault 1.6, flow 0.8,
-power 0.6, and under 0.5 each for the rest. A clean clone of commit 8090d35, which
-changes documents only, gave the same verdicts and the same figures in 12.8 min of wall
-time and 79.0 min of CPU on the same host. The clean-clone runs before
-these benches were cut took 152 to 220 min (commits 0455709 to c204a5a), and the CPU time
-moves by up to a third with the host (doc/design_notes.rst, CI cut for the N-side).
+/proc every half second (benches/cpu_monitor.py). On a clean clone of commit a24dbde, with
+both sides, with an empty HOME on 8 cores, it took 25.5 min of wall
+time and 169.0 min of CPU (167.7 user, 1.3 system): signoff/core.toml ended SIGNOFF PASS in
+157 s and signoff/jewref.toml SIGNOFF OPEN in 1362 s, open only on iq_spread. By bench, in
+CPU minutes: settle 46.7 (14 runs of both sides) and 8.4 in core.toml (4 runs of the
+P-side alone), psrr 20.2, dac 16.7, model 15.0 and its fault 3.3, sequencing 14.3, trim
+9.8, vdd_loss 8.1, bias 5.0 (44 runs), startup 4.5, the settle fault 3.2, loop 2.6, mux
+2.4, power 1.3, vti_loop 1.1, the power fault 1.0, and under 1 each for the rest. The first
+clean-clone run with both sides (commit 9793b68) took 251.8 min; the cuts that brought it
+under the 180-minute budget are in doc/design_notes.rst (CI over its CPU budget with both
+sides). The budget is met with 11 min to spare, and the CPU time has moved by up to a
+third with the host before (doc/design_notes.rst, CI cut for the N-side).
 
 The locked limits are signoff/jewref.limits.toml and signoff/core.limits.toml. The
 project's configuration signoff/jewref.toml adds the blocks, the benches, rows of its own
