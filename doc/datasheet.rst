@@ -521,8 +521,8 @@ bias from jr_vti. The standing current is the N-side's whole draw from VDD, repl
 ten units. The N-side's DAC rises with code and its trim sweep looks for 200 mV. The power
 of both sides is read with the P-side at code 168 and the N-side at code 140. A die at
 -3 sigma of VREFN's spread in this run (-6.58 mV) trims to about code 146: with the N-side
-at code 148 the power bench at typical reads 5.46 mW, on the tree of the commit after
-a24dbde, which changes only that code and documents.
+at code 148 the power bench at typical reads 5.46 mW (on commit 325a0c2, which changes
+only that code and documents).
 
 .. list-table:: Test pin
    :header-rows: 1

@@ -157,9 +157,9 @@ too (0.219 nA on commit 1a24593, before the N-side).
 The N-side's events run on the P-side's clock: the N load is precharged to 0.5 V where the
 P load is, and to 0 V where the P load is at 1.1 V, so its sinking events start 0.3 V above
 VREFN and its sourcing events 0.2 V below. The power of both sides, the P-side at code 168
-and the N-side at code 140, is 5.44 mW at typical, against 5.5 mW (row power_both). With
-the N-side at code 148, to which a die at -3 sigma of VREFN's spread in this run trims, it
-is 5.46 mW (the power bench at typical on the tree of the commit after a24dbde, which
+and the N-side at code 140, is 5.44 mW at typical, against 5.5 mW (row power_both). A die
+at -3 sigma of VREFN's spread in this run (-6.58 mV) trims to about code 146; with the
+N-side at code 148 the power bench at typical reads 5.46 mW (on commit 325a0c2, which
 changes only that code and documents). VREFN's output impedance rises 0.24 dB
 above its 1 kHz value near 100 kHz at fast_hot with no resonance, which the design review's
 N4 asks to be none; it stands in signoff/pending.
