@@ -636,8 +636,9 @@ Mismatch
 The 30-sample settling run at slow_hot was made before the unit-current, V-to-I bias and
 C_SET changes and before the N-side, and was not repeated; the CI run's 10 samples at
 typical cover the settling rows over mismatch. The P-side's standing current spreads at
-its row's limit: a 20-sample estimate falls either side of 3.33 %, and the cause of the
-spread has not been split yet (design notes, CI over its CPU budget with both sides).
+its row's limit: a 20-sample estimate falls either side of 3.33 %. A first split puts most
+of it on the GP branch's 10/1 um bias diode in jr_replica (design notes, CI over its CPU
+budget with both sides).
 
 Start-up and supply sequencing
 ------------------------------

@@ -1098,9 +1098,21 @@ CI over its CPU budget with both sides
    row. Over 100 samples at typical (`signoff sim signoff/jewref.toml bias --samples 100
    --seed 7` on commit 196a67c) the P-side's standing current reads 3.31 %, and blocks of 20 of those
    samples 2.34 to 3.78 %, so the P-side sits at its row's limit and a 20-sample estimate
-   falls either side of it. The row stays in signoff/pending; its causes have not been
-   split yet, and a change to the replica or the output devices means redrawing jr_core.
-   The N-side's reads 1.87 % over the same 100 samples.
+   falls either side of it. The row stays in signoff/pending. The N-side's reads 1.87 %
+   over the same 100 samples.
+
+   A first split of the P-side's spread: a scratch copy of commit f6dc9d6 whose bias bench
+   also printed the threshold voltages of jr_replica's devices and of one output unit, run
+   over 60 samples at typical on the schematic (`signoff sim signoff/jewref.toml bias
+   --corner typical --schematic --samples 60 --seed 7`), read 2.86 % for sigma over mean.
+   A linear fit of the standing current on those eight thresholds explains 82 % of its
+   variance. The largest terms, each as one sigma of the device's threshold times the
+   fitted slope: the GP branch's bias diode xqd (10/1 um on IREP) 2.21 % of the mean, the
+   GP branch's NMOS xqn (12/0.2 um) 1.43 %, its sink xqs 0.63 %, its PMOS diode xqp
+   0.51 %, one output PMOS 0.45 %, and under 0.1 % each for the replica pair itself. As on
+   the N-side (Sinks' spread with a short bias diode), the short diode of the bias mirror
+   sets most of the spread, and a larger xqd, xqs and xqn are the change to try; each of
+   them is in jr_core's drawing, which would have to be redrawn and extracted again.
 
    On the mux and bias benches, each row was read once on a scratch copy broken on
    purpose: with 1 Gohm from ATEST to VDDH inside jr_test_mux, mux_leak and mux_leak_n
