@@ -326,8 +326,10 @@ P-side alone), psrr 20.2, dac 16.7, model 15.0 and its fault 3.3, sequencing 14.
 2.4, power 1.3, vti_loop 1.1, the power fault 1.0, and under 1 each for the rest. The first
 clean-clone run with both sides (commit 9793b68) took 251.8 min; the cuts that brought it
 under the 180-minute budget are in doc/design_notes.rst (CI over its CPU budget with both
-sides). The budget is met with 11 min to spare, and the CPU time has moved by up to a
-third with the host before (doc/design_notes.rst, CI cut for the N-side).
+sides). A clean clone of commit f6dc9d6, whose power bench sets the N-side's code to 148,
+gave the same verdicts in 24.3 min of wall time and 159.6 min of CPU on the same host, with
+power_both at 5.456 mW. The budget is met with 11 to 20 min to spare, and the CPU time has
+moved by up to a third with the host before (doc/design_notes.rst, CI cut for the N-side).
 
 The locked limits are signoff/jewref.limits.toml and signoff/core.limits.toml. The
 project's configuration signoff/jewref.toml adds the blocks, the benches, rows of its own
