@@ -181,13 +181,17 @@ Operating conditions
 The switch is an sg13_lv_pmos of W = 160 um (32 fingers) and L = 0.13 um with its n-well on
 VDD, driven by an sg13g2_inv_16 on VDD with 30 ps edges. The settle, psrr, power and
 noise benches drive this load, and between closings the MDAC precharges the capacitor to
-0.5 V or 1.1 V.
+0.5 V or 1.1 V. The N-side's switch is an sg13_lv_nmos of W = 35 um (7 fingers) and
+L = 0.13 um with its body on VSS, driven by an sg13g2_inv_16 on VDD, and the VREFN rows
+are for it.
 
 The corners are typical (tt, 27 C, VDD 1.2 V, VDDH 3.3 V), slow_cold (ss, 0 C, 1.08 V,
 3.0 V, wcs passives), slow_hot (ss, 85 C, 1.08 V, 3.0 V, wcs) and fast_hot (ff, 85 C,
-1.32 V, 3.6 V, bcs). slow_hot is the worst corner for settling. The crossings of the
-ranges (slow and cold, fast and hot at low supply, passives against transistors) are in
-Crossings, where every row of the shortest benches is met.
+1.32 V, 3.6 V, bcs). slow_hot is the slowest of these four corners for settling. Within
+the ranges, ss at 0 C with VDD at 1.32 V and VDDH at 3.6 V settles more slowly, and still
+meets the 2.0 ns row at code 128. The crossings of the ranges (slow and cold, fast and
+hot at low supply, passives against transistors) are in Crossings, where every row of the
+shortest benches is met.
 
 Electrical characteristics
 --------------------------
@@ -734,8 +738,9 @@ Trim
 
 The code on TRIM_Q sets I_TRIM, which is sunk from V_SET. VREF falls by 0.375 mV (nominal)
 for each step of the code. On the extracted core at slow_hot it is 848.0 mV at code 0,
-800.2 mV at code 128 and 752.8 mV at code 255. Settling and PSRR are met over the whole
-range, although settling is slowest at the high end.
+800.2 mV at code 128 and 752.8 mV at code 255. PSRR is met over the whole range.
+Settling is slowest at the high end, and at ss, 0 C, VDD 1.32 V and VDDH 3.6 V it fails
+the 2.0 ns row at code 255, a code that no die of the mismatch table needs.
 
 .. list-table:: Trim range ends (extracted, code 128 from the CI run of commit 1a24593, codes 0 and 255 from ``--at code=0,255`` on the same commit)
    :header-rows: 1

@@ -851,9 +851,9 @@ Trim range ends at slow_hot
    The review placed this run at slow_cold, so it was made there too (same command with
    --corner slow_cold, commit 5f8cfb9): settling 1.388 ns at code 0 and 1.835 ns at
    code 255, PSRR 44.36 and 44.51 dB, steady shifts 0.286 / -0.174 mV and
-   0.237 / -0.263 mV. Code 255 at slow_cold, at 1.835 ns, is the slowest settling met
-   anywhere, 8 % inside the 2.0 ns row, and code 255 is 99 codes past the highest code
-   that the 50-sample trim run needs.
+   0.237 / -0.263 mV. Code 255 at slow_cold, at 1.835 ns, is the slowest settling of
+   the corners run there, 8 % inside the 2.0 ns row, and code 255 is 99 codes past the
+   highest code that the 50-sample trim run needs.
 
 Crossings
    `make crossings` on commit e00d55a, on the extracted core: every row of vti_loop, dac,

@@ -99,8 +99,8 @@ Review of the plan
      - The trim range end was misjudged.
      - Minor
      - Saturation at 255 is a rule for jr_ctrl.
-     - settle and psrr run once at codes 0 and 255 at slow_hot, the worst corner for
-       settling (doc/design_notes.rst, trim range ends at slow_hot).
+     - settle and psrr run once at codes 0 and 255 at slow_hot, the slowest of the four
+       corners for settling (doc/design_notes.rst, trim range ends at slow_hot).
    * - R13
      - The noise target was set too low.
      - Minor
@@ -322,6 +322,12 @@ controller and the model. Each finding below has its fix and the run that covers
        the old deck at slow_hot (doc/design_notes.rst, CI cut for the N-side).
      - .ci/run prints its CPU time and that of each bench: 96.5 min on a clean clone of
        commit 1a24593.
+   * - W8
+     - The datasheet called slow_hot the worst settling case, claimed settling over the
+       whole trim range, and left the N-side's switch unnamed.
+     - Minor
+     - Those sentences narrowed; the switch named.
+     - Datasheet, Operating conditions and Trim.
 
 
 Review of the N-side plan
