@@ -329,9 +329,9 @@ under the 180-minute budget are in doc/design_notes.rst (CI over its CPU budget 
 sides). A clean clone of commit f6dc9d6, whose power bench sets the N-side's code to 148,
 gave the same verdicts in 24.3 min of wall time and 159.6 min of CPU on the same host, with
 power_both at 5.456 mW. On that host the 180-minute budget was met with 11 to 20 min to
-spare. A clean clone of commit 7270b73, whose sources differ from those of a24dbde in
-documents only, gave the same verdicts on another 8-core host in 43.2 min of wall time and
-290.3 min of CPU (288.6 user, 1.8 system), settle 78.0, psrr 38.8 and dac 31.9 of it, over
+spare. A clean clone of commit 7270b73, whose circuits and benches are those of f6dc9d6,
+gave the same verdicts on another 8-core host in 43.2 min of wall time and 290.3 min of
+CPU (288.6 user, 1.8 system), settle 78.0, psrr 38.8 and dac 31.9 of it, over
 the 200-minute CPU budget and the 30 minutes of wall time. On that host the settle deck at
 typical, run alone with ngspice, took 350 s of CPU, where 180 s are recorded for it under
 KLU in doc/design_notes.rst (CI over its CPU budget with both sides), so the host ran
